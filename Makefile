@@ -1,32 +1,66 @@
 PDK_ROOT ?= /opt/pdk
 PDK ?= ihp-sg13g2
+PYTHON ?= python3
 export PDK_ROOT PDK
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := ota comparator dac bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CONFIG := signoff/segnull.toml
+SAR := rtl/segnull_sar.sv
 
-.PHONY: all netlist sim-% channel test signoff clean
+.PHONY: all netlist logic sim-% channel test test-python test-logic lint signoff clean
 
-all: netlist
+all: netlist logic
 
+# NETLISTS
+# xschem writes the top cell's .subckt and .ends as comments; they are restored here.
 netlist: $(NETLISTS)
 
-# xschem writes the top cell's .subckt and .ends as comments; they are restored here.
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -n -s -q -x -o build/netlist -N $*.spice $<
 	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $@
-	@test -s $@
+	@grep -q '^\.subckt $* ' $@
 
-sim-%: netlist
+# SEARCH LOGIC
+logic: build/sar/segnull_sar_triple.vvp
+
+build/sar/segnull_sar_triple.vvp: $(SAR) rtl/segnull_sar_triple.sv
+	@mkdir -p build/sar
+	iverilog -g2012 -o $@ $^
+
+build/sar/search_sweep.vvp: $(SAR) tests/logic/search_sweep_tb.sv
+	@mkdir -p build/sar
+	iverilog -g2012 -o $@ $^
+
+lint:
+	verilator --lint-only -Wall $(SAR)
+	verilator --lint-only -Wall --top-module segnull_sar_triple $(SAR) rtl/segnull_sar_triple.sv
+	yosys -q -p 'read_slang $(SAR); synth -top segnull_sar' > build/yosys.log
+
+test-logic: lint build/sar/search_sweep.vvp
+	vvp -n build/sar/search_sweep.vvp | tee build/sar/search_sweep.log
+	@grep -q ' 0 failed$$' build/sar/search_sweep.log
+
+# OWN MEASUREMENTS
+test-python:
+	$(PYTHON) -m pytest -q tests
+
+# SIMULATION
+sim-%: netlist logic
 	signoff sim $(CONFIG) $* --corner tt
 
 channel: sim-channel
 
-signoff: netlist
-	signoff run $(CONFIG)
+signoff: netlist logic
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@echo "pending rows (signoff/pending):"
+	@cat signoff/pending
+
+test: netlist logic test-logic test-python signoff
 
 clean:
 	rm -rf build

@@ -1,0 +1,137 @@
+"""Calibration figures of the channel testbench, from the waveforms it writes."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+CHANNELS = {0: "1", 1: "30", 2: "60"}
+BLOCKADE_NA_PER_V = 1.0
+FIRST_DECISION_CHANNELS = (1, 2)
+
+
+class WaveformError(Exception):
+    pass
+
+
+def read_waveforms(path):
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise WaveformError(f"cannot read {path}: {error}")
+    if not header or not rows:
+        raise WaveformError(f"{path} holds no waveforms")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError:
+        raise WaveformError(f"{path} has a line that is not numbers")
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise WaveformError(f"{path} has {len(header)} names but rows of another length")
+    if not np.all(np.isfinite(data)):
+        raise WaveformError(f"{path} holds a value that is not finite")
+    names = [name.lower().replace("v(", "").replace("i(", "").rstrip(")") for name in header]
+    waves = dict(zip(names, data.T))
+    if np.any(np.diff(waves["time"]) <= 0):
+        raise WaveformError(f"{path}: time does not increase")
+    return waves
+
+
+def crossings(time, signal, level, rising=True):
+    above = signal > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def window_mean(time, signal, start, stop):
+    if not time[0] <= start < stop <= time[-1]:
+        raise WaveformError(f"window {start:.3g} to {stop:.3g} s lies outside the run")
+    grid = np.linspace(start, stop, 2001)
+    return float(np.mean(np.interp(grid, time, signal)))
+
+
+def code_at(waves, channel, moment, threshold):
+    bits = [np.interp(moment, waves["time"], waves[f"b{channel}_{i}"]) > threshold for i in range(7)]
+    return sum(int(bit) << i for i, bit in enumerate(bits))
+
+
+def figures(waves):
+    time = waves["time"]
+    vdd = float(np.max(waves["clk"]))
+    half = 0.5 * vdd
+
+    edges = crossings(time, waves["clk"], half)
+    if len(edges) < 3:
+        raise WaveformError("fewer than three clock edges")
+    period = float(np.median(np.diff(edges)))
+    releases = crossings(time, waves["rst_n"], half)
+    if len(releases) != 1:
+        raise WaveformError("reset is not released exactly once")
+    release = releases[0]
+
+    result = {}
+    done = {}
+    for channel, baseline in CHANNELS.items():
+        rises = crossings(time, waves[f"done{channel}"], half)
+        if len(rises) == 0:
+            raise WaveformError(f"the {baseline} nA channel never finishes")
+        done[channel] = rises[0]
+    result["cal_clocks"] = max(math.ceil((moment - release) / period - 1e-6) for moment in done.values())
+
+    steps = crossings(time, waves["blk"], 0.5 * float(np.max(waves["blk"])))
+    if len(steps) != 1:
+        raise WaveformError("the blockade step is missing")
+    step = steps[0]
+    settled = max(done.values()) + period
+    if settled + 2 * period > step or settled > step - 2 * period:
+        raise WaveformError("the blockade step comes before the code has settled")
+
+    before = window_mean(time, waves["vout2"], step - 2 * period, step)
+    after = window_mean(time, waves["vout2"], step + 2 * period, step + 4 * period)
+    blockade = (window_mean(time, waves["blk"], step + 2 * period, step + 4 * period)
+                - window_mean(time, waves["blk"], step - 2 * period, step)) * BLOCKADE_NA_PER_V * 1e-9
+    if blockade <= 0:
+        raise WaveformError("the blockade step has no size")
+    gain = (after - before) / blockade
+    result["gain_mohm"] = gain * 1e-6
+    if gain <= 0:
+        raise WaveformError("the output moves against the blockade")
+
+    for channel, baseline in CHANNELS.items():
+        drop = window_mean(time, waves[f"iin{channel}"] - waves[f"vout{channel}"], settled, settled + 2 * period)
+        result[f"residual_{baseline}"] = drop / gain * 1e9
+
+    result["idd_ua"] = max(
+        -window_mean(time, waves[f"vdd{channel}"], settled, settled + 2 * period) * 1e6 for channel in CHANNELS)
+
+    for channel in FIRST_DECISION_CHANNELS:
+        codes_after = [code_at(waves, channel, moment + 0.25 * period, half) for moment in edges
+                       if moment > release]
+        changes = [code for code in codes_after if code != 64]
+        if not changes:
+            raise WaveformError(f"the {CHANNELS[channel]} nA channel never leaves code 64")
+        result[f"first_code_{CHANNELS[channel]}"] = changes[0]
+        result[f"final_code_{CHANNELS[channel]}"] = code_at(waves, channel, settled, half)
+
+    result["vout_reset_60"] = window_mean(time, waves["vout2"], release - 0.5 * period, release)
+    return result
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        result = figures(read_waveforms(os.path.join(folder, "channel.dat")))
+    except (WaveformError, KeyError) as error:
+        print(f"channel.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
