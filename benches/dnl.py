@@ -1,0 +1,67 @@
+#!/usr/bin/env python3
+import os
+import sys
+
+import numpy as np
+
+CODES = 128
+
+
+def read_columns(path, rows):
+    """Rows of (sweep value, current) written by wrdata with vector names."""
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if lines and lines[0][0] == "v-sweep":
+        lines = lines[1:]
+    if len(lines) != rows:
+        raise ValueError(f"{path}: {len(lines)} rows, expected {rows}")
+    try:
+        table = np.array([[float(field) for field in line] for line in lines])
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
+    if table.ndim != 2 or table.shape[1] != 2 or not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: expected two finite columns")
+    return table
+
+
+def linearity(currents):
+    """Largest DNL magnitude in LSB, LSB and full scale from the sink current of every code."""
+    currents = np.asarray(currents, dtype=float)
+    if currents.shape != (CODES,) or not np.all(np.isfinite(currents)):
+        raise ValueError(f"expected {CODES} finite currents")
+    lsb = (currents[-1] - currents[0]) / (CODES - 1)
+    if not lsb > 0:
+        raise ValueError("the sink current does not rise with the code")
+    dnl = np.diff(currents) / lsb - 1
+    return float(np.max(np.abs(dnl))), float(lsb), float(currents[-1])
+
+
+def load(folder):
+    codes = read_columns(os.path.join(folder, "dac_codes.txt"), CODES)
+    if not np.array_equal(codes[:, 0], np.arange(CODES)):
+        raise ValueError("dac_codes.txt: codes are not 0 to 127 in order")
+    half = read_columns(os.path.join(folder, "dac_half.txt"), 2)
+    if not np.array_equal(half[:, 0], [0, 1]):
+        raise ValueError("dac_half.txt: expected DONE at 0, then at 1")
+    return codes[:, 1], half[0, 1] - half[1, 1]
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    try:
+        if not folder:
+            raise ValueError("SIGNOFF_DIR is not set")
+        currents, half = load(folder)
+        dnl, lsb, full_scale = linearity(currents)
+    except (OSError, ValueError) as error:
+        print(f"ERROR: {error}", file=sys.stderr)
+        return 1
+    print(f"dnl_lsb = {dnl:.4f}")
+    print(f"full_scale_na = {full_scale * 1e9:.3f}")
+    print(f"lsb_na = {lsb * 1e9:.4f}")
+    print(f"half_lsb = {half / lsb:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,132 @@
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import dnl  # noqa: E402
+
+LSB = 0.75e-9
+
+
+def ramp(odd_steps):
+    """Sink currents with the given steps (in LSB) at the given codes, the rest evened out so that
+    the end-point LSB stays exactly LSB."""
+    steps = np.ones(127)
+    for code, size in odd_steps.items():
+        steps[code - 1] = size
+    rest = [k for k in range(127) if k + 1 not in odd_steps]
+    steps[rest] = (127 - sum(odd_steps.values())) / len(rest)
+    return 2e-12 + LSB * np.concatenate(([0.0], np.cumsum(steps)))
+
+
+def write_run(folder, currents, half=0.5 * LSB):
+    with open(folder / "dac_codes.txt", "w") as handle:
+        handle.write(" v-sweep           sink\n")
+        for code, current in enumerate(currents):
+            handle.write(f" {code:.10e}  {current:.10e}\n")
+    with open(folder / "dac_half.txt", "w") as handle:
+        handle.write(" v-sweep           sink\n")
+        handle.write(f" 0.0  {currents[64] + half:.10e}\n")
+        handle.write(f" 1.0  {currents[64]:.10e}\n")
+
+
+def run_script(folder):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "dnl.py")],
+                          capture_output=True, text=True, env=env)
+
+
+# KNOWN ANSWERS
+
+def test_one_wide_step():
+    worst, lsb, full_scale = dnl.linearity(ramp({64: 1.4}))
+    assert worst == pytest.approx(0.4, abs=1e-6)
+    assert lsb == pytest.approx(LSB, rel=1e-9)
+    assert full_scale == pytest.approx(2e-12 + 127 * LSB, rel=1e-9)
+
+
+def test_ideal_ramp():
+    worst, lsb, _ = dnl.linearity(ramp({}))
+    assert worst == pytest.approx(0.0, abs=1e-9)
+    assert lsb == pytest.approx(LSB, rel=1e-9)
+
+
+# WORST OF UNEQUAL STEPS
+
+@pytest.mark.parametrize("steps", [
+    {20: 1.3, 90: 0.55},
+    {20: 0.55, 90: 1.3},
+    {20: 1.45, 90: 0.7},
+    {20: 0.7, 90: 1.45},
+])
+def test_worst_step_either_order(steps):
+    worst, _, _ = dnl.linearity(ramp(steps))
+    assert worst == pytest.approx(0.45, abs=1e-6)
+
+
+# WHOLE SCRIPT
+
+def test_script_prints_figures(tmp_path):
+    write_run(tmp_path, ramp({64: 1.4}))
+    result = run_script(tmp_path)
+    assert result.returncode == 0
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["dnl_lsb"]) == pytest.approx(0.4, abs=1e-3)
+    assert float(figures["full_scale_na"]) == pytest.approx(95.252, abs=1e-3)
+    assert float(figures["lsb_na"]) == pytest.approx(0.75, abs=1e-4)
+    assert float(figures["half_lsb"]) == pytest.approx(0.5, abs=1e-4)
+
+
+# BAD INPUT
+
+def assert_fails(tmp_path):
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+
+
+def test_missing_file(tmp_path):
+    assert_fails(tmp_path)
+
+
+def test_missing_half_file(tmp_path):
+    write_run(tmp_path, ramp({}))
+    os.remove(tmp_path / "dac_half.txt")
+    assert_fails(tmp_path)
+
+
+def test_short_file(tmp_path):
+    write_run(tmp_path, ramp({})[:100])
+    assert_fails(tmp_path)
+
+
+def test_garbled_file(tmp_path):
+    write_run(tmp_path, ramp({}))
+    text = (tmp_path / "dac_codes.txt").read_text().replace("e-08", "e-0x", 1)
+    (tmp_path / "dac_codes.txt").write_text(text)
+    assert_fails(tmp_path)
+
+
+def test_codes_out_of_order(tmp_path):
+    write_run(tmp_path, ramp({}))
+    lines = (tmp_path / "dac_codes.txt").read_text().splitlines()
+    lines[5], lines[6] = lines[6], lines[5]
+    (tmp_path / "dac_codes.txt").write_text("\n".join(lines) + "\n")
+    assert_fails(tmp_path)
+
+
+def test_falling_transfer():
+    with pytest.raises(ValueError):
+        dnl.linearity(ramp({})[::-1])
+
+
+def test_not_a_number():
+    currents = ramp({})
+    currents[10] = np.nan
+    with pytest.raises(ValueError):
+        dnl.linearity(currents)
