@@ -85,7 +85,9 @@ xbuf2_done done2 done2_d vdig 0 sg13g2_buf_1
 Gblk iin2 0 blk 0 1n
 
 * SEARCH LOGIC IN ICARUS
-.model to_logic adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1n fall_delay=1n
+* One threshold, so that a slow edge never passes through an unknown level: the logic would see
+* a falling clock edge twice, as 1 to x and x to 0.
+.model to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1n fall_delay=1n
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=5n t_fall=5n
 .model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/sar/segnull_sar_triple.vvp"]
 ain [clk rst_n cmp2 cmp1 cmp0] [d_clk d_rst_n d_cmp2 d_cmp1 d_cmp0] to_logic
@@ -95,16 +97,16 @@ aout [d_done2 d_b2_6 d_b2_5 d_b2_4 d_b2_3 d_b2_2 d_b2_1 d_b2_0 d_done1 d_b1_6 d_
 .control
 set num_threads=1
 
-* OPERATING POINT
-op
-echo "op_vout_60 = $&v(vout2)"
-echo "op_nbias = $&v(xch2.nbias)"
-
 * CALIBRATION AND BLOCKADE
-save v(clk) v(rst_n) v(blk) v(vout0) v(iin0) v(done0) v(vout1) v(iin1) v(done1) v(vout2) v(iin2) v(done2) v(b1_0) v(b1_1) v(b1_2) v(b1_3) v(b1_4) v(b1_5) v(b1_6) v(b2_0) v(b2_1) v(b2_2) v(b2_3) v(b2_4) v(b2_5) v(b2_6) i(vdd0) i(vdd1) i(vdd2)
-tran 20n 220u
+save v(xch2.nbias) v(clk) v(rst_n) v(blk) v(vout0) v(iin0) v(done0) v(vout1) v(iin1) v(done1) v(vout2) v(iin2) v(done2) v(b1_0) v(b1_1) v(b1_2) v(b1_3) v(b1_4) v(b1_5) v(b1_6) v(b2_0) v(b2_1) v(b2_2) v(b2_3) v(b2_4) v(b2_5) v(b2_6) i(vdd0) i(vdd1) i(vdd2)
+* Icarus runs once in a session, so the operating point is read from the first point of the transient.
+tran 0.5u 220u
 set wr_singlescale
 set wr_vecnames
+let op_vout_60 = v(vout2)[0]
+let op_nbias = v(xch2.nbias)[0]
+echo "op_vout_60 = $&op_vout_60"
+echo "op_nbias = $&op_nbias"
 wrdata channel.dat v(clk) v(rst_n) v(blk) v(vout0) v(iin0) v(done0) v(vout1) v(iin1) v(done1) v(vout2) v(iin2) v(done2) v(b1_0) v(b1_1) v(b1_2) v(b1_3) v(b1_4) v(b1_5) v(b1_6) v(b2_0) v(b2_1) v(b2_2) v(b2_3) v(b2_4) v(b2_5) v(b2_6) i(vdd0) i(vdd1) i(vdd2)
 .endc
 .end

@@ -1,0 +1,65 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was built, with its cause and the fix. Figures
+come from schematic simulations at the corner named.
+
+OTA
+---
+
+Open-loop gain stuck near 40 dB
+   The folding sinks sat at the edge of saturation (0.12 V across them against 0.157 V needed),
+   and the 0.5 um NMOS cascodes had an intrinsic gain of about 18. The sinks were made weak-inversion
+   devices 4 um long and the cascodes 40 um wide and 2 um long. The kit's NMOS intrinsic gain levels
+   off at 30 to 45 and needs at least 0.15 V across the device, so about 55 dB is the practical ceiling
+   of this folded cascode.
+
+GBW of 12.8 to 16 MHz
+   The gates of the self-biased PMOS mirror (18 um2) put a pole near the GBW. The mirror devices were
+   shortened to 4/1.5 um and the tail raised to 24 uA, which gives 16 to 21 MHz.
+
+TIA testbench
+-------------
+
+Loop gain of -1 over three decades
+   The AC test current of the bandwidth copy was still on during the loop-gain analysis and reached
+   the loop copy through the shared VCM node. It is now switched off before the loop is measured, and
+   each copy has its own 1 kohm VCM feed.
+
+Planted fault crashed the bench instead of failing it
+   With the OTA inputs swapped, the operating point latched at 0.015 V and the loop-gain probe had
+   nothing to measure. Nodesets on the OTA's internal nodes, following {vdd}, let the solver find the
+   balanced point, so the wrong loop sign shows as a negative phase margin. The bench names nets
+   inside the OTA for this, and must follow any renaming.
+
+Bias and DAC
+------------
+
+Units could not be in weak inversion
+   Long sg13_lv_nmos devices have a very low threshold. A 4/20 um unit at 0.75 nA needs 27 mV at the
+   gate at tt and a negative gate voltage at fast_hot, which no diode-connected reference can give.
+   Narrow, long units (0.5/160 um, 80 um2) keep NBIAS above 0.08 V, hold the unit-to-reference ratio
+   within about 10% across the corners and keep the unit sigma near 1%. They sit at the edge of weak
+   and moderate inversion.
+
+Reference density
+   The current per um of width of the 4 um long reference rose 34% from 12 um to 18 um of width, so
+   a small change of width moved full scale by a quarter. The width was set by simulation to 15 um.
+
+Start-up device leaked at low temperature
+   At slow_cold, and at 0 C with 1.32 V, the start-up's pull-down could not hold its node low and the
+   start-up device fed current from PG into NG. A wide, long pull-down (20/2 um) and a longer pull-up
+   fixed it.
+
+Unit drains too high
+   The first NCAS diode put the unit drains at 0.30 V and left the cascodes almost no headroom. A
+   0.5/5 um diode puts them at 0.16 to 0.22 V across the corners.
+
+Testbench control language
+--------------------------
+
+Vectors lost between analyses
+   Each op, tran or noise analysis starts a new plot, and vectors made with let before it are no
+   longer visible. Loop state and results that must outlive an analysis are kept in ``set``
+   variables. In ``let`` and ``if``, ``>`` is read as an output redirection, so ``gt`` and ``lt``
+   are used.
