@@ -11,6 +11,8 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CONFIG := signoff/segnull.toml
 SAR := rtl/segnull_sar.sv
 
+.DELETE_ON_ERROR:
+
 .PHONY: all netlist logic sim-% channel test test-python test-logic lint signoff clean
 
 all: netlist logic
@@ -23,7 +25,7 @@ build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -n -s -q -x -o build/netlist -N $*.spice $<
 	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $@
-	@grep -q '^\.subckt $* ' $@
+	@grep -q "^\.subckt $* " $@ && ! grep -q "IS MISSING" $@
 
 # SEARCH LOGIC
 logic: build/sar/segnull_sar_triple.vvp

@@ -1,6 +1,7 @@
 TIA bandwidth and loop gain with the pore model
 
 .include $ROOT/spice/tia.spice
+.include $ROOT/spice/vcmf.spice
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
@@ -18,9 +19,10 @@ cdac iin 0 1p
 itest iin 0 dc 0 ac 1
 ibias ibias vss 2u
 xtia iin vout vcm ibias vdd vss tia
-* 1 pF external load and the comparator input
+* 1 pF external load and the comparator, held in its reset phase
 cext vout 0 1p
-ccmp vout 0 20f
+xvcmf vcm vcmf vss vcmf
+xcmp vout vcmf vss cmp vdd vss comparator
 
 * LOOP GAIN
 * Same circuit with a Tian probe between the OTA output (x) and the feedback network (fb).
@@ -34,7 +36,8 @@ xloop iin_l x fb vcm_l ibias_l vdd vss tia_open
 vprobe x fb dc 0 ac 0
 iprobe 0 x dc 0 ac 0
 cext_l x 0 1p
-ccmp_l x 0 20f
+xvcmf_l vcm_l vcmf_l vss vcmf
+xcmp_l x vcmf_l vss cmp_l vdd vss comparator
 
 * Start the solver at the balanced point, OTA nodes included, so that a loop with the wrong sign
 * is caught by its loop gain instead of latching to a rail in the operating point.
@@ -109,7 +112,7 @@ foreach load 1 0
     quit 1
   end
   let margin = 180 + phase_cross
-  echo "pm_deg_${load}pf = $&margin"
+  echo "pm_deg_load$load = $&margin"
   if $&margin < $worst
     set worst = "$&margin"
   end

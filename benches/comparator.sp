@@ -1,0 +1,261 @@
+Segnull comparator: decisions at 0.5 mV, static threshold and threshold in place
+
+.include sg13g2_stdcell.spice
+.include $ROOT/spice/tia.spice
+.include $ROOT/spice/vcmf.spice
+
+.param vcm=0.35
+.param rpore=3.3283meg  $ 30 nA with 0.1 V across the pore and Rs
+.param base=0 rate=0 amp=0
+.param start0=30n rate0=0 start1=30n rate1=0
+
+* SUPPLIES AND CLOCK
+VDD vdd 0 {vdd}
+VDDA vdda 0 {vdd}
+VDDL vddl 0 {vdd}
+VCLK clks 0 PULSE(0 {vdd} 5u 5n 5n 4.995u 10u)
+RCLK clks clk 100
+
+* STATIC COMPARATOR
+* INP is base, ramp and alternation in series, so one netlist serves every run.
+VINN inns 0 {vcm}
+RINN inns inn 100
+VBASE inpa 0 {vcm + base}
+BRAMP inpb inpa V = {rate} * time
+VALT inps inpb PULSE({-amp} {amp} 1u 5n 5n 9.995u 20u)
+RINP inps inp 100
+XCMP inp inn clk out vdd 0 comparator
+XLOAD load out vddl 0 sg13g2_buf_1
+
+* IN PLACE, NO EXTERNAL LOAD
+VCM0 cms0 0 {vcm}
+RCM0 cms0 vcm0 100
+VEL0 el0 0 {vcm + 0.1}
+RS0 el0 pore0 5k
+RP0 pore0 iin0 {rpore}
+CP0 pore0 iin0 10p
+* the bench sink stands in for the DAC
+BSINK0 iin0 0 I = {start0} + {rate0} * time
+IB0 ibias0 0 2u
+XTIA0 iin0 vout0 vcm0 ibias0 vdda 0 tia
+XREF0 vcm0 vcmf0 0 vcmf
+XCMP0 vout0 vcmf0 clk cmp0 vdda 0 comparator
+XLOAD0 load0 cmp0 vddl 0 sg13g2_buf_1
+
+* IN PLACE, 1 PF EXTERNAL LOAD
+VCM1 cms1 0 {vcm}
+RCM1 cms1 vcm1 100
+VEL1 el1 0 {vcm + 0.1}
+RS1 el1 pore1 5k
+RP1 pore1 iin1 {rpore}
+CP1 pore1 iin1 10p
+BSINK1 iin1 0 I = {start1} + {rate1} * time
+IB1 ibias1 0 2u
+XTIA1 iin1 vout1 vcm1 ibias1 vdda 0 tia
+XREF1 vcm1 vcmf1 0 vcmf
+XCMP1 vout1 vcmf1 clk cmp1 vdda 0 comparator
+XLOAD1 load1 cmp1 vddl 0 sg13g2_buf_1
+CEXT1 vout1 0 1p
+
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+
+* OPERATING POINT
+op
+let vddv = v(vdd)
+let bad = 0
+foreach node xcmp.outp xcmp.outn xcmp0.outp xcmp0.outn xcmp1.outp xcmp1.outn
+  if v($node) > 0.1 * vddv
+    let bad = 1
+  end
+end
+if abs(v(vout0) - 0.35) > 0.1
+  let bad = 1
+end
+if abs(v(vout1) - 0.35) > 0.1
+  let bad = 1
+end
+if bad > 0
+  echo "error: operating point is not the reset state of a settled TIA"
+  quit 1
+end
+set vddvalue = "$&vddv"
+save v(clk) v(out) v(inp) v(inn) i(vdd) v(cmp0) v(vout0) v(vcmf0) v(cmp1) v(vout1) v(vcmf1)
+
+* THRESHOLD SEARCH
+* Two ramps: a coarse one of 0.5 mV (0.15 nA) a cycle, then a fine one of 0.05 mV (0.01 nA) a cycle
+* about the first flip. Each comparator is read 4 us after its rising edge, and its threshold is the
+* mean of the settled input differences 50 ns before the last low and the first high decision.
+set sbase = -10m
+set srate = 50
+set start0 = 27n
+set start1 = 27n
+set irate = 15u
+set ncycles = 40
+foreach pass 1 2
+  alterparam base = $sbase
+  alterparam rate = $srate
+  alterparam amp = 0
+  alterparam start0 = $start0
+  alterparam rate0 = $irate
+  alterparam start1 = $start1
+  alterparam rate1 = $irate
+  reset
+  let tstop = 10u * $ncycles
+  tran 1n $&tstop 0 50n
+  let dec_s = v(out)
+  let dif_s = v(inp) - v(inn)
+  let dec_a = v(cmp0)
+  let dif_a = v(vout0) - v(vcmf0)
+  let dec_b = v(cmp1)
+  let dif_b = v(vout1) - v(vcmf1)
+  linearize dec_s dif_s dec_a dif_a dec_b dif_b
+  let dt = time[1] - time[0]
+  let vddv = $vddvalue
+  foreach ch s a b
+    let decision = dec_$ch
+    let difference = dif_$ch
+    let flip = -1
+    let k = 1
+    while k < $ncycles
+      let idx = floor((10u * k + 9u) / dt + 0.5)
+      if flip < 0
+        if decision[idx] > 0.5 * vddv
+          let flip = k
+        end
+      end
+      let k = k + 1
+    end
+    if flip < 2
+      echo "error: ramp $pass of channel $ch found no flip"
+      quit 1
+    end
+    let ihigh = floor((10u * flip + 5u - 50n) / dt + 0.5)
+    let ilow = floor((10u * flip - 5u - 50n) / dt + 0.5)
+    let thr = (difference[ihigh] + difference[ilow]) / 2
+    set thr_$ch = "$&thr"
+    let tflip = 10u * flip - 50n
+    set tflip_$ch = "$&tflip"
+    if $pass = 1
+      let ifirst = floor((10u + 5u - 50n) / dt + 0.5)
+      let ilast = floor((10u * ($ncycles - 1) + 5u - 50n) / dt + 0.5)
+      let span = (difference[ilast] - difference[ifirst]) / ($irate * (time[ilast] - time[ifirst]))
+      set rf_$ch = "$&span"
+    end
+  end
+  let sbase = $thr_s - 0.6m
+  let start0 = $start0 + $irate * $tflip_a - 0.15n
+  let start1 = $start1 + $irate * $tflip_b - 0.15n
+  set sbase = "$&sbase"
+  set start0 = "$&start0"
+  set start1 = "$&start1"
+  set srate = 5
+  set irate = 1u
+  set ncycles = 30
+end
+if $rf_a < 1e6
+  echo "error: transimpedance of the unloaded copy not measured"
+  quit 1
+end
+if $rf_b < 1e6
+  echo "error: transimpedance of the loaded copy not measured"
+  quit 1
+end
+
+let cmp_thr_static_mv = $thr_s * 1000
+let kick0 = abs($thr_a - $thr_s) / $rf_a
+let kick1 = abs($thr_b - $thr_s) / $rf_b
+let cmp_thr_inplace_0pf_mv = $thr_a * 1000
+let cmp_thr_inplace_1pf_mv = $thr_b * 1000
+if kick0 > kick1
+  let cmp_thr_inplace_mv = $thr_a * 1000
+  let cmp_kick_na = kick0 * 1e9
+else
+  let cmp_thr_inplace_mv = $thr_b * 1000
+  let cmp_kick_na = kick1 * 1e9
+end
+let cmp_rf_mohm = $rf_a * 1e-6
+echo "cmp_thr_static_mv = $&cmp_thr_static_mv"
+echo "cmp_thr_inplace_0pf_mv = $&cmp_thr_inplace_0pf_mv"
+echo "cmp_thr_inplace_1pf_mv = $&cmp_thr_inplace_1pf_mv"
+echo "cmp_thr_inplace_mv = $&cmp_thr_inplace_mv"
+echo "cmp_rf_mohm = $&cmp_rf_mohm"
+echo "cmp_kick_na = $&cmp_kick_na"
+
+* ALTERNATING OVERDRIVE
+* The 0.5 mV overdrive is taken about the static threshold, so that a mismatch sample is tested
+* about its own trip point.
+alterparam base = $thr_s
+alterparam rate = 0
+alterparam amp = 0.5m
+alterparam rate0 = 0
+alterparam rate1 = 0
+reset
+tran 1n 104.98u 0 50n
+let charge = integ(i(vdd))
+let dec_s = v(out)
+let clock = v(clk)
+linearize dec_s clock charge
+let dt = time[1] - time[0]
+let half = 0.5 * $vddvalue
+
+let errors = 0
+let worst = 0
+let lost = 0
+let k = 0
+while k < 10
+  let expect = 1 - (k - 2 * floor(k / 2))
+
+  * reads after the falling edge
+  let ifall = floor((10u * (k + 1)) / dt + 0.5)
+  let window = clock[ifall - 20, ifall + 40]
+  let ifall = ifall - 20 + floor(mean(window gt half) * length(window gt half) + 0.5)
+  foreach offset 1n 2.5u 4.9u
+    let iread = ifall + floor($offset / dt + 0.5)
+    if (dec_s[iread] > half) ne expect
+      let errors = errors + 1
+    end
+  end
+
+  * decision time from the rising edge
+  if k > 0
+    let irise = floor((10u * k + 5u) / dt + 0.5)
+    let window = clock[irise - 20, irise + 40]
+    let irise = irise - 20 + floor(mean(window lt half) * length(window lt half) + 0.5)
+    let trise = time[irise - 1] + dt * (half - clock[irise - 1]) / (clock[irise] - clock[irise - 1])
+    let j = irise
+    let icross = -1
+    while j < irise + 1000
+      if (dec_s[j] > half) = expect
+        let icross = j
+        break
+      end
+      let j = j + 1
+    end
+    if icross < 0
+      let lost = lost + 1
+    else
+      let tcross = time[icross - 1] + dt * (half - dec_s[icross - 1]) / (dec_s[icross] - dec_s[icross - 1])
+      if tcross - trise > worst
+        let worst = tcross - trise
+      end
+    end
+  end
+  let k = k + 1
+end
+let cmp_errors = errors + lost
+echo "cmp_errors = $&cmp_errors"
+if lost > 0
+  echo "error: OUT did not switch within 1 us of $&lost rising edges"
+  quit 1
+end
+let cmp_decide_ns = worst * 1e9
+echo "cmp_decide_ns = $&cmp_decide_ns"
+
+let istart = floor(20u / dt + 0.5)
+let istop = floor(100u / dt + 0.5)
+let cmp_idd_ua = -(charge[istop] - charge[istart]) / (time[istop] - time[istart]) * 1e6
+echo "cmp_idd_ua = $&cmp_idd_ua"
+.endc
