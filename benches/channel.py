@@ -1,5 +1,3 @@
-"""Calibration figures of the channel testbench, from the waveforms it writes."""
-
 import math
 import os
 import sys

@@ -7,9 +7,11 @@ rbits vdd bits 100
 viin iin 0 0.35
 vdump dump 0 0.35
 
-* OTA reference load, sized as the OTA's own diode
-viota vdd iotasrc 0
-xload iota iota iotasrc iotasrc sg13_lv_pmos w=4u l=2u
+* OTA AS THE LOAD OF IOTA
+viota ibias iota 0
+vcm vcm 0 0.35
+xota vcm vcm oout ibias vdd 0 ota
+cout oout 0 1p
 
 * SUPPLY
 * live = 1 holds the supply at vdd for the reference operating point, tramp sets the ramp.

@@ -63,3 +63,45 @@ Vectors lost between analyses
    longer visible. Loop state and results that must outlive an analysis are kept in ``set``
    variables. In ``let`` and ``if``, ``>`` is read as an output redirection, so ``gt`` and ``lt``
    are used.
+
+Comparator
+----------
+
+Memory of the previous decision
+   The NOR latch loads the StrongARM outputs with a gate capacitance that depends on the latch's
+   state, which shifted the threshold by about 0.3 mV towards the last decision. Each StrongARM
+   output now drives a minimum inverter that always starts from the same state.
+
+Kickback in place
+   The input pair's gate charge gave -92 mV on VOUT and -44 mV on VCMF 4 ns after the rising edge,
+   just as the decision is made, and CMP never flipped within 13 mV. Kick dummies alone
+   over-corrected. Each input now sees 100 kohm of rhigh and 1 pF of cmim inside the cell, with the
+   dummies kept, and the threshold in place is within 0.09 mV of the static one.
+
+Offset sigma of 3.7 mV
+   The 0.5 um2 cross-coupled PMOS and the minimum resets on the internal nodes dominated. Larger latch
+   devices alone pushed the NMOS pair's share up, because the strongly inverted input pair gave no
+   gain ahead of the latch. A weak tail keeps the 16 um2 pair near weak inversion, and with larger
+   latch devices and resets the sigma is 1.34 mV over 16 samples at tt (a deck outside CI).
+
+Operating point of the latch
+   The operating point leaves the NOR latch half way (both outputs at 0.6 V). The first decision
+   resolves it, and the comparator testbench skips that decision when it times CMP.
+
+Channel testbench
+-----------------
+
+Two decisions in every clock period
+   The adc_bridge that brings CLK to the search logic had separate low and high thresholds, so a
+   5 ns falling edge passed through the unknown level. The logic saw 1 to x and x to 0 as two
+   falling edges, and the code moved by two steps a period (64, 16, 28 at 30 nA). The bridge now has
+   a single threshold at VDD/2.
+
+Icarus consumed by the operating point
+   An op ahead of the transient ran the co-simulation, and the transient then found it used
+   ('This VVP simulation has already run'). The operating point is read from the first point of the
+   transient instead.
+
+Ten minutes for one corner
+   A transient step of 20 ns also capped the internal step at 20 ns. With 0.5 us the step follows the
+   circuit, and a corner takes about six minutes at tt.
