@@ -32,7 +32,42 @@ flow through the 5 Mohm feedback resistor.
 Every figure below is from the schematic (no block is drawn yet), from the run named under the
 table. The model and the extracted DAC are not built yet.
 
-RESULTS_TABLE
+Figures from `.ci/run` on a clean clone of commit 1fb657a (2026-12-20), all on the schematic.
+
+| Row | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| residual_1 (nA) | -4 to 4 | 0.28 | 0.32 | 0.13 | met |
+| residual_30 (nA) | -4 to 4 | 0.34 | 0.27 | -0.18 | met |
+| residual_60 (nA) | -4 to 4 | -0.18 | -0.25 | 0.44 | met |
+| cal_clocks | at most 12 | 11 | 11 | 11 | met |
+| residual stretch rows (nA) | -2 to 2 | 0.34 worst | 0.32 worst | 0.44 worst | met |
+| event_gain_typ (Mohm) | 4.5 to 5.5, tt only | 4.94 | | | met |
+| event_gain (Mohm) | 3.0 to 7.5 | 4.94 | 6.54 | 3.36 | met |
+| supply_current (uA) | at most 80, tt only | 38.8 | | | met |
+| dac_dnl (LSB) | at most 0.5 | 0.003 | 0.000 | 0.032 | met |
+| dac_dnl_mismatch (LSB), 40 samples at tt | at most 0.5 | 0.33 worst | | | met |
+| dac_full_scale (nA) | at least 60 | 93.7 | 87.4 | 119.2 | met |
+| bandwidth (kHz) | at least 50 | 126.3 | 85.4 | 189.1 | met |
+| phase_margin (deg) | at least 55 | 89.7 | 100.1 | 77.0 | met |
+| noise (pA rms) | at most 50 | 47.5 | 48.4 | 46.5 | met |
+| noise_stretch (pA rms) | at most 40 | 47.5 | 48.4 | 46.5 | missed (stretch) |
+| startup (us) | at most 200 | 13.0 | 20.9 | 8.6 | met |
+| residual_sigma, model_agreement | | | | | not built (pending) |
+| logic and flow rows | | | | | not built (pending) |
+
+The project's own rows, from the same run:
+
+| Row | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| comparator_read_errors | 0 | 0 | 0 | 0 | met |
+| comparator_decision (ns) | at most 200 | 14 | 17 | 13 | met |
+| comparator_kickback (nA) | at most 0.2 | 0.005 | 0.005 | 0.027 | met |
+| reset_vout_60 (V) | at least 0.15 | 0.291 | 0.251 | 0.354 | met |
+| ota_output_floor (V) | at most 0.15 | 0.24 | 0.22 | 0.26 | missed (pending) |
+
+In the same run the search took the code from 64 to 32 at 30 nA and to 96 at 60 nA on its first
+decision at tt, and the lone copy of Rf in the noise testbench showed 0.98 of its 4kT/R. The DAC
+reference contributes 25 to 33 pA of the noise (`reference_share_pa`).
 
 Only `SIGNOFF PASS` is signed off. The channel is at `SIGNOFF OPEN`: every binding row that is not
 built or not met stands in `signoff/pending` with its reason, and CI prints that list.
