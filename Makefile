@@ -13,7 +13,7 @@ SAR := rtl/segnull_sar.sv
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlist logic sim-% channel test test-python test-logic lint signoff clean
+.PHONY: all netlist logic sim-% channel crossings test test-python test-logic lint signoff clean
 
 all: netlist logic
 
@@ -56,6 +56,22 @@ sim-%: netlist logic
 	signoff sim $(CONFIG) $* --corner tt
 
 channel: sim-channel
+
+# CROSSINGS
+# Outside CI. Block benches and the channel at the crossings of the corners, and pore cases at
+# the three corners, each printed to build/crossings/*.log.
+CROSSINGS := fast_hot_low,slow_cold_high,typical_rc_wcs,typical_rc_bcs
+PORE_CASES := $(patsubst tests/cases/%.param,%,$(wildcard tests/cases/pore_range_*.param))
+CROSS := signoff sim runs/crossings.toml --samples 0 -j 8
+
+build/crossings/%.sp: tests/cases/%.param benches/channel.sp
+	@mkdir -p build/crossings
+	awk -v case=$< '/^\.param (base0|cpore0|rs0|dvcm0|release|tblk)=/ { if (!done) { while ((getline line < case) > 0) print line; done = 1 } next } { print }' benches/channel.sp > $@
+
+crossings: netlist logic $(PORE_CASES:%=build/crossings/%.sp)
+	$(CROSS) --out build/crossings/blocks --corner $(CROSSINGS) tia ota comparator dac noise startup 2>&1 | tee build/crossings/blocks.log
+	$(CROSS) --out build/crossings/channel --corner $(CROSSINGS) channel 2>&1 | tee build/crossings/channel.log
+	$(CROSS) --out build/crossings/pores --corner tt,slow_cold,fast_hot $(PORE_CASES) 2>&1 | tee build/crossings/pores.log
 
 signoff: netlist logic
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -5,6 +5,7 @@ import sys
 import numpy as np
 
 CHANNELS = {0: "1", 1: "30", 2: "60"}
+LANES = {0: "lane0", 1: "lane1", 2: "lane2"}
 BLOCKADE_NA_PER_V = 1.0
 FIRST_DECISION_CHANNELS = (1, 2)
 
@@ -57,7 +58,7 @@ def code_at(waves, channel, moment, threshold):
     return sum(int(bit) << i for i, bit in enumerate(bits))
 
 
-def figures(waves):
+def figures(waves, names=CHANNELS, first_decisions=FIRST_DECISION_CHANNELS):
     time = waves["time"]
     vdd = float(np.max(waves["clk"]))
     half = 0.5 * vdd
@@ -66,17 +67,19 @@ def figures(waves):
     if len(edges) < 3:
         raise WaveformError("fewer than three clock edges")
     period = float(np.median(np.diff(edges)))
+    # A search cut short by a second reset counts from the last release.
     releases = crossings(time, waves["rst_n"], half)
-    if len(releases) != 1:
-        raise WaveformError("reset is not released exactly once")
-    release = releases[0]
+    if len(releases) == 0:
+        raise WaveformError("reset is never released")
+    release = releases[-1]
 
     result = {}
     done = {}
-    for channel, baseline in CHANNELS.items():
+    for channel, name in names.items():
         rises = crossings(time, waves[f"done{channel}"], half)
+        rises = rises[rises > release]
         if len(rises) == 0:
-            raise WaveformError(f"the {baseline} nA channel never finishes")
+            raise WaveformError(f"channel {name} never finishes")
         done[channel] = rises[0]
     result["cal_clocks"] = max(math.ceil((moment - release) / period - 1e-6) for moment in done.values())
 
@@ -85,7 +88,7 @@ def figures(waves):
         raise WaveformError("the blockade step is missing")
     step = steps[0]
     settled = max(done.values()) + period
-    if settled + 2 * period > step or settled > step - 2 * period:
+    if settled + 2 * period > step:
         raise WaveformError("the blockade step comes before the code has settled")
 
     before = window_mean(time, waves["vout2"], step - 2 * period, step)
@@ -99,30 +102,37 @@ def figures(waves):
     if gain <= 0:
         raise WaveformError("the output moves against the blockade")
 
-    for channel, baseline in CHANNELS.items():
+    for channel, name in names.items():
         drop = window_mean(time, waves[f"iin{channel}"] - waves[f"vout{channel}"], settled, settled + 2 * period)
-        result[f"residual_{baseline}"] = drop / gain * 1e9
+        result[f"residual_{name}"] = drop / gain * 1e9
 
     result["idd_ua"] = max(
-        -window_mean(time, waves[f"vdd{channel}"], settled, settled + 2 * period) * 1e6 for channel in CHANNELS)
+        -window_mean(time, waves[f"vdd{channel}"], settled, settled + 2 * period) * 1e6 for channel in names)
 
-    for channel in FIRST_DECISION_CHANNELS:
+    for channel in first_decisions:
         codes_after = [code_at(waves, channel, moment + 0.25 * period, half) for moment in edges
                        if moment > release]
         changes = [code for code in codes_after if code != 64]
         if not changes:
-            raise WaveformError(f"the {CHANNELS[channel]} nA channel never leaves code 64")
-        result[f"first_code_{CHANNELS[channel]}"] = changes[0]
-        result[f"final_code_{CHANNELS[channel]}"] = code_at(waves, channel, settled, half)
+            raise WaveformError(f"channel {names[channel]} never leaves code 64")
+        result[f"first_code_{names[channel]}"] = changes[0]
+    for channel, name in names.items():
+        result[f"final_code_{name}"] = code_at(waves, channel, settled, half)
 
     result["vout_reset_60"] = window_mean(time, waves["vout2"], release - 0.5 * period, release)
     return result
 
 
-def main():
+def main(arguments):
+    # --lanes names the figures by lane, for pore cases other than 1, 30 and 60 nA.
+    if arguments not in ([], ["--lanes"]):
+        print("usage: channel.py [--lanes]", file=sys.stderr)
+        return 2
+    lanes = arguments == ["--lanes"]
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        result = figures(read_waveforms(os.path.join(folder, "channel.dat")))
+        waves = read_waveforms(os.path.join(folder, "channel.dat"))
+        result = figures(waves, LANES, ()) if lanes else figures(waves)
     except (WaveformError, KeyError) as error:
         print(f"channel.py: {error}", file=sys.stderr)
         return 1
@@ -132,4 +142,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

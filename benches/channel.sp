@@ -8,27 +8,40 @@ Segnull channel: calibration at 1, 30 and 60 nA and a 6 nA blockade step
 .param vcm=0.35
 .option method=gear reltol=1e-4
 
+* LANES AND RESET
+* Baseline, membrane capacitance, series resistance and VCM offset of each lane, then the reset
+* waveform and the blockade. The crossing runs write their own cases over this block.
+.param base0=1n base1=30n base2=60n
+.param cpore0=10p cpore1=10p cpore2=10p
+.param rs0=5k rs1=5k rs2=5k
+.param dvcm0=0 dvcm1=0 dvcm2=0
+.param release=22u reassert=400u rerelease=410u
+.param tblk=170u tstop=220u
+
+.csparam tstop={tstop}
+
 * CLOCK AND RESET
+* RST_N can be asserted again and released once more, for a search that is cut short.
 Vclk clk 0 pulse(0 {vdd} 5u 5n 5n 4.995u 10u)
-Vrst rst_n 0 pwl(0 0 22u 0 22.005u {vdd})
+Vrst rst_n 0 pwl(0 0 {release} 0 {release+5n} {vdd} {reassert} {vdd} {reassert+5n} 0 {rerelease} 0 {rerelease+5n} {vdd})
 
 * DIGITAL SUPPLY FOR THE BIT BUFFERS
 Vdig vdig_src 0 {vdd}
 Rdig vdig_src vdig 1
 
-* BLOCKADE STEP, 1 nA per volt of blk, on the 60 nA pore
-Vblk blk 0 pwl(0 0 170u 0 170.1u 6)
+* BLOCKADE STEP, 1 nA per volt of blk, on lane 2
+Vblk blk 0 pwl(0 0 {tblk} 0 {tblk+0.1u} 6)
 
-* CHANNEL 0: 1 nA BASELINE
+* LANE 0, 1 NA BY DEFAULT
 Vdd0 vdd0_src 0 {vdd}
 Rdd0 vdd0_src vdd0 1
-Vcm0 vcm0_src 0 {vcm}
+Vcm0 vcm0_src 0 {vcm+dvcm0}
 Rcm0 vcm0_src vcm0 100
 Rclk0 clk clk0 100
-Vel0 el0 0 {vcm+0.1}
-Rs0 el0 pore0 5k
-Rpore0 pore0 iin0 100meg
-Cpore0 pore0 iin0 10p
+Vel0 el0 0 {vcm+dvcm0+0.1}
+Rs0 el0 pore0 {rs0}
+Rpore0 pore0 iin0 {0.1/base0-rs0}
+Cpore0 pore0 iin0 {cpore0}
 Cext0 vout0 0 1p
 xch0 iin0 vout0 vcm0 clk0 cmp0 b0_0 b0_1 b0_2 b0_3 b0_4 b0_5 b0_6 done0 vdd0 0 segnull
 xbuf0_0 b0_0 b0_0_d vdig 0 sg13g2_buf_1
@@ -40,16 +53,16 @@ xbuf0_5 b0_5 b0_5_d vdig 0 sg13g2_buf_1
 xbuf0_6 b0_6 b0_6_d vdig 0 sg13g2_buf_1
 xbuf0_done done0 done0_d vdig 0 sg13g2_buf_1
 
-* CHANNEL 1: 30 nA BASELINE
+* LANE 1, 30 NA BY DEFAULT
 Vdd1 vdd1_src 0 {vdd}
 Rdd1 vdd1_src vdd1 1
-Vcm1 vcm1_src 0 {vcm}
+Vcm1 vcm1_src 0 {vcm+dvcm1}
 Rcm1 vcm1_src vcm1 100
 Rclk1 clk clk1 100
-Vel1 el1 0 {vcm+0.1}
-Rs1 el1 pore1 5k
-Rpore1 pore1 iin1 3.3333meg
-Cpore1 pore1 iin1 10p
+Vel1 el1 0 {vcm+dvcm1+0.1}
+Rs1 el1 pore1 {rs1}
+Rpore1 pore1 iin1 {0.1/base1-rs1}
+Cpore1 pore1 iin1 {cpore1}
 Cext1 vout1 0 1p
 xch1 iin1 vout1 vcm1 clk1 cmp1 b1_0 b1_1 b1_2 b1_3 b1_4 b1_5 b1_6 done1 vdd1 0 segnull
 xbuf1_0 b1_0 b1_0_d vdig 0 sg13g2_buf_1
@@ -61,16 +74,16 @@ xbuf1_5 b1_5 b1_5_d vdig 0 sg13g2_buf_1
 xbuf1_6 b1_6 b1_6_d vdig 0 sg13g2_buf_1
 xbuf1_done done1 done1_d vdig 0 sg13g2_buf_1
 
-* CHANNEL 2: 60 nA BASELINE
+* LANE 2, 60 NA BY DEFAULT
 Vdd2 vdd2_src 0 {vdd}
 Rdd2 vdd2_src vdd2 1
-Vcm2 vcm2_src 0 {vcm}
+Vcm2 vcm2_src 0 {vcm+dvcm2}
 Rcm2 vcm2_src vcm2 100
 Rclk2 clk clk2 100
-Vel2 el2 0 {vcm+0.1}
-Rs2 el2 pore2 5k
-Rpore2 pore2 iin2 1.6667meg
-Cpore2 pore2 iin2 10p
+Vel2 el2 0 {vcm+dvcm2+0.1}
+Rs2 el2 pore2 {rs2}
+Rpore2 pore2 iin2 {0.1/base2-rs2}
+Cpore2 pore2 iin2 {cpore2}
 Cext2 vout2 0 1p
 xch2 iin2 vout2 vcm2 clk2 cmp2 b2_0 b2_1 b2_2 b2_3 b2_4 b2_5 b2_6 done2 vdd2 0 segnull
 xbuf2_0 b2_0 b2_0_d vdig 0 sg13g2_buf_1
@@ -98,15 +111,15 @@ aout [d_done2 d_b2_6 d_b2_5 d_b2_4 d_b2_3 d_b2_2 d_b2_1 d_b2_0 d_done1 d_b1_6 d_
 set num_threads=1
 
 * CALIBRATION AND BLOCKADE
-save v(xch2.nbias) v(clk) v(rst_n) v(blk) v(vout0) v(iin0) v(done0) v(vout1) v(iin1) v(done1) v(vout2) v(iin2) v(done2) v(b1_0) v(b1_1) v(b1_2) v(b1_3) v(b1_4) v(b1_5) v(b1_6) v(b2_0) v(b2_1) v(b2_2) v(b2_3) v(b2_4) v(b2_5) v(b2_6) i(vdd0) i(vdd1) i(vdd2)
+save v(xch2.nbias) v(clk) v(rst_n) v(blk) v(vout0) v(iin0) v(done0) v(b0_0) v(b0_1) v(b0_2) v(b0_3) v(b0_4) v(b0_5) v(b0_6) v(vout1) v(iin1) v(done1) v(vout2) v(iin2) v(done2) v(b1_0) v(b1_1) v(b1_2) v(b1_3) v(b1_4) v(b1_5) v(b1_6) v(b2_0) v(b2_1) v(b2_2) v(b2_3) v(b2_4) v(b2_5) v(b2_6) i(vdd0) i(vdd1) i(vdd2)
 * Icarus runs once in a session, so the operating point is read from the first point of the transient.
-tran 0.5u 220u
+tran 0.5u $&tstop
 set wr_singlescale
 set wr_vecnames
 let op_vout_60 = v(vout2)[0]
 let op_nbias = v(xch2.nbias)[0]
 echo "op_vout_60 = $&op_vout_60"
 echo "op_nbias = $&op_nbias"
-wrdata channel.dat v(clk) v(rst_n) v(blk) v(vout0) v(iin0) v(done0) v(vout1) v(iin1) v(done1) v(vout2) v(iin2) v(done2) v(b1_0) v(b1_1) v(b1_2) v(b1_3) v(b1_4) v(b1_5) v(b1_6) v(b2_0) v(b2_1) v(b2_2) v(b2_3) v(b2_4) v(b2_5) v(b2_6) i(vdd0) i(vdd1) i(vdd2)
+wrdata channel.dat v(clk) v(rst_n) v(blk) v(vout0) v(iin0) v(done0) v(b0_0) v(b0_1) v(b0_2) v(b0_3) v(b0_4) v(b0_5) v(b0_6) v(vout1) v(iin1) v(done1) v(vout2) v(iin2) v(done2) v(b1_0) v(b1_1) v(b1_2) v(b1_3) v(b1_4) v(b1_5) v(b1_6) v(b2_0) v(b2_1) v(b2_2) v(b2_3) v(b2_4) v(b2_5) v(b2_6) i(vdd0) i(vdd1) i(vdd2)
 .endc
 .end

@@ -7,7 +7,7 @@ Segnull comparator: decisions at 0.5 mV, static threshold and threshold in place
 .param vcm=0.35
 .param rpore=3.3283meg  $ 30 nA with 0.1 V across the pore and Rs
 .param base=0 rate=0 amp=0
-.param start0=30n rate0=0 start1=30n rate1=0
+.param start0=0 rate0=0 start1=0 rate1=0
 
 * SUPPLIES AND CLOCK
 VDD vdd 0 {vdd}
@@ -27,6 +27,11 @@ RINP inps inp 100
 XCMP inp inn clk out vdd 0 comparator
 XLOAD load out vddl 0 sg13g2_buf_1
 
+* CODE 40, DONE HIGH
+* the code of a 30 nA baseline, as the bit buffers would hold it
+RCODEH vdda code_hi 100
+RCODEL code_lo 0 100
+
 * IN PLACE, NO EXTERNAL LOAD
 VCM0 cms0 0 {vcm}
 RCM0 cms0 vcm0 100
@@ -34,10 +39,12 @@ VEL0 el0 0 {vcm + 0.1}
 RS0 el0 pore0 5k
 RP0 pore0 iin0 {rpore}
 CP0 pore0 iin0 10p
-* the bench sink stands in for the DAC
+* The ramp is the stimulus of the threshold search, on top of the residual that the DAC leaves.
 BSINK0 iin0 0 I = {start0} + {rate0} * time
-IB0 ibias0 0 2u
-XTIA0 iin0 vout0 vcm0 ibias0 vdda 0 tia
+XBIAS0 iota0 nbias0 ncas0 vdda 0 bias
+VDAC0 iin0 dac0 0
+XDAC0 dac0 vcm0 nbias0 ncas0 code_lo code_lo code_lo code_hi code_lo code_hi code_lo code_hi vdda 0 dac
+XTIA0 iin0 vout0 vcm0 iota0 vdda 0 tia
 XREF0 vcm0 vcmf0 0 vcmf
 XCMP0 vout0 vcmf0 clk cmp0 vdda 0 comparator
 XLOAD0 load0 cmp0 vddl 0 sg13g2_buf_1
@@ -50,8 +57,10 @@ RS1 el1 pore1 5k
 RP1 pore1 iin1 {rpore}
 CP1 pore1 iin1 10p
 BSINK1 iin1 0 I = {start1} + {rate1} * time
-IB1 ibias1 0 2u
-XTIA1 iin1 vout1 vcm1 ibias1 vdda 0 tia
+XBIAS1 iota1 nbias1 ncas1 vdda 0 bias
+VDAC1 iin1 dac1 0
+XDAC1 dac1 vcm1 nbias1 ncas1 code_lo code_lo code_lo code_hi code_lo code_hi code_lo code_hi vdda 0 dac
+XTIA1 iin1 vout1 vcm1 iota1 vdda 0 tia
 XREF1 vcm1 vcmf1 0 vcmf
 XCMP1 vout1 vcmf1 clk cmp1 vdda 0 comparator
 XLOAD1 load1 cmp1 vddl 0 sg13g2_buf_1
@@ -82,6 +91,14 @@ if bad > 0
   quit 1
 end
 set vddvalue = "$&vddv"
+
+* The ramps start 3 nA above the residual that the pore and the DAC leave at this corner.
+let start0 = (v(el0) - v(pore0)) / 5k - i(vdac0) - 3n
+let start1 = (v(el1) - v(pore1)) / 5k - i(vdac1) - 3n
+let residual_na = (start0 + 3n) * 1e9
+echo "cmp_residual_na = $&residual_na"
+set start0 = "$&start0"
+set start1 = "$&start1"
 save v(clk) v(out) v(inp) v(inn) i(vdd) v(cmp0) v(vout0) v(vcmf0) v(cmp1) v(vout1) v(vcmf1)
 
 * THRESHOLD SEARCH
@@ -90,8 +107,6 @@ save v(clk) v(out) v(inp) v(inn) i(vdd) v(cmp0) v(vout0) v(vcmf0) v(cmp1) v(vout
 * mean of the settled input differences 50 ns before the last low and the first high decision.
 set sbase = -10m
 set srate = 50
-set start0 = 27n
-set start1 = 27n
 set irate = 15u
 set ncycles = 40
 foreach pass 1 2

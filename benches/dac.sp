@@ -1,11 +1,14 @@
 Segnull DAC transfer over every code, on-chip bias
 
+.include $ROOT/spice/tia.spice
+
 * BIAS AND DAC
 xbias iota nbias ncas vdd 0 bias
 xdac iin dump nbias ncas b0 b1 b2 b3 b4 b5 b6 done vdddac 0 dac
 
-* OTA reference load, sized as the OTA's own diode
-xload iota iota vdd vdd sg13_lv_pmos w=4u l=2u
+* The TIA loads IOTA, its summing node left to the feedback alone.
+xtia sum out vcm iota vdd 0 tia
+vcm vcm 0 0.35
 
 * SUPPLY AND HELD NODES
 vdd vdd 0 {vdd}

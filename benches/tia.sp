@@ -9,16 +9,21 @@ vss vss 0 0
 vcm_src vcm_src 0 0.35
 rvcm vcm_src vcm 1k
 
+* CODE 1, DONE HIGH
+* the code that a 1 nA baseline calibrates to, as the bit buffers would hold it
+rcode_hi vdd code_hi 100
+rcode_lo code_lo vss 100
+
 * CLOSED LOOP
-* Pore at a 1 nA baseline. cdac stands in for the DAC's output capacitance on IIN.
+* Pore at a 1 nA baseline
 vel el vcm_src 0.1
 rs el pore 5k
 rpore pore iin 100meg
 cpore pore iin 10p
-cdac iin 0 1p
 itest iin 0 dc 0 ac 1
-ibias ibias vss 2u
-xtia iin vout vcm ibias vdd vss tia
+xbias iota nbias ncas vdd vss bias
+xdac iin vcm nbias ncas code_hi code_lo code_lo code_lo code_lo code_lo code_lo code_hi vdd vss dac
+xtia iin vout vcm iota vdd vss tia
 * 1 pF external load and the comparator, held in its reset phase
 cext vout 0 1p
 xvcmf vcm vcmf vss vcmf
@@ -30,9 +35,9 @@ rvcm_l vcm_src vcm_l 1k
 rs_l el pore_l 5k
 rpore_l pore_l iin_l 100meg
 cpore_l pore_l iin_l 10p
-cdac_l iin_l 0 1p
-ibias_l ibias_l vss 2u
-xloop iin_l x fb vcm_l ibias_l vdd vss tia_open
+xbias_l iota_l nbias_l ncas_l vdd vss bias
+xdac_l iin_l vcm_l nbias_l ncas_l code_hi code_lo code_lo code_lo code_lo code_lo code_lo code_hi vdd vss dac
+xloop iin_l x fb vcm_l iota_l vdd vss tia_open
 vprobe x fb dc 0 ac 0
 iprobe 0 x dc 0 ac 0
 cext_l x 0 1p

@@ -1,7 +1,7 @@
 * COMPARATOR REFERENCE FILTER
 .subckt vcmf VCM VCMF VSS
 
-* 100 kohm, 74 squares of rhigh
+* about 92 kohm, 68 squares of rhigh
 xr VCM VCMF VSS rhigh w=0.5e-6 l=34e-6 m=1 b=0
 
 * 0.6 pF

@@ -15,11 +15,14 @@ RF = 5e6
 
 
 def synthetic(residuals=(0.5e-9, 2e-9, -1.5e-9), done_at=(130e-6, 130e-6, 130e-6), supply=(30e-6, 31e-6, 32e-6),
-              codes=((64, 32, 41), (64, 96, 80)), blockade=6e-9):
+              codes=((64, 32, 1), (64, 32, 41), (64, 96, 80)), blockade=6e-9, reset_low=((0, 22e-6),)):
     time = np.linspace(0, 220e-6, 44001)
     waves = {"time": time}
     waves["clk"] = np.where(((time - 5e-6) % PERIOD < PERIOD / 2) & (time >= 5e-6), VDD, 0.0)
-    waves["rst_n"] = np.where(time > 22e-6, VDD, 0.0)
+    low = np.zeros_like(time, dtype=bool)
+    for start, stop in reset_low:
+        low |= (time >= start) & (time <= stop)
+    waves["rst_n"] = np.where(low, 0.0, VDD)
     waves["blk"] = np.where(time > 170e-6, blockade * 1e9, 0.0)
     for index in range(3):
         waves[f"iin{index}"] = np.full_like(time, 0.35)
@@ -27,7 +30,7 @@ def synthetic(residuals=(0.5e-9, 2e-9, -1.5e-9), done_at=(130e-6, 130e-6, 130e-6
         waves[f"done{index}"] = np.where(time > done_at[index], VDD, 0.0)
         waves[f"vdd{index}"] = np.full_like(time, -supply[index])
     waves["vout2"] = waves["vout2"] + np.where(time > 170e-6, blockade * RF, 0.0)
-    for index, (reset_code, first_code, final_code) in zip((1, 2), codes):
+    for index, (reset_code, first_code, final_code) in enumerate(codes):
         code = np.where(time < 50e-6, reset_code, np.where(time < 60e-6, first_code, final_code))
         for bit in range(7):
             waves[f"b{index}_{bit}"] = np.where((code >> bit) & 1, VDD, 0.0)
@@ -53,7 +56,29 @@ def test_known_answer():
     assert result["idd_ua"] == pytest.approx(32.0, rel=1e-3)
     assert result["first_code_30"] == 32
     assert result["first_code_60"] == 96
+    assert result["final_code_1"] == 1
     assert result["final_code_60"] == 80
+
+
+def test_second_reset_counts_from_last_release():
+    # Reset again from 55 to 62 us. The synthetic code is final from 60 us, so the first code seen
+    # after the last release is the final one.
+    result = channel.figures(synthetic(reset_low=((0, 22e-6), (55e-6, 62e-6))))
+    assert result["cal_clocks"] == 7
+    assert result["first_code_30"] == 41
+    assert result["first_code_60"] == 80
+
+
+def test_lanes_are_named_by_index():
+    result = channel.figures(synthetic(), channel.LANES, ())
+    assert result["residual_lane1"] == pytest.approx(2.0, abs=1e-3)
+    assert result["final_code_lane2"] == 80
+    assert not any(name.startswith("first_code") for name in result)
+
+
+def test_done_before_last_release_does_not_count():
+    with pytest.raises(channel.WaveformError):
+        channel.figures(synthetic(done_at=(130e-6, 130e-6, 130e-6), reset_low=((0, 22e-6), (135e-6, 140e-6))))
 
 
 def test_worst_clocks_and_supply_in_both_orders():
@@ -77,7 +102,7 @@ def test_unfinished_channel_fails():
 
 def test_missing_file_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert channel.main() == 1
+    assert channel.main([]) == 1
     assert "=" not in capsys.readouterr().out
 
 
@@ -87,7 +112,12 @@ def test_garbled_file_fails(tmp_path, monkeypatch, capsys):
     lines[500] = lines[500].replace("e-", "x-", 1)
     (tmp_path / "channel.dat").write_text("\n".join(lines) + "\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert channel.main() == 1
+    assert channel.main([]) == 1
+    assert "=" not in capsys.readouterr().out
+
+
+def test_unknown_argument_fails(capsys):
+    assert channel.main(["--lane"]) == 2
     assert "=" not in capsys.readouterr().out
 
 
