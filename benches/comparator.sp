@@ -92,23 +92,23 @@ if bad > 0
 end
 set vddvalue = "$&vddv"
 
-* The ramps start 3 nA above the residual that the pore and the DAC leave at this corner.
-let start0 = (v(el0) - v(pore0)) / 5k - i(vdac0) - 3n
-let start1 = (v(el1) - v(pore1)) / 5k - i(vdac1) - 3n
-let residual_na = (start0 + 3n) * 1e9
+* The ramps start 1.5 nA above the residual that the pore and the DAC leave at this corner.
+let start0 = (v(el0) - v(pore0)) / 5k - i(vdac0) - 1.5n
+let start1 = (v(el1) - v(pore1)) / 5k - i(vdac1) - 1.5n
+let residual_na = (start0 + 1.5n) * 1e9
 echo "cmp_residual_na = $&residual_na"
 set start0 = "$&start0"
 set start1 = "$&start1"
 save v(clk) v(out) v(inp) v(inn) i(vdd) v(cmp0) v(vout0) v(vcmf0) v(cmp1) v(vout1) v(vcmf1)
 
 * THRESHOLD SEARCH
-* Two ramps: a coarse one of 0.5 mV (0.15 nA) a cycle, then a fine one of 0.05 mV (0.01 nA) a cycle
+* Two ramps: a coarse one of 1 mV (0.15 nA) a cycle, then a fine one of 0.07 mV (0.01 nA) a cycle
 * about the first flip. Each comparator is read 4 us after its rising edge, and its threshold is the
 * mean of the settled input differences 50 ns before the last low and the first high decision.
 set sbase = -10m
-set srate = 50
+set srate = 100
 set irate = 15u
-set ncycles = 40
+set ncycles = 20
 foreach pass 1 2
   alterparam base = $sbase
   alterparam rate = $srate
@@ -160,15 +160,15 @@ foreach pass 1 2
       set rf_$ch = "$&span"
     end
   end
-  let sbase = $thr_s - 0.6m
-  let start0 = $start0 + $irate * $tflip_a - 0.15n
-  let start1 = $start1 + $irate * $tflip_b - 0.15n
+  let sbase = $thr_s - 0.7m
+  let start0 = $start0 + $irate * $tflip_a - 0.17n
+  let start1 = $start1 + $irate * $tflip_b - 0.17n
   set sbase = "$&sbase"
   set start0 = "$&start0"
   set start1 = "$&start1"
-  set srate = 5
+  set srate = 7
   set irate = 1u
-  set ncycles = 30
+  set ncycles = 20
 end
 if $rf_a < 1e6
   echo "error: transimpedance of the unloaded copy not measured"

@@ -105,3 +105,18 @@ Icarus consumed by the operating point
 Ten minutes for one corner
    A transient step of 20 ns also capped the internal step at 20 ns. With 0.5 us the step follows the
    circuit, and a corner takes about six minutes at tt.
+
+Testbenches on the bias cell
+----------------------------
+
+OTA testbench three minutes a corner
+   With the bias cell, the comparator and a second TIA at reset in the deck, every operating point
+   of the output-floor walk restarted with gmin stepping. Walking in 5 mV steps took 2 min 53 s at
+   tt. The walk keeps its 10 mV steps and prints the last level that still held, so the reset
+   margin that the bench prints is low by up to 10 mV, never high.
+
+Comparator testbench twelve minutes a corner
+   The two in-place copies carry the real DAC at code 40, and 127 long unit devices each made the
+   805 us of transient cost 12 CPU-minutes at tt. The coarse ramp now starts 1.5 nA above the
+   residual that the operating point shows, so both ramps need only 20 cycles. The bench takes
+   6.7 minutes, and the thresholds moved by less than 0.003 mV.
