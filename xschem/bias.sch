@@ -10,40 +10,52 @@ C {opin.sym} -600 -760 0 0 {name=p3 lab=NCAS}
 C {iopin.sym} -600 -740 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -600 -720 0 0 {name=p5 lab=VSS}
 T {beta multiplier} -100 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MP1 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MP1 l=4u w=4u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -270 0 0 {name=l6 lab=NG}
-C {lab_pin.sym} 20 -330 0 0 {name=l7 lab=VDD}
+C {lab_pin.sym} 20 -330 0 0 {name=l7 lab=PS1}
 C {lab_pin.sym} -20 -300 0 0 {name=l8 lab=PG}
 C {lab_pin.sym} 20 -300 0 0 {name=l9 lab=VDD}
-T {mirror, long L against VDD} 40 -345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=MP2 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mirror, long L against VDD
+four units of 4/4 on rhigh, matched to MP2} 40 -345 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 20 -400 0 0 {name=RD1 w=0.5u l=147u model=rhigh body=VDD spiceprefix=X b=0 m=4}
+C {lab_pin.sym} 20 -430 0 0 {name=l64 lab=VDD}
+C {lab_pin.sym} 20 -370 0 0 {name=l65 lab=PS1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=MP2 l=4u w=4u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -270 0 0 {name=l10 lab=PG}
-C {lab_pin.sym} 220 -330 0 0 {name=l11 lab=VDD}
+C {lab_pin.sym} 220 -330 0 0 {name=l11 lab=PS2}
 C {lab_pin.sym} 180 -300 0 0 {name=l12 lab=PG}
 C {lab_pin.sym} 220 -300 0 0 {name=l13 lab=VDD}
-T {matched to MP1} 240 -345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {matched to MP1
+about 0.25 V on its rhigh at 0.6 uA a unit, so its own
+flicker and thermal noise reach NBIAS divided by 1 + gm R} 240 -345 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 220 -400 0 0 {name=RD2 w=0.5u l=147u model=rhigh body=VDD spiceprefix=X b=0 m=4}
+C {lab_pin.sym} 220 -430 0 0 {name=l66 lab=VDD}
+C {lab_pin.sym} 220 -370 0 0 {name=l67 lab=PS2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 l=2u w=10u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l14 lab=NG}
 C {lab_pin.sym} 20 30 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} -20 0 0 0 {name=l16 lab=NG}
 C {lab_pin.sym} 20 0 0 0 {name=l17 lab=VSS}
-T {core, near weak inversion at 0.7 uA} 40 -45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MN2 l=2u w=10u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+T {core, near weak inversion at 2.6 uA
+four times the first cut to halve its noise at NBIAS} 40 -45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MN2 l=2u w=10u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l18 lab=PG}
 C {lab_pin.sym} 220 30 0 0 {name=l19 lab=NR0}
 C {lab_pin.sym} 180 0 0 0 {name=l20 lab=NG}
 C {lab_pin.sym} 220 0 0 0 {name=l21 lab=VSS}
-T {8 copies of MN1
+T {8 times MN1
 the resistor takes the difference} 240 -45 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 100 0 0 {name=R1 w=0.5u l=70u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 100 0 0 {name=R1 w=0.5u l=63u model=rppd body=VSS spiceprefix=X b=0 m=4}
 C {lab_pin.sym} 400 70 0 0 {name=l22 lab=NR0}
 C {lab_pin.sym} 400 130 0 0 {name=l23 lab=NR1}
 T {rppd, three segments
-sets the core current} 420 55 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 500 100 0 0 {name=R2 w=0.5u l=70u model=rppd body=VSS spiceprefix=X b=0 m=1}
+sets the core current
+63 um puts back the current that the
+rhigh degeneration took from the core} 420 55 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 100 0 0 {name=R2 w=0.5u l=63u model=rppd body=VSS spiceprefix=X b=0 m=4}
 C {lab_pin.sym} 500 70 0 0 {name=l24 lab=NR1}
 C {lab_pin.sym} 500 130 0 0 {name=l25 lab=NR2}
-C {sg13g2_pr/rppd.sym} 600 100 0 0 {name=R3 w=0.5u l=70u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 100 0 0 {name=R3 w=0.5u l=63u model=rppd body=VSS spiceprefix=X b=0 m=4}
 C {lab_pin.sym} 600 70 0 0 {name=l26 lab=NR2}
 C {lab_pin.sym} 600 130 0 0 {name=l27 lab=VSS}
 T {OTA reference sink} 700 -450 0 0 0.2 0.2 {}
@@ -52,30 +64,40 @@ C {lab_pin.sym} 820 -30 0 0 {name=l28 lab=IOTA}
 C {lab_pin.sym} 820 30 0 0 {name=l29 lab=VSS}
 C {lab_pin.sym} 780 0 0 0 {name=l30 lab=NG}
 C {lab_pin.sym} 820 0 0 0 {name=l31 lab=VSS}
-T {two copies of MN1
+T {half of MN1
 2 uA at the OTA diode voltage} 840 -45 0 0 0.2 0.2 {}
 T {DAC gate line} 1100 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=MP3 l=4u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=MP3 l=4u w=4u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -270 0 0 {name=l32 lab=NBIAS}
-C {lab_pin.sym} 1220 -330 0 0 {name=l33 lab=VDD}
+C {lab_pin.sym} 1220 -330 0 0 {name=l33 lab=PS3}
 C {lab_pin.sym} 1180 -300 0 0 {name=l34 lab=PG}
 C {lab_pin.sym} 1220 -300 0 0 {name=l35 lab=VDD}
-T {0.53 uA into the reference} 1240 -345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MREF l=4u w=15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4 uA into the reference, 1.5 times MP2
+six units like MP2, so the ratio is set by rhigh} 1240 -345 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1220 -400 0 0 {name=RD3 w=0.5u l=147u model=rhigh body=VDD spiceprefix=X b=0 m=6}
+C {lab_pin.sym} 1220 -430 0 0 {name=l68 lab=VDD}
+C {lab_pin.sym} 1220 -370 0 0 {name=l69 lab=PS3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MREF l=4u w=15u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l36 lab=NBIAS}
 C {lab_pin.sym} 1220 30 0 0 {name=l37 lab=VSS}
 C {lab_pin.sym} 1180 0 0 0 {name=l38 lab=NBIAS}
 C {lab_pin.sym} 1220 0 0 0 {name=l39 lab=VSS}
 T {short dense reference
 W tuned for a 0.75 nA unit
-its gm settles the unit gates} 1240 -45 0 0 0.2 0.2 {}
+its gm settles the unit gates
+eight copies at eight times the current
+keep the density and cut its shot noise at IIN} 1240 -45 0 0 0.2 0.2 {}
 T {cascode line} 1500 -450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -300 0 0 {name=MP4 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -270 0 0 {name=l40 lab=NCAS}
-C {lab_pin.sym} 1620 -330 0 0 {name=l41 lab=VDD}
+C {lab_pin.sym} 1620 -330 0 0 {name=l41 lab=PS4}
 C {lab_pin.sym} 1580 -300 0 0 {name=l42 lab=PG}
 C {lab_pin.sym} 1620 -300 0 0 {name=l43 lab=VDD}
-T {0.2 uA} 1640 -345 0 0 0.2 0.2 {}
+T {0.2 uA
+long rhigh holds it there now that PG sits lower} 1640 -345 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1620 -400 0 0 {name=RD4 w=0.5u l=440u model=rhigh body=VDD spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1620 -430 0 0 {name=l70 lab=VDD}
+C {lab_pin.sym} 1620 -370 0 0 {name=l71 lab=PS4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MCAS l=5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 0 {name=l44 lab=NCAS}
 C {lab_pin.sym} 1620 30 0 0 {name=l45 lab=VSS}
