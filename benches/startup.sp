@@ -20,6 +20,25 @@ vtramp tramp 0 10u
 bsup vsup 0 v = {vdd} * max(v(live), min(time / v(tramp), 1))
 rsup vsup vdd 1
 
+* DEAD-STATE COPY
+* A second copy on a supply held at vdd starts with its beta multiplier at zero current and
+* SX low, so the start-up has to charge SX through its weak pull-up before it can act.
+xbias_dead iota_dead nbias_dead ncas_dead vdd_dead 0 bias
+xdac_dead iin_dead dump_dead nbias_dead ncas_dead bits_dead bits_dead bits_dead bits_dead
++ bits_dead bits_dead bits_dead bits_dead vdd_dead 0 dac
+rbits_dead vdd_dead bits_dead 100
+viin_dead iin_dead 0 0.35
+vdump_dead dump_dead 0 0.35
+viota_dead ibias_dead iota_dead 0
+xota_dead vcm vcm oout_dead ibias_dead vdd_dead 0 ota
+cout_dead oout_dead 0 1p
+vsup_dead vsup_dead 0 {vdd}
+rsup_dead vsup_dead vdd_dead 1
+
+.ic v(xbias_dead.pg)={vdd} v(xbias_dead.ps1)={vdd} v(xbias_dead.ps2)={vdd}
++ v(xbias_dead.ps3)={vdd} v(xbias_dead.ps4)={vdd} v(xbias_dead.ng)=0 v(xbias_dead.nr0)=0
++ v(xbias_dead.nr1)=0 v(xbias_dead.nr2)=0 v(xbias_dead.sx)=0 v(nbias_dead)=0 v(ncas_dead)=0
+
 .option method=gear reltol=1e-4
 
 .control
@@ -62,8 +81,8 @@ foreach ramp 10e-6 1e-3
     let ready = (first_in - $ramp) * 1e6
     let last = length(time) - 1
     if outside[last] gt 0
-      echo "ERROR: ramp $ramp s: not within 1% of the live operating point at the end"
-      set ok = 0
+      echo "ramp $ramp s: not within 1% of the live operating point at the end"
+      let ready = ($stop - $ramp) * 1e6
     end
 
     * Drift over the last 100 us must stay well inside the band, so a slow creep fails.
@@ -72,8 +91,8 @@ foreach ramp 10e-6 1e-3
     let creep_fs = (vecmax(late * sink) - vecmin(late * sink + (1 - late))) / $fs_op
     echo "ramp $ramp s: ready after $&ready us, late drift nbias $&creep_nbias, full scale $&creep_fs"
     if (creep_nbias gt 0.002) or (creep_fs gt 0.002)
-      echo "ERROR: ramp $ramp s: still creeping"
-      set ok = 0
+      echo "ramp $ramp s: still creeping"
+      let ready = ($stop - $ramp) * 1e6
     end
 
     if ready gt $worst
@@ -82,6 +101,46 @@ foreach ramp 10e-6 1e-3
   end
 end
 
+* DEAD STATE AT FULL SUPPLY
+* Without uic the .ic nodes are held through the initial operating point and released at time
+* zero, so every other node starts consistent with the dead core and no step kicks it alive.
+if $ok = 1
+  alter vlive dc = 1
+  tran 0.1u 400u 0 0.5u
+
+  let err_nbias = abs(v(nbias_dead) / $nbias_op - 1)
+  let err_ncas = abs(v(ncas_dead) / $ncas_op - 1)
+  let err_iota = abs(i(viota_dead) / $iota_op - 1)
+  let sink = -i(viin_dead)
+  let err_fs = abs(sink / $fs_op - 1)
+  let outside = (err_nbias gt 0.01) + (err_ncas gt 0.01) + (err_iota gt 0.01) + (err_fs gt 0.01)
+  let last_out = vecmax((outside gt 0) * time)
+  let settled = time gt last_out
+  let ready = vecmin(settled * time + (1 - settled) * 400e-6) * 1e6
+  let first_ng = v(xbias_dead.ng)[0]
+  let first_pg = v(xbias_dead.pg)[0]
+  let first_fs = sink[0] * 1e9
+  let last = length(time) - 1
+  echo "dead start: ng $&first_ng V, pg $&first_pg V, full scale $&first_fs nA at time zero"
+  if outside[last] gt 0
+    echo "dead start: not within 1% of the live operating point after 400 us"
+    let ready = 400
+  end
+  let late = time gt 300e-6
+  let creep_fs = (vecmax(late * sink) - vecmin(late * sink + (1 - late))) / $fs_op
+  if creep_fs gt 0.002
+    echo "dead start: still creeping"
+    let ready = 400
+  end
+  echo "dead start: ready after $&ready us"
+  set dead_ready = "$&ready"
+  echo "dead_ready_us = $dead_ready"
+  if $dead_ready gt $worst
+    set worst = $dead_ready
+  end
+end
+
+* A case that never settles counts as the whole run, so the row fails instead of the bench.
 if $ok = 1
   echo "ready_us = $worst"
 end
