@@ -1,4 +1,4 @@
-Segnull bias and DAC start-up after a supply ramp
+Segnull bias and DAC start-up after a supply ramp and from a dead core
 
 * BIAS AND DAC AT FULL SCALE
 xbias iota nbias ncas vdd 0 bias
@@ -79,6 +79,7 @@ foreach ramp 10e-6 1e-3
     let settled = time gt last_out
     let first_in = vecmin(settled * time + (1 - settled) * $stop)
     let ready = (first_in - $ramp) * 1e6
+    * A case that never settles counts as the whole run, so the row fails and not the bench.
     let last = length(time) - 1
     if outside[last] gt 0
       echo "ramp $ramp s: not within 1% of the live operating point at the end"
@@ -140,7 +141,6 @@ if $ok = 1
   end
 end
 
-* A case that never settles counts as the whole run, so the row fails instead of the bench.
 if $ok = 1
   echo "ready_us = $worst"
 end

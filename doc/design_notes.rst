@@ -55,6 +55,56 @@ Unit drains too high
    The first NCAS diode put the unit drains at 0.30 V and left the cascodes almost no headroom. A
    0.5/5 um diode puts them at 0.16 to 0.22 V across the corners.
 
+Reference noise of 25 to 33 pA
+   The gate line carried 25 to 33 pA of the input-referred noise against 12 pA budgeted, so the
+   stretch row of 40 pA was missed at every corner. A .noise run with per-device output (a deck
+   outside CI, code 63 at fast_hot, 50 points a decade) put MP2 at 16 pA, MP3 at 13 pA and MREF at
+   9.5 pA, then MN1, the core's rppd and MP1 at 3 to 5 pA each. Flicker and channel noise of the
+   PMOS mirror and the shot noise of a 0.53 uA reference dominated. We kept the fix inside the
+   bias cell and added no switch. The attempts, all at fast_hot on the same deck:
+
+   - The reference branch (MP3, MREF) at four times the current, with the same MREF density, left
+     21.8 pA. PG itself was the noise.
+   - rhigh of 147 um (about 0.25 V) in the source of every PMOS of the mirror divides their own
+     noise by 1 + gm R. This left 13.7 pA, now from MN1, the rppd and MREF.
+   - The core at twice its current (every device and resistor doubled) left 8.9 pA.
+
+   The cell now has the core at four times the first cut (2.6 uA at tt), the reference at eight
+   times (4 uA) and the degenerated mirror. The noise testbench gives 37.5, 36.6 and 39.5 pA at tt,
+   slow_cold and fast_hot, with a reference share of 7.7, 8.5 and 6.5 pA. Without any reference
+   noise fast_hot is at 39.0 pA (DAC units 29 pA, OTA 19 pA, Rf 16 pA), so this corner keeps only
+   0.5 pA of margin whatever the bias does. The supply current rises by about 7 uA.
+
+Filter on NBIAS
+   A series resistor into the unit gates adds its own 4kTR, and with the pole inside the band the
+   noise on the line tends to the kT/C of the gate line, which is more than the reference gives
+   today. Only a pole below 100 Hz removes the flicker, and its time constant of more than 1.6 ms
+   cannot meet the 200 us start-up. A filter would need a bypass switch while the search runs, so
+   we did not use one.
+
+Core current fell 10% with the degeneration
+   In the first cut MP1 had 0.3 to 0.4 V more across it than the diode MP2, and channel-length
+   modulation raised the core current. With rhigh in both sources the mirror is close to 1:1 and the
+   core current fell by 7 to 13% across the corners, which would have moved IOTA. The rppd segments
+   were shortened from 70 to 63 um, and the OTA diode voltage is back within 4 mV of the first cut.
+
+NCAS rose with PG
+   PG sits about 0.3 V lower with the degeneration, and MP4 on a 147 um rhigh put NCAS 77 mV high
+   at fast_hot. A 440 um rhigh holds NCAS within 11 mV of the first cut.
+
+Dead start with uic kicked the core alive
+   With uic every node that has no .ic starts at 0 V while the supply is already up. The steps on
+   IOTA and the DAC nodes at time zero couple through the gate-drain capacitance into NG and start
+   the core even without MS3 (4.1 us at tt). The dead-state case of the startup testbench therefore
+   holds the .ic nodes through the initial operating point and releases them at time zero, so the
+   rest of the circuit starts consistent with the dead core.
+
+Zero state does not hold without the start-up device
+   With MS3 removed the core still leaves its zero state, after 7.7, 40.9 and 4.4 us at tt,
+   slow_cold and fast_hot. At zero gate voltage the 32 low-threshold copies of MN2 leak enough to
+   pull PG down and start the loop. No fault was planted for the start-up, because its removal is
+   not caught by any row.
+
 Testbench control language
 --------------------------
 
