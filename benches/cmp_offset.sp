@@ -1,0 +1,131 @@
+Segnull comparator threshold in place, one mismatch sample
+
+.include $ROOT/spice/tia.spice
+.include $ROOT/spice/vcmf.spice
+.include sg13g2_stdcell.spice
+
+.param vcm=0.35 shift=0
+
+* SUPPLY, REFERENCE AND CLOCK
+vdd vdd 0 {vdd}
+vcm_src vcm_src 0 {vcm}
+rcm vcm_src vcm 100
+vclk clk_src 0 pulse(0 {vdd} 0.5u 5n 5n 4.995u 10u)
+rclk clk_src clk 100
+
+* PORE
+* The electrode sits at VCM + shift, so the 100 Mohm pore carries a few nA either way and VOUT
+* passes through the threshold.
+vel el 0 {vcm + shift}
+rs el pore 5k
+rpore pore iin 100meg
+cpore pore iin 10p
+
+* BIAS, TIA AND COMPARATOR
+* The DAC is left out. It touches only IIN, with under 0.1 pF of steering-switch drains against the
+* pore's 10 pF, and VCM, which its dumped current moves by microvolts. Neither is measured here.
+xbias iota nbias ncas vdd 0 bias
+xtia iin vout vcm iota vdd 0 tia
+xvcmf vcm vcmf 0 vcmf
+xcmp vout vcmf clk cmp vdd 0 comparator
+xload load cmp vdd 0 sg13g2_buf_1
+cext vout 0 1p
+
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+
+* OPERATING POINT
+op
+if abs(v(iin) - 0.35) gt 0.05
+  echo "error: TIA did not settle, iin = $&v(iin)"
+  quit 1
+end
+if v(xbias.ng) lt 0.1
+  echo "error: bias did not start, ng = $&v(xbias.ng)"
+  quit 1
+end
+
+* TRANSIMPEDANCE
+* Rf is taken from two operating points 2 nA apart, as the slope of VOUT - VCMF over the pore current.
+alterparam shift = -0.1
+reset
+op
+let low_dif = v(vout) - v(vcmf)
+let low_cur = -i(vel)
+set low_dif = "$&low_dif"
+set low_cur = "$&low_cur"
+alterparam shift = 0.1
+reset
+op
+let rf = -(v(vout) - v(vcmf) - $low_dif) / (-i(vel) - $low_cur)
+if rf lt 1e6
+  echo "error: transimpedance of $&rf ohm"
+  quit 1
+end
+set rf = "$&rf"
+
+* THRESHOLD SEARCH
+* Each trial starts from the settled operating point at one pore current and runs two clock
+* periods. The first decision only resolves the latch, which the operating point leaves half way.
+* The second is read 1 us after its edge, and VOUT - VCMF is taken 50 ns ahead of that edge.
+set vddvalue = "$&v(vdd)"
+save v(cmp) v(vout) v(vcmf)
+set shift_high = -0.2
+set shift_low = 0.2
+foreach end_shift -0.2 0.2
+  alterparam shift = $end_shift
+  reset
+  tran 10n 12u 0 200n
+  let decision = v(cmp)
+  let dif = v(vout) - v(vcmf)
+  linearize decision dif
+  let dt = time[1] - time[0]
+  let hit = decision[floor(11.5u / dt + 0.5)] gt 0.5 * $vddvalue
+  let level = dif[floor(10.45u / dt + 0.5)]
+  let expect = $end_shift lt 0
+  if hit ne expect
+    echo "error: the end of the search range at shift $end_shift decided the other way"
+    quit 1
+  end
+  if expect
+    set dif_high = "$&level"
+  else
+    set dif_low = "$&level"
+  end
+end
+
+repeat 9
+  let middle = ($shift_high + $shift_low) / 2
+  set middle = "$&middle"
+  alterparam shift = $middle
+  reset
+  tran 10n 12u 0 200n
+  let decision = v(cmp)
+  let dif = v(vout) - v(vcmf)
+  linearize decision dif
+  let dt = time[1] - time[0]
+  let hit = decision[floor(11.5u / dt + 0.5)] gt 0.5 * $vddvalue
+  let level = dif[floor(10.45u / dt + 0.5)]
+  if hit
+    set shift_high = "$middle"
+    set dif_high = "$&level"
+  else
+    set shift_low = "$middle"
+    set dif_low = "$&level"
+  end
+end
+
+* FIGURES
+* A positive threshold leaves the residual lower by cmp_thr_na after the search.
+let cmp_thr_mv = 1000 * ($dif_high + $dif_low) / 2
+let cmp_thr_na = 1e9 * ($dif_high + $dif_low) / 2 / $rf
+let cmp_step_mv = 1000 * ($dif_high - $dif_low)
+let cmp_rf_mohm = $rf / 1e6
+echo "cmp_thr_mv = $&cmp_thr_mv"
+echo "cmp_thr_na = $&cmp_thr_na"
+echo "cmp_rf_mohm = $&cmp_rf_mohm"
+echo "cmp_step_mv = $&cmp_step_mv"
+.endc
+.end
