@@ -13,7 +13,7 @@ SAR := rtl/segnull_sar.sv
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlist logic sim-% channel test test-python test-logic lint signoff clean
+.PHONY: all netlist logic sim-% channel mismatch-channel test test-python test-logic lint signoff clean
 
 all: netlist logic
 
@@ -56,6 +56,10 @@ sim-%: netlist logic
 	signoff sim $(CONFIG) $* --corner tt
 
 channel: sim-channel
+
+# The configuration lies outside signoff/, because CI runs every configuration there.
+mismatch-channel: netlist logic
+	signoff sim mismatch/channel.toml channel --corner tt -j 2
 
 signoff: netlist logic
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -5,6 +5,7 @@ import sys
 import numpy as np
 
 CODES = 128
+BITS = 7
 
 
 def read_columns(path, rows):
@@ -36,6 +37,14 @@ def linearity(currents):
     return float(np.max(np.abs(dnl))), float(lsb), float(currents[-1])
 
 
+def bit_weights(currents):
+    """Current of code 2**k above code 0, for each bit k, from the sink current of every code."""
+    currents = np.asarray(currents, dtype=float)
+    if currents.shape != (CODES,) or not np.all(np.isfinite(currents)):
+        raise ValueError(f"expected {CODES} finite currents")
+    return [float(currents[1 << bit] - currents[0]) for bit in range(BITS)]
+
+
 def load(folder):
     codes = read_columns(os.path.join(folder, "dac_codes.txt"), CODES)
     if not np.array_equal(codes[:, 0], np.arange(CODES)):
@@ -53,6 +62,7 @@ def main():
             raise ValueError("SIGNOFF_DIR is not set")
         currents, half = load(folder)
         dnl, lsb, full_scale = linearity(currents)
+        weights = bit_weights(currents)
     except (OSError, ValueError) as error:
         print(f"ERROR: {error}", file=sys.stderr)
         return 1
@@ -60,6 +70,11 @@ def main():
     print(f"full_scale_na = {full_scale * 1e9:.3f}")
     print(f"lsb_na = {lsb * 1e9:.4f}")
     print(f"half_lsb = {half / lsb:.4f}")
+
+    # weights for the channel model
+    for bit, weight in enumerate(weights):
+        print(f"weight_b{bit}_na = {weight * 1e9:.5f}")
+    print(f"half_unit_na = {half * 1e9:.5f}")
     return 0
 
 

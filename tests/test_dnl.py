@@ -24,6 +24,12 @@ def ramp(odd_steps):
     return 2e-12 + LSB * np.concatenate(([0.0], np.cumsum(steps)))
 
 
+def binary_dac(bit_weights, offset=2e-12):
+    """Sink currents of a DAC whose bits carry the given weights."""
+    return np.array([offset + sum(weight for bit, weight in enumerate(bit_weights) if code >> bit & 1)
+                     for code in range(128)])
+
+
 def write_run(folder, currents, half=0.5 * LSB):
     with open(folder / "dac_codes.txt", "w") as handle:
         handle.write(" v-sweep           sink\n")
@@ -56,6 +62,26 @@ def test_ideal_ramp():
     assert lsb == pytest.approx(LSB, rel=1e-9)
 
 
+# BIT WEIGHTS
+# Unequal weights, each a few percent off its ideal, so that a bit read from the wrong code, a
+# factor of 2 or a swapped sign shows.
+UNEVEN = [0.74e-9, 1.53e-9, 2.96e-9, 6.08e-9, 11.85e-9, 24.3e-9, 47.6e-9]
+
+
+def test_weights_of_uneven_bits():
+    assert dnl.bit_weights(binary_dac(UNEVEN)) == pytest.approx(UNEVEN, rel=1e-9)
+
+
+def test_weights_of_ideal_ramp():
+    weights = dnl.bit_weights(ramp({}))
+    assert weights == pytest.approx([LSB * 2 ** bit for bit in range(7)], rel=1e-9)
+
+
+def test_weights_reject_short_sweep():
+    with pytest.raises(ValueError):
+        dnl.bit_weights(ramp({})[:64])
+
+
 # WORST OF UNEQUAL STEPS
 
 @pytest.mark.parametrize("steps", [
@@ -80,6 +106,20 @@ def test_script_prints_figures(tmp_path):
     assert float(figures["full_scale_na"]) == pytest.approx(95.252, abs=1e-3)
     assert float(figures["lsb_na"]) == pytest.approx(0.75, abs=1e-4)
     assert float(figures["half_lsb"]) == pytest.approx(0.5, abs=1e-4)
+    # the other 126 steps share 125.6 LSB
+    assert float(figures["weight_b0_na"]) == pytest.approx(0.75 * 125.6 / 126, abs=1e-4)
+    assert float(figures["weight_b6_na"]) == pytest.approx(0.75 * (63 * 125.6 / 126 + 1.4), abs=1e-4)
+    assert float(figures["half_unit_na"]) == pytest.approx(0.375, abs=1e-4)
+
+
+def test_script_prints_uneven_weights(tmp_path):
+    write_run(tmp_path, binary_dac(UNEVEN), half=0.41e-9)
+    result = run_script(tmp_path)
+    assert result.returncode == 0
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    printed = [float(figures[f"weight_b{bit}_na"]) for bit in range(7)]
+    assert printed == pytest.approx([weight * 1e9 for weight in UNEVEN], abs=1e-5)
+    assert float(figures["half_unit_na"]) == pytest.approx(0.41, abs=1e-5)
 
 
 # BAD INPUT
