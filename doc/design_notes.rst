@@ -105,3 +105,18 @@ Icarus consumed by the operating point
 Ten minutes for one corner
    A transient step of 20 ns also capped the internal step at 20 ns. With 0.5 us the step follows the
    circuit, and a corner takes about six minutes at tt.
+
+Mismatch testbenches
+--------------------
+
+Threshold search at 40 s a sample
+   The first per-sample comparator testbench ran 14 transients of 20 us with a 50 ns step ceiling,
+   and each one cost about 2.4 s. The first clock edge now comes 0.5 us after the operating point,
+   CMP is read 1 us after the second edge, the ceiling is 200 ns and the search spans 0.4 V of
+   electrode in nine halvings. A sample takes 16 s on a quiet machine, and the nominal threshold at
+   tt moved from -0.008 to -0.020 mV, inside the new bracket of 0.039 mV.
+
+Loop counter lost in the bisection
+   The bisection first counted its trials in a ``let`` vector, and the first transient discarded it
+   (``vector k is not available``). The loop is now a ``repeat``, and the bracket is kept in ``set``
+   variables.
