@@ -22,8 +22,8 @@ rpore pore iin 100meg
 cpore pore iin 10p
 
 * BIAS, TIA AND COMPARATOR
-* The DAC is left out. It touches only IIN, with under 0.1 pF of steering-switch drains against the
-* pore's 10 pF, and VCM, which its dumped current moves by microvolts. Neither is measured here.
+* The DAC is left out. It touches only IIN, where it adds 0.08 pF at code 40 and 0.13 pF at code 127
+* to the pore's 10 pF, and VCM, which its dumped current moves by microvolts. Neither is measured here.
 xbias iota nbias ncas vdd 0 bias
 xtia iin vout vcm iota vdd 0 tia
 xvcmf vcm vcmf 0 vcmf

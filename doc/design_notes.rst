@@ -120,3 +120,11 @@ Loop counter lost in the bisection
    The bisection first counted its trials in a ``let`` vector, and the first transient discarded it
    (``vector k is not available``). The loop is now a ``repeat``, and the bracket is kept in ``set``
    variables.
+
+A seed is not a die
+   The kit draws each device's mismatch with ``agauss`` as the netlist is read, in instance order,
+   so seed N gives other devices in every deck. One extra transistor ahead of the bias cell moved
+   the OTA offset of seed 1 from 1.26 to 0.66 mV. The block testbenches and the channel testbench
+   share the seeds of samples 1 to 40, but the model can only be compared with the channel over the
+   distribution, never sample by sample. The three channels in the channel testbench are three
+   different dies of the same sample.
