@@ -13,7 +13,7 @@ SAR := rtl/segnull_sar.sv
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlist logic sim-% channel crossings test test-python test-logic lint signoff clean
+.PHONY: all netlist logic sim-% channel crossings mismatch-channel test test-python test-logic lint signoff clean
 
 all: netlist logic
 
@@ -72,6 +72,11 @@ crossings: netlist logic $(PORE_CASES:%=build/crossings/%.sp)
 	$(CROSS) --out build/crossings/blocks --corner $(CROSSINGS) tia ota comparator dac noise startup 2>&1 | tee build/crossings/blocks.log
 	$(CROSS) --out build/crossings/channel --corner $(CROSSINGS) channel 2>&1 | tee build/crossings/channel.log
 	$(CROSS) --out build/crossings/pores --corner tt,slow_cold,fast_hot $(PORE_CASES) 2>&1 | tee build/crossings/pores.log
+
+# MISMATCH CHANNEL
+# Outside CI, because CI runs every configuration under signoff/.
+mismatch-channel: netlist logic
+	signoff sim runs/mismatch_channel.toml channel --corner tt -j 8 --out build/mismatch-channel 2>&1 | tee build/mismatch-channel.log
 
 signoff: netlist logic
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -170,3 +170,26 @@ Comparator testbench twelve minutes a corner
    805 us of transient cost 12 CPU-minutes at tt. The coarse ramp now starts 1.5 nA above the
    residual that the operating point shows, so both ramps need only 20 cycles. The bench takes
    6.7 minutes, and the thresholds moved by less than 0.003 mV.
+
+Mismatch testbenches
+--------------------
+
+Threshold search at 40 s a sample
+   The first per-sample comparator testbench ran 14 transients of 20 us with a 50 ns step ceiling,
+   and each one cost about 2.4 s. The first clock edge now comes 0.5 us after the operating point,
+   CMP is read 1 us after the second edge, the ceiling is 200 ns and the search spans 0.4 V of
+   electrode in nine halvings. A sample takes 16 s on a quiet machine, and the nominal threshold at
+   tt moved from -0.008 to -0.020 mV, inside the new bracket of 0.039 mV.
+
+Loop counter lost in the bisection
+   The bisection first counted its trials in a ``let`` vector, and the first transient discarded it
+   (``vector k is not available``). The loop is now a ``repeat``, and the bracket is kept in ``set``
+   variables.
+
+A seed is not a die
+   The kit draws each device's mismatch with ``agauss`` as the netlist is read, in instance order,
+   so seed N gives other devices in every deck. One extra transistor ahead of the bias cell moved
+   the OTA offset of seed 1 from 1.26 to 0.66 mV. The block testbenches and the channel testbench
+   share the seeds of samples 1 to 40, but the model can only be compared with the channel over the
+   distribution, never sample by sample. The three channels in the channel testbench are three
+   different dies of the same sample.
