@@ -143,6 +143,7 @@ foreach pass 1 2
       end
       let k = k + 1
     end
+    echo "ramp $pass of channel $ch flips at cycle $&flip"
     if flip < 2
       echo "error: ramp $pass of channel $ch found no flip"
       quit 1
@@ -151,7 +152,7 @@ foreach pass 1 2
     let ilow = floor((10u * flip - 5u - 50n) / dt + 0.5)
     let thr = (difference[ihigh] + difference[ilow]) / 2
     set thr_$ch = "$&thr"
-    let tflip = 10u * flip - 50n
+    let tflip = 10u * flip + 5u - 50n
     set tflip_$ch = "$&tflip"
     if $pass = 1
       let ifirst = floor((10u + 5u - 50n) / dt + 0.5)

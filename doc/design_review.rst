@@ -72,3 +72,83 @@ the plan or in the design. The last column names the test or run in this reposit
        VCMF capacitor, and every bench that drives VOUT carries it.
      - ``tia`` (worse of 0 and 1 pF), ``channel`` and ``noise`` (1 pF), ``comparator`` in place
        (0 and 1 pF).
+
+Testbenches and the first cut
+-----------------------------
+
+A reading of the first cut's netlists, testbenches and CI logs found the cases below. Each was
+fixed at its cause.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 10 22 16
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Ideal OTA bias in testbenches
+     - tia, ota and comparator biased the OTA with an ideal 2 uA, where the bias cell gives
+       1.41 uA at slow_cold and 2.93 uA at fast_hot. GBW was 20.8 MHz at slow_cold with the ideal
+       source and 15.0 MHz with the bias cell, so bandwidth and phase margin were taken at bias
+       points the chip never has.
+     - blocks bandwidth and phase margin as evidence
+     - Every testbench takes IOTA from the bias cell, as the channel does.
+     - ``tia`` (bandwidth, phase_margin), ``ota``, ``comparator`` at every corner.
+   * - Stand-ins for blocks
+     - A 1 pF capacitor in tia and a behavioural sink in comparator stood in for the DAC, 20 fF in
+       ota for the comparator, and a PMOS diode in dac for the OTA.
+     - erodes every row of those testbenches
+     - tia carries the DAC at code 1 and comparator at code 40 (the codes of their pores), with a
+       small current ramp on IIN as the threshold stimulus. ota is loaded by Rf and Cf into the
+       pore's capacitance, the comparator with its VCMF network and 1 pF. dac loads IOTA with the
+       TIA.
+     - ``tia``, ``comparator``, ``ota``, ``dac``.
+   * - Guards that only print
+     - With DONE and its inverse swapped on the half unit, the search thresholds at whole codes and
+       every residual moves by about -1 LSB (-0.74 nA at tt, -1.4 nA at fast_hot), yet every
+       residual row passes.
+     - erodes every residual row
+     - half_lsb (0.4 to 0.6 LSB), rf_noise_ratio (0.9 to 1.1) and the first codes (32 at 30 nA at
+       every corner, 96 at 60 nA at tt and slow_cold) are project rows.
+     - fault ``tests/faults/half_unit_done_swapped.patch`` on half_lsb.
+   * - Reset headroom held against a fixed level
+     - reset_vout_60 was held at 0.15 V while the OTA's floor is 0.20 to 0.29 V. At slow_cold
+       VOUT at reset with 60 nA stood 31 mV above the floor, and a full scale 3 sigma low closes
+       most of that.
+     - erodes residual_60 at slow_cold
+     - The ota testbench carries a TIA at reset with 60 nA (code 64 and the half unit) beside the
+       open-loop OTA, and reset_margin_60 holds VOUT there less the floor at the same corner at
+       20 mV or more.
+     - ``ota`` (reset_margin_60).
+   * - Start-up never shown
+     - In simulation the beta multiplier also starts without its start-up device, so a supply ramp
+       shows nothing about the start-up circuit.
+     - erodes start-up
+     - The startup testbench starts a second copy from its zero-current state, nodes forced by
+       .ic and released at time zero at full supply, and ready_us is the worst of the three cases.
+       Without the start-up device the core still leaves the zero state (7.7 us at tt, 40.9 us at
+       slow_cold, 4.4 us at fast_hot), through the leakage of the 32 copies of MN2, so no fault
+       could be planted on it.
+     - ``startup`` (dead-state case).
+   * - Noise figure without its kind
+     - The README called the noise row met without saying that it is a static .noise estimate with
+       the comparator held in reset.
+     - cosmetic
+     - The README says so beside the figure.
+     - README.
+   * - Small slips
+     - vcmf.spice named 74 squares where 34/0.5 um is 68 (about 92 kohm), and channel.py tested
+       the same condition twice.
+     - cosmetic
+     - Both mended.
+     - ``tests/test_channel.py``.
+   * - DAC reference noise
+     - The DAC reference and the PMOS mirror feeding it gave 25 to 33 pA of the noise against a
+       12 pA budget, and the total stood at 46.5 to 48.4 pA against 50 pA.
+     - erodes noise, misses noise_stretch
+     - Degenerated PMOS mirror, a core at four times its current and a DAC reference at eight times
+       its current. No switch and no control signal were added. The reference share is 6.5 to
+       8.5 pA.
+     - ``noise`` (in_rms_pa, reference_share_pa) at every corner.
