@@ -4,7 +4,7 @@ PYTHON ?= python3
 export PDK_ROOT PDK
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-CELLS := ota comparator dac bias
+CELLS := ota comparator dac_array dac_steer bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -13,7 +13,7 @@ SAR := rtl/segnull_sar.sv
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlist logic sim-% channel test test-python test-logic lint signoff clean
+.PHONY: all netlist logic layout plot sim-% channel test test-python test-logic lint signoff clean
 
 all: netlist logic
 
@@ -26,6 +26,22 @@ build/netlist/%.spice: xschem/%.sch
 	xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -n -s -q -x -o build/netlist -N $*.spice $<
 	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $@
 	@grep -q "^\.subckt $* " $@ && ! grep -q "IS MISSING" $@
+
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/gds/dac_array.gds
+
+build/gds/dac_array.gds: layout/dac.tcl
+	@mkdir -p build/gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dac.tcl < /dev/null > build/gds/dac_array.log 2>&1 || { tail -20 build/gds/dac_array.log; exit 1; }
+	@test -s $@ || { tail -20 build/gds/dac_array.log; exit 1; }
+
+# The plot needs KLayout's Python module, so it is made by hand and committed.
+plot: build/gds/dac_array.gds
+	$(PYTHON_EXE) layout/plot.py build/gds/dac_array.gds doc/dac_layout.png
 
 # SEARCH LOGIC
 logic: build/sar/segnull_sar_triple.vvp
@@ -57,12 +73,12 @@ sim-%: netlist logic
 
 channel: sim-channel
 
-signoff: netlist logic
+signoff: netlist logic layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "pending rows (signoff/pending):"
 	@cat signoff/pending
 
-test: netlist logic test-logic test-python signoff
+test: netlist logic layout test-logic test-python signoff
 
 clean:
 	rm -rf build

@@ -1,5 +1,6 @@
 Segnull DAC transfer over every code, on-chip bias
 
+.include $ROOT/spice/dac.spice
 * BIAS AND DAC
 xbias iota nbias ncas vdd 0 bias
 xdac iin dump nbias ncas b0 b1 b2 b3 b4 b5 b6 done vdddac 0 dac

@@ -3,6 +3,7 @@ Segnull input-referred noise with a 60 nA baseline cancelled
 .include $ROOT/spice/tia.spice
 .include $ROOT/spice/vcmf.spice
 .include $ROOT/spice/segnull.spice
+.include $ROOT/spice/dac.spice
 
 .param vcm=0.35
 .option method=gear reltol=1e-4

@@ -1,5 +1,6 @@
 Segnull bias and DAC start-up after a supply ramp
 
+.include $ROOT/spice/dac.spice
 * BIAS AND DAC AT FULL SCALE
 xbias iota nbias ncas vdd 0 bias
 xdac iin dump nbias ncas bits bits bits bits bits bits bits bits vdd 0 dac

@@ -1,0 +1,274 @@
+# DAC unit array (dac_array), drawn with the kit's device generator and written to build/gds.
+# Run headless from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/dac.tcl
+
+# PLACEMENT RULE
+# Every unit is one row: unit sink 0.5/160 um, then its own cascode 0.5/10 um. The 129 active rows
+# (127 units and the two halves of the half-LSB unit) are stacked about a centre row.
+#   centre row              bit 0
+#   one row above, below    half unit, lower device (MHB) above, upper device (MHT) below
+#   pair slot s = 0 .. 62   rows centre - (s + 2) and centre + (s + 2) belong to one bit,
+#                           bit 6 - (trailing zeros of s + 1)
+# Every bit is then symmetric about the centre, so linear gradients along the rows cancel, and each
+# bit is spread over the whole height. Gradients across the rows do not matter because every unit
+# spans the full width. Bit 6 holds the odd slots, bit 5 every fourth, down to bit 1 at slot 31.
+# A tap row lies every 16 rows (latch-up rule LU.b, 20 um), placed symmetrically as well.
+# Two dummy rows close the array at the top and bottom, and a 0.5/10 um dummy ends every row on
+# both sides.
+
+set centre 64
+set active_rows 129
+set tap_after {8.5 24.5 40.5 56.5}
+
+proc bit_of_slot {slot} {
+    set n [expr {$slot + 1}]
+    set zeros 0
+    while {$n % 2 == 0} {
+        set n [expr {$n / 2}]
+        incr zeros
+    }
+    return [expr {6 - $zeros}]
+}
+
+proc row_content {row} {
+    global centre
+    set distance [expr {abs($row - $centre)}]
+    if {$distance == 0} { return 0 }
+    if {$row == $centre - 1} { return hb }
+    if {$row == $centre + 1} { return ht }
+    return [bit_of_slot [expr {$distance - 2}]]
+}
+
+# slots from the top: tap, dummies, active rows with tap rows between them, dummies, tap
+set slots {tap dummy dummy}
+for {set row 0} {$row < $active_rows} {incr row} {
+    lappend slots $row
+    foreach offset $tap_after {
+        if {$row == $centre - $offset - 0.5 || $row == $centre + $offset - 0.5} {
+            lappend slots tap
+        }
+    }
+}
+lappend slots dummy dummy tap
+
+# GEOMETRY (um)
+set pitch 1.5
+set gap 0.6                         ;# active to active along a row
+set unit_half 80.34                 ;# half the active length of the generated 0.5/160 um device
+set short_half 5.34                 ;# the same for 0.5/10 um
+set left_dummy_x $short_half
+set unit_x [expr {2 * $short_half + $gap + $unit_half}]
+set cascode_x [expr {$unit_x + $unit_half + $gap + $short_half}]
+set right_dummy_x [expr {$cascode_x + 2 * $short_half + $gap}]
+set right_edge [expr {$right_dummy_x + $short_half}]
+set bus_x0 [expr {$right_edge + 1.6}]
+set bus_pitch 1.0
+set buses {Y0 Y1 Y2 Y3 Y4 Y5 Y6 YH}
+set slot_count [llength $slots]
+proc slot_y {index} {
+    global slot_count pitch
+    return [expr {($slot_count - 1 - $index) * $pitch}]
+}
+
+# DRAWING HELPERS
+proc snap {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    set left [snap [expr {min($x1, $x2)}]]
+    set right [snap [expr {max($x1, $x2)}]]
+    set lower [snap [expr {min($y1, $y2)}]]
+    set upper [snap [expr {max($y1, $y2)}]]
+    box ${left}um ${lower}um ${right}um ${upper}um
+    paint $layer
+}
+
+proc via {layer x y} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# The generator's second-metal pads are under the minimum area (M2.d), so each is lengthened
+# outwards into the gap between devices.
+proc place {cell half name x y} {
+    box 0 0 0 0
+    getcell $cell child 0 0 parent [snap $x]um [snap $y]um
+    identify $name
+    foreach side {-1 1} {
+        set inner [expr {$x + $side * ($half - 0.25)}]
+        set outer [expr {$x + $side * ($half + 0.11)}]
+        rect metal2 $inner [expr {$y - 0.22}] $outer [expr {$y + 0.22}]
+    }
+}
+
+# Source and drain pads sit 0.19 um beyond the poly, one at each end of a device.
+proc pad_x {x half side} {
+    return [expr {$x + $side * ($half - 0.15)}]
+}
+
+# Gate tied to both pads with first metal, for dummies.
+proc tie_dummy {x half y} {
+    foreach side {-1 1} {
+        set outer [expr {$x + $side * $half}]
+        set inner [expr {$x + $side * ($half - 0.3)}]
+        set strip_end [expr {$x + $side * ($half - 0.54)}]
+        rect metal1 [expr {min($inner, $outer)}] [expr {$y - 0.575}] [expr {max($inner, $outer)}] [expr {$y + 0.575}]
+        rect metal1 [expr {min($strip_end, $outer)}] [expr {$y + 0.365}] [expr {max($strip_end, $outer)}] [expr {$y + 0.575}]
+        rect metal1 [expr {min($strip_end, $outer)}] [expr {$y - 0.575}] [expr {max($strip_end, $outer)}] [expr {$y - 0.365}]
+    }
+}
+
+# First metal between the facing pads of two neighbours in a row.
+proc bridge {x_left half_left x_right half_right y} {
+    rect metal1 [expr {$x_left + $half_left - 0.3}] [expr {$y - 0.18}] [expr {$x_right - $half_right + 0.3}] [expr {$y + 0.18}]
+}
+
+# Drain stub on the third metal from the cascode to its bus on the fourth.
+proc drain_stub {y bus} {
+    global cascode_x short_half bus_x0 bus_pitch buses
+    set from [pad_x $cascode_x $short_half 1]
+    set to [expr {$bus_x0 + [lsearch $buses $bus] * $bus_pitch}]
+    via via2 $from $y
+    rect metal3 [expr {$from - 0.15}] [expr {$y - 0.15}] [expr {$to + 0.15}] [expr {$y + 0.15}]
+    via via3 $to $y
+}
+
+# DEVICES
+load dac_array -silent
+box 0 0 0 0
+# Each device is generated once, and only its cell is kept for the instances below.
+proc generate {length} {
+    set before [cellname list allcells]
+    magic::gencell sg13g2::sg13_lv_nmos prototype w 0.5 l $length nf 1
+    select cell prototype
+    delete
+    select clear
+    foreach cell [cellname list allcells] {
+        if {[lsearch $before $cell] < 0} { return $cell }
+    }
+    error "no cell generated for l = $length"
+}
+set unit_cell [generate 160]
+set short_cell [generate 10]
+
+# ROWS
+set count [dict create 0 0 1 0 2 0 3 0 4 0 5 0 6 0]
+set dummies 0
+set first_y {}
+set last_y {}
+for {set index 0} {$index < $slot_count} {incr index} {
+    set slot [lindex $slots $index]
+    set y [slot_y $index]
+
+    if {$slot eq "tap"} {
+        rect psd 0 [expr {$y - 0.2}] $right_edge [expr {$y + 0.2}]
+        rect psc 0.3 [expr {$y - 0.1}] [expr {$right_edge - 0.3}] [expr {$y + 0.1}]
+        rect metal1 -0.26 [expr {$y - 0.15}] [expr {$right_edge + 0.26}] [expr {$y + 0.15}]
+        via via1 -0.08 $y
+        via via1 [expr {$right_edge + 0.08}] $y
+        continue
+    }
+
+    place $short_cell $short_half MDS[incr dummies] $left_dummy_x $y
+    tie_dummy $left_dummy_x $short_half $y
+    place $short_cell $short_half MDS[incr dummies] $right_dummy_x $y
+    tie_dummy $right_dummy_x $short_half $y
+
+    if {$slot eq "dummy"} {
+        place $unit_cell $unit_half MDU$index $unit_x $y
+        tie_dummy $unit_x $unit_half $y
+        place $short_cell $short_half MDS[incr dummies] $cascode_x $y
+        tie_dummy $cascode_x $short_half $y
+        bridge $left_dummy_x $short_half $unit_x $unit_half $y
+        bridge $unit_x $unit_half $cascode_x $short_half $y
+        bridge $cascode_x $short_half $right_dummy_x $short_half $y
+        continue
+    }
+
+    if {$first_y eq ""} { set first_y $y }
+    set last_y $y
+    set content [row_content $slot]
+    switch $content {
+        hb {
+            # Lower half device: source to VSS, drain (XHM) up the second pad column to MHT.
+            place $unit_cell $unit_half MHB $unit_x $y
+            bridge $left_dummy_x $short_half $unit_x $unit_half $y
+            via via2 [pad_x $unit_x $unit_half 1] $y
+            set xhm_y $y
+        }
+        ht {
+            # Upper half device: its drain (XH) crosses the row on the fourth metal to MCH, because
+            # the first pad column carries VSS in every other row.
+            place $unit_cell $unit_half MHT $unit_x $y
+            place $short_cell $short_half MCH $cascode_x $y
+            set from [pad_x $unit_x $unit_half -1]
+            set to [pad_x $cascode_x $short_half -1]
+            foreach x [list $from $to] {
+                via via2 $x $y
+                rect metal3 [expr {$x - 0.3}] [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$y + 0.15}]
+                via via3 $x $y
+            }
+            rect metal4 [expr {$from - 0.15}] [expr {$y - 0.15}] [expr {$to + 0.15}] [expr {$y + 0.15}]
+            set x [pad_x $unit_x $unit_half 1]
+            via via2 $x $y
+            rect metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$xhm_y + 0.15}]
+            drain_stub $y YH
+        }
+        default {
+            set bit $content
+            set number [dict get $count $bit]
+            dict incr count $bit
+            place $unit_cell $unit_half MU${bit}_$number $unit_x $y
+            place $short_cell $short_half MC${bit}_$number $cascode_x $y
+            bridge $left_dummy_x $short_half $unit_x $unit_half $y
+            bridge $unit_x $unit_half $cascode_x $short_half $y
+            drain_stub $y Y$bit
+        }
+    }
+}
+
+# Every bit must hold exactly its binary weight.
+foreach bit {0 1 2 3 4 5 6} {
+    if {[dict get $count $bit] != (1 << $bit)} {
+        puts stderr "bit $bit has [dict get $count $bit] units"
+        exit 1
+    }
+}
+
+# STRAPS AND BUSES
+set top [expr {[slot_y 0] + 0.2}]
+set bottom [expr {[slot_y [expr {$slot_count - 1}]] - 0.2}]
+rect metal2 -0.26 $bottom 0.1 $top
+rect metal2 [expr {$right_edge - 0.1}] $bottom [expr {$right_edge + 0.26}] $top
+
+# The gate straps stop at the last active rows, so the dummy rows keep their own gates.
+foreach offset {-60 -30 0 30 60} {
+    set x [expr {$unit_x + $offset}]
+    rect metal2 [expr {$x - 0.18}] [expr {$last_y - 0.615}] [expr {$x + 0.18}] [expr {$first_y + 0.615}]
+}
+rect metal2 [expr {$cascode_x - 0.18}] [expr {$last_y - 0.615}] [expr {$cascode_x + 0.18}] [expr {$first_y + 0.615}]
+
+foreach bus $buses {
+    set x [expr {$bus_x0 + [lsearch $buses $bus] * $bus_pitch}]
+    rect metal4 [expr {$x - 0.15}] $bottom [expr {$x + 0.15}] $top
+}
+
+# PORTS
+proc port_label {name layer x y} {
+    box [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    label $name center $layer
+    port make
+}
+port_label NBIAS metal2 $unit_x [expr {$first_y + 0.47}]
+port_label NCAS metal2 $cascode_x [expr {$first_y + 0.47}]
+foreach bus $buses {
+    port_label $bus metal4 [expr {$bus_x0 + [lsearch $buses $bus] * $bus_pitch}] [expr {$top - 0.5}]
+}
+port_label VSS metal2 -0.08 [expr {$top - 0.5}]
+
+# OUTPUT
+select top cell
+puts "dac_array: [box values] um, $dummies short dummies"
+file mkdir build/gds
+gds write build/gds/dac_array.gds
+quit -noprompt
