@@ -1,6 +1,8 @@
 Segnull DAC unit array: bit currents from the on-chip bias, summed over every code
 
 * BIAS AND ARRAY
+* The bias cell is not drawn yet, so its schematic netlist is included here.
+.include $ROOT/build/netlist/bias.spice
 xbias iota nbias ncas vdd 0 bias
 xarray nbias ncas y0 y1 y2 y3 y4 y5 y6 yh 0 dac_array
 
