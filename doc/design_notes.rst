@@ -105,3 +105,36 @@ Icarus consumed by the operating point
 Ten minutes for one corner
    A transient step of 20 ns also capped the internal step at 20 ns. With 0.5 us the step follows the
    circuit, and a corner takes about six minutes at tt.
+
+DAC unit array layout
+---------------------
+
+The array is drawn by ``layout/dac.tcl`` and checked by ``signoff run signoff/dac.toml``. Each row
+holds a unit and its own cascode, so the schematic (``xschem/dac_array.sch``) now has one cascode
+per unit in place of one cascode of m copies per bit.
+
+Generator edited the first device
+   The second ``magic::gencell`` call, made while the first device was still selected, regenerated
+   that device instead of adding a new one, and the 0.5/160 um unit disappeared from the cell. The
+   script now deletes each prototype instance and clears the selection, and keeps only the
+   generated cell for its instances.
+
+Second-metal pads under the minimum area (M2.d)
+   KLayout found 796 pads of 0.2 by 0.44 um (0.088 um2 against 0.144 um2). These are the
+   generator's own source and drain pads wherever no wire lands on the second metal. Each pad is
+   now lengthened to 0.36 um, outwards into the 0.6 um gap between devices.
+
+Third-metal landings under the minimum area (M3.d)
+   The two via landings where the half unit's XH net changes to the fourth metal were 0.3 by
+   0.3 um. They are now 0.6 by 0.3 um.
+
+Array testbench wrote one code
+   ``wrdata`` in the operating-point plot wrote a single row, because that plot's scale has length
+   one. The 128 codes now get a plot of their own with ``setscale``. A vector of another plot
+   cannot be named through a variable (``$bits.bit0`` is read as one variable name), so the bit
+   currents cross into the new plot as ``set`` variables.
+
+Array row judged on the schematic
+   With the bias cell listed in ``signoff/dac.toml`` without a layout, the DNL row failed as
+   "bias has no layout yet". The array testbench now includes the bias cell's schematic netlist,
+   and the drawn array is the only listed cell. The bias in that testbench is still the schematic.

@@ -1,20 +1,16 @@
-# DAC unit array (dac_array), drawn with the kit's device generator and written to build/gds.
-# Run headless from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/dac.tcl
-
 # PLACEMENT RULE
-# Every unit is one row: unit sink 0.5/160 um, then its own cascode 0.5/10 um. The 129 active rows
-# (127 units and the two halves of the half-LSB unit) are stacked about a centre row.
-#   centre row              bit 0
-#   one row above, below    half unit, lower device (MHB) above, upper device (MHT) below
-#   pair slot s = 0 .. 62   rows centre - (s + 2) and centre + (s + 2) belong to one bit,
-#                           bit 6 - (trailing zeros of s + 1)
-# Every bit is then symmetric about the centre, so linear gradients along the rows cancel, and each
-# bit is spread over the whole height. Gradients across the rows do not matter because every unit
-# spans the full width. Bit 6 holds the odd slots, bit 5 every fourth, down to bit 1 at slot 31.
-# A tap row lies every 16 rows (latch-up rule LU.b, 20 um), placed symmetrically as well.
-# Two dummy rows close the array at the top and bottom, and a 0.5/10 um dummy ends every row on
-# both sides.
+# Each row holds one unit sink (0.5/160 um) followed by its own cascode (0.5/10 um). The 129 active
+# rows, 127 units and the two halves of the half-LSB unit, are numbered from the top and stacked
+# about row 64:
+#   row 64                  bit 0
+#   rows 63 and 65          half unit, MHB above and MHT below
+#   pair slot s = 0 .. 62   rows 64 - (s + 2) and 64 + (s + 2), both for bit 6 minus the number
+#                           of trailing zeros of s + 1
+# Bit 6 gets the even slots, bit 5 every fourth slot, and so on down to bit 1 at slot 31, so every
+# bit is spread over the whole height. A gradient from top to bottom cancels because each bit is
+# symmetric about row 64, and one from left to right because every unit spans the full width.
+# Tap rows sit every 16 rows, symmetric as well, to meet the 20 um latch-up rule (LU.b). Two dummy
+# rows close the array at the top and the bottom, and a 0.5/10 um dummy ends every row on both sides.
 
 set centre 64
 set active_rows 129
@@ -112,9 +108,9 @@ proc tie_dummy {x half y} {
         set outer [expr {$x + $side * $half}]
         set inner [expr {$x + $side * ($half - 0.3)}]
         set strip_end [expr {$x + $side * ($half - 0.54)}]
-        rect metal1 [expr {min($inner, $outer)}] [expr {$y - 0.575}] [expr {max($inner, $outer)}] [expr {$y + 0.575}]
-        rect metal1 [expr {min($strip_end, $outer)}] [expr {$y + 0.365}] [expr {max($strip_end, $outer)}] [expr {$y + 0.575}]
-        rect metal1 [expr {min($strip_end, $outer)}] [expr {$y - 0.575}] [expr {max($strip_end, $outer)}] [expr {$y - 0.365}]
+        rect metal1 $inner [expr {$y - 0.575}] $outer [expr {$y + 0.575}]
+        rect metal1 $strip_end [expr {$y + 0.365}] $outer [expr {$y + 0.575}]
+        rect metal1 $strip_end [expr {$y - 0.575}] $outer [expr {$y - 0.365}]
     }
 }
 
@@ -134,9 +130,8 @@ proc drain_stub {y bus} {
 }
 
 # DEVICES
-load dac_array -silent
-box 0 0 0 0
-# Each device is generated once, and only its cell is kept for the instances below.
+# Each device is generated once and only its cell is kept. The prototype instance is deleted and
+# the selection cleared, because gencell edits a selected instance instead of making a new one.
 proc generate {length} {
     set before [cellname list allcells]
     magic::gencell sg13g2::sg13_lv_nmos prototype w 0.5 l $length nf 1
@@ -148,6 +143,8 @@ proc generate {length} {
     }
     error "no cell generated for l = $length"
 }
+load dac_array -silent
+box 0 0 0 0
 set unit_cell [generate 160]
 set short_cell [generate 10]
 
@@ -190,7 +187,7 @@ for {set index 0} {$index < $slot_count} {incr index} {
     set content [row_content $slot]
     switch $content {
         hb {
-            # Lower half device: source to VSS, drain (XHM) up the second pad column to MHT.
+            # Lower half device: source to VSS, drain (XHM) down the second pad column to MHT.
             place $unit_cell $unit_half MHB $unit_x $y
             bridge $left_dummy_x $short_half $unit_x $unit_half $y
             via via2 [pad_x $unit_x $unit_half 1] $y
@@ -198,7 +195,7 @@ for {set index 0} {$index < $slot_count} {incr index} {
         }
         ht {
             # Upper half device: its drain (XH) crosses the row on the fourth metal to MCH, because
-            # the first pad column carries VSS in every other row.
+            # the first pad column carries VSS in all other rows.
             place $unit_cell $unit_half MHT $unit_x $y
             place $short_cell $short_half MCH $cascode_x $y
             set from [pad_x $unit_x $unit_half -1]
