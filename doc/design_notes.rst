@@ -138,3 +138,15 @@ Array row judged on the schematic
    With the bias cell listed in ``signoff/dac.toml`` without a layout, the DNL row failed as
    "bias has no layout yet". The array testbench now includes the bias cell's schematic netlist,
    and the drawn array is the only listed cell. The bias in that testbench is still the schematic.
+
+Channel testbench three times slower
+   The first cut ended every row with a 0.5/10 um dummy on both sides, which gave 531 devices in
+   each array, 274 of them dummies. With three extracted arrays the channel testbench took 17.5
+   minutes at tt (``signoff sim signoff/segnull.toml channel --corner tt``) against about 6 on the
+   schematic. The side dummies are now one device down each side, 210.5 um wide and 1 um long, and
+   the array has 267 devices.
+
+VSS label on a generated shape
+   After that change LVS stopped with "the port VSS has no label on a drawn shape of the top cell",
+   because the label sat on the side dummy's own strip. A short piece of that strip is now drawn
+   again in the top cell under the label.

@@ -10,7 +10,8 @@
 # bit is spread over the whole height. A gradient from top to bottom cancels because each bit is
 # symmetric about row 64, and one from left to right because every unit spans the full width.
 # Tap rows sit every 16 rows, symmetric as well, to meet the 20 um latch-up rule (LU.b). Two dummy
-# rows close the array at the top and the bottom, and a 0.5/10 um dummy ends every row on both sides.
+# rows close the array at the top and the bottom, and a dummy device as tall as the array runs down
+# each side. Every row is bridged on first metal to the left one, which carries VSS.
 
 set centre 64
 set active_rows 129
@@ -52,11 +53,12 @@ set pitch 1.5
 set gap 0.6                         ;# active to active along a row
 set unit_half 80.34                 ;# half the active length of the generated 0.5/160 um device
 set short_half 5.34                 ;# the same for 0.5/10 um
-set left_dummy_x $short_half
-set unit_x [expr {2 * $short_half + $gap + $unit_half}]
+set column_half 0.84                ;# the same for the side dummies, l = 1 um
+set left_column_x $column_half
+set unit_x [expr {2 * $column_half + $gap + $unit_half}]
 set cascode_x [expr {$unit_x + $unit_half + $gap + $short_half}]
-set right_dummy_x [expr {$cascode_x + 2 * $short_half + $gap}]
-set right_edge [expr {$right_dummy_x + $short_half}]
+set right_column_x [expr {$cascode_x + $short_half + $gap + $column_half}]
+set right_edge [expr {$right_column_x + $column_half}]
 set bus_x0 [expr {$right_edge + 1.6}]
 set bus_pitch 1.0
 set buses {Y0 Y1 Y2 Y3 Y4 Y5 Y6 YH}
@@ -65,6 +67,10 @@ proc slot_y {index} {
     global slot_count pitch
     return [expr {($slot_count - 1 - $index) * $pitch}]
 }
+
+# The side dummies span the device rows, from the top dummy row to the bottom one.
+set column_width [expr {($slot_count - 3) * $pitch + 0.5}]
+set column_y [expr {([slot_y 1] + [slot_y [expr {$slot_count - 2}]]) / 2}]
 
 # DRAWING HELPERS
 proc snap {value} {
@@ -84,12 +90,13 @@ proc via {layer x y} {
     rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-# The generator's second-metal pads are under the minimum area (M2.d), so each is lengthened
-# outwards into the gap between devices.
-proc place {cell half name x y} {
+# The generator's second-metal pads of the row devices are under the minimum area (M2.d), so each
+# is lengthened outwards into the gap between devices.
+proc place {cell half name x y {lengthen 1}} {
     box 0 0 0 0
     getcell $cell child 0 0 parent [snap $x]um [snap $y]um
     identify $name
+    if {!$lengthen} { return }
     foreach side {-1 1} {
         set inner [expr {$x + $side * ($half - 0.25)}]
         set outer [expr {$x + $side * ($half + 0.11)}]
@@ -114,6 +121,14 @@ proc tie_dummy {x half y} {
     }
 }
 
+# Gate of a side dummy tied to both of its source and drain strips at each end.
+proc tie_column {x y width} {
+    foreach side {-1 1} {
+        set edge [expr {$y + $side * $width / 2}]
+        rect metal1 [expr {$x - 0.84}] [expr {$edge - $side * 0.2}] [expr {$x + 0.84}] [expr {$edge + $side * 0.325}]
+    }
+}
+
 # First metal between the facing pads of two neighbours in a row.
 proc bridge {x_left half_left x_right half_right y} {
     rect metal1 [expr {$x_left + $half_left - 0.3}] [expr {$y - 0.18}] [expr {$x_right - $half_right + 0.3}] [expr {$y + 0.18}]
@@ -132,9 +147,9 @@ proc drain_stub {y bus} {
 # DEVICES
 # Each device is generated once and only its cell is kept. The prototype instance is deleted and
 # the selection cleared, because gencell edits a selected instance instead of making a new one.
-proc generate {length} {
+proc generate {width length} {
     set before [cellname list allcells]
-    magic::gencell sg13g2::sg13_lv_nmos prototype w 0.5 l $length nf 1
+    magic::gencell sg13g2::sg13_lv_nmos prototype w $width l $length nf 1
     select cell prototype
     delete
     select clear
@@ -145,40 +160,48 @@ proc generate {length} {
 }
 load dac_array -silent
 box 0 0 0 0
-set unit_cell [generate 160]
-set short_cell [generate 10]
+set unit_cell [generate 0.5 160]
+set short_cell [generate 0.5 10]
+set column_cell [generate $column_width 1]
+
+# SIDE DUMMIES
+place $column_cell $column_half MDL $left_column_x $column_y 0
+tie_column $left_column_x $column_y $column_width
+place $column_cell $column_half MDR $right_column_x $column_y 0
+tie_column $right_column_x $column_y $column_width
 
 # ROWS
 set count [dict create 0 0 1 0 2 0 3 0 4 0 5 0 6 0]
-set dummies 0
+set dummies 0                       ;# dummy rows so far
 set first_y {}
 set last_y {}
 for {set index 0} {$index < $slot_count} {incr index} {
     set slot [lindex $slots $index]
     set y [slot_y $index]
 
+    # The tap rows stop 0.4 um short of the side dummies, and their first metal runs on to the
+    # dummies' source and drain strips.
     if {$slot eq "tap"} {
-        rect psd 0 [expr {$y - 0.2}] $right_edge [expr {$y + 0.2}]
-        rect psc 0.3 [expr {$y - 0.1}] [expr {$right_edge - 0.3}] [expr {$y + 0.1}]
-        rect metal1 -0.26 [expr {$y - 0.15}] [expr {$right_edge + 0.26}] [expr {$y + 0.15}]
-        via via1 -0.08 $y
-        via via1 [expr {$right_edge + 0.08}] $y
+        set left [expr {2 * $column_half + 0.4}]
+        set right [expr {$right_column_x - $column_half - 0.4}]
+        rect psd $left [expr {$y - 0.2}] $right [expr {$y + 0.2}]
+        rect psc [expr {$left + 0.3}] [expr {$y - 0.1}] [expr {$right - 0.3}] [expr {$y + 0.1}]
+        rect metal1 [expr {$left_column_x + 0.54}] [expr {$y - 0.15}] [expr {$right_column_x - 0.54}] [expr {$y + 0.15}]
+        if {$index == 0 || $index == $slot_count - 1} {
+            rect metal1 [expr {$left_column_x + 0.54}] $y [expr {$left_column_x + 0.84}] $column_y
+            rect metal1 [expr {$right_column_x - 0.84}] $y [expr {$right_column_x - 0.54}] $column_y
+        }
         continue
     }
 
-    place $short_cell $short_half MDS[incr dummies] $left_dummy_x $y
-    tie_dummy $left_dummy_x $short_half $y
-    place $short_cell $short_half MDS[incr dummies] $right_dummy_x $y
-    tie_dummy $right_dummy_x $short_half $y
-
     if {$slot eq "dummy"} {
-        place $unit_cell $unit_half MDU$index $unit_x $y
+        place $unit_cell $unit_half MDU[incr dummies] $unit_x $y
         tie_dummy $unit_x $unit_half $y
-        place $short_cell $short_half MDS[incr dummies] $cascode_x $y
+        place $short_cell $short_half MDS$dummies $cascode_x $y
         tie_dummy $cascode_x $short_half $y
-        bridge $left_dummy_x $short_half $unit_x $unit_half $y
+        bridge $left_column_x $column_half $unit_x $unit_half $y
         bridge $unit_x $unit_half $cascode_x $short_half $y
-        bridge $cascode_x $short_half $right_dummy_x $short_half $y
+        bridge $cascode_x $short_half $right_column_x $column_half $y
         continue
     }
 
@@ -189,7 +212,7 @@ for {set index 0} {$index < $slot_count} {incr index} {
         hb {
             # Lower half device: source to VSS, drain (XHM) down the second pad column to MHT.
             place $unit_cell $unit_half MHB $unit_x $y
-            bridge $left_dummy_x $short_half $unit_x $unit_half $y
+            bridge $left_column_x $column_half $unit_x $unit_half $y
             via via2 [pad_x $unit_x $unit_half 1] $y
             set xhm_y $y
         }
@@ -217,7 +240,7 @@ for {set index 0} {$index < $slot_count} {incr index} {
             dict incr count $bit
             place $unit_cell $unit_half MU${bit}_$number $unit_x $y
             place $short_cell $short_half MC${bit}_$number $cascode_x $y
-            bridge $left_dummy_x $short_half $unit_x $unit_half $y
+            bridge $left_column_x $column_half $unit_x $unit_half $y
             bridge $unit_x $unit_half $cascode_x $short_half $y
             drain_stub $y Y$bit
         }
@@ -235,8 +258,6 @@ foreach bit {0 1 2 3 4 5 6} {
 # STRAPS AND BUSES
 set top [expr {[slot_y 0] + 0.2}]
 set bottom [expr {[slot_y [expr {$slot_count - 1}]] - 0.2}]
-rect metal2 -0.26 $bottom 0.1 $top
-rect metal2 [expr {$right_edge - 0.1}] $bottom [expr {$right_edge + 0.26}] $top
 
 # The gate straps stop at the last active rows, so the dummy rows keep their own gates.
 foreach offset {-60 -30 0 30 60} {
@@ -261,11 +282,13 @@ port_label NCAS metal2 $cascode_x [expr {$first_y + 0.47}]
 foreach bus $buses {
     port_label $bus metal4 [expr {$bus_x0 + [lsearch $buses $bus] * $bus_pitch}] [expr {$top - 0.5}]
 }
-port_label VSS metal2 -0.08 [expr {$top - 0.5}]
+# VSS needs a shape of the top cell under its label, so a piece of the left dummy's strip is drawn again.
+rect metal2 [expr {$left_column_x + 0.59}] [expr {$column_y - 0.5}] [expr {$left_column_x + 0.79}] [expr {$column_y + 0.5}]
+port_label VSS metal2 [expr {$left_column_x + 0.69}] $column_y
 
 # OUTPUT
 select top cell
-puts "dac_array: [box values] um, $dummies short dummies"
+puts "dac_array: [box values] um"
 file mkdir build/gds
 gds write build/gds/dac_array.gds
 quit -noprompt

@@ -121,10 +121,16 @@ C {lab_pin.sym} -280 30 0 0 {name=l70 lab=VSS}
 C {lab_pin.sym} -320 0 0 0 {name=l71 lab=VSS}
 C {lab_pin.sym} -280 0 0 0 {name=l72 lab=VSS}
 T {dummy rows above and below, held off} -260 -45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 -250 0 0 {name=MDS[269:0] l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 -250 0 0 {name=MDS[3:0] l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 -280 0 0 {name=l73 lab=VSS}
 C {lab_pin.sym} -280 -220 0 0 {name=l74 lab=VSS}
 C {lab_pin.sym} -320 -250 0 0 {name=l75 lab=VSS}
 C {lab_pin.sym} -280 -250 0 0 {name=l76 lab=VSS}
-T {dummy ring: both ends of every row
-and the cascode places of the dummy rows} -260 -295 0 0 0.2 0.2 {}
+T {cascode places of the dummy rows} -260 -295 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 -500 0 0 {name=MDC[1:0] l=1u w=210.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 -530 0 0 {name=l77 lab=VSS}
+C {lab_pin.sym} -280 -470 0 0 {name=l78 lab=VSS}
+C {lab_pin.sym} -320 -500 0 0 {name=l79 lab=VSS}
+C {lab_pin.sym} -280 -500 0 0 {name=l80 lab=VSS}
+T {side dummies, one down each side of the array,
+as tall as all its rows} -260 -545 0 0 0.2 0.2 {}
