@@ -11,11 +11,11 @@
 # symmetric about row 64, and one from left to right because every unit spans the full width.
 # Tap rows sit every 16 rows, symmetric as well, to meet the 20 um latch-up rule (LU.b). Two dummy
 # rows close the array at the top and the bottom, and a dummy device as tall as the array runs down
-# each side. Every row is bridged on first metal to the left one, which carries VSS.
+# each side. Every row is bridged on first metal to the left side dummy, which carries VSS.
 
 set centre 64
 set active_rows 129
-set tap_after {8.5 24.5 40.5 56.5}
+set tap_after {8.5 24.5 40.5 56.5}     ;# tap rows, in rows from the centre
 
 proc bit_of_slot {slot} {
     set n [expr {$slot + 1}]
@@ -187,6 +187,7 @@ for {set index 0} {$index < $slot_count} {incr index} {
         rect psd $left [expr {$y - 0.2}] $right [expr {$y + 0.2}]
         rect psc [expr {$left + 0.3}] [expr {$y - 0.1}] [expr {$right - 0.3}] [expr {$y + 0.1}]
         rect metal1 [expr {$left_column_x + 0.54}] [expr {$y - 0.15}] [expr {$right_column_x - 0.54}] [expr {$y + 0.15}]
+        # The outer tap rows lie beyond the ends of those strips and are joined to them here.
         if {$index == 0 || $index == $slot_count - 1} {
             rect metal1 [expr {$left_column_x + 0.54}] $y [expr {$left_column_x + 0.84}] $column_y
             rect metal1 [expr {$right_column_x - 0.84}] $y [expr {$right_column_x - 0.54}] $column_y
