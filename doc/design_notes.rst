@@ -142,9 +142,9 @@ Array row judged on the schematic
 Channel testbench three times slower
    The first cut ended every row with a 0.5/10 um dummy on both sides, which gave 531 devices in
    each array, 274 of them dummies. With three extracted arrays the channel testbench took 17.5
-   minutes at tt (``signoff sim signoff/segnull.toml channel --corner tt``) against about 6 on the
-   schematic. The side dummies are now one device down each side, 210.5 um wide and 1 um long, and
-   the array has 267 devices.
+   minutes at tt (``signoff sim signoff/segnull.toml channel --corner tt``) against 7.8 on the
+   schematic. The side dummies are now one device down each side, 210.5 um wide and 1 um long. The
+   array has 267 devices, and the same run takes 10.5 minutes with the same residuals.
 
 VSS label on a generated shape
    After that change LVS stopped with "the port VSS has no label on a drawn shape of the top cell",
