@@ -4,7 +4,7 @@ PYTHON ?= python3
 export PDK_ROOT PDK
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-CELLS := ota comparator dac bias
+CELLS := ota comparator dac_array dac_steer bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -13,7 +13,7 @@ SAR := rtl/segnull_sar.sv
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlist logic sim-% channel crossings mismatch-channel test test-python test-logic lint signoff clean
+.PHONY: all netlist logic layout plot sim-% channel crossings mismatch-channel test test-python test-logic lint signoff clean
 
 all: netlist logic
 
@@ -26,6 +26,22 @@ build/netlist/%.spice: xschem/%.sch
 	xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -n -s -q -x -o build/netlist -N $*.spice $<
 	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $@
 	@grep -q "^\.subckt $* " $@ && ! grep -q "IS MISSING" $@
+
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/gds/dac_array.gds
+
+build/gds/dac_array.gds: layout/dac.tcl
+	@mkdir -p build/gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dac.tcl < /dev/null > build/gds/dac_array.log 2>&1 || { tail -20 build/gds/dac_array.log; exit 1; }
+	@test -s $@ || { tail -20 build/gds/dac_array.log; exit 1; }
+
+# The plot needs KLayout's Python module, so it is made by hand and committed.
+plot: build/gds/dac_array.gds
+	$(PYTHON_EXE) layout/plot.py build/gds/dac_array.gds doc/dac_layout.png
 
 # SEARCH LOGIC
 logic: build/sar/segnull_sar_triple.vvp
@@ -52,7 +68,7 @@ test-python:
 	$(PYTHON) -m pytest -q tests
 
 # SIMULATION
-sim-%: netlist logic
+sim-%: netlist logic layout
 	signoff sim $(CONFIG) $* --corner tt
 
 channel: sim-channel
@@ -68,22 +84,22 @@ build/crossings/%.sp: tests/cases/%.param benches/channel.sp
 	@mkdir -p build/crossings
 	awk -v case=$< '/^\.param (base0|cpore0|rs0|dvcm0|release|tblk)=/ { if (!done) { while ((getline line < case) > 0) print line; done = 1 } next } { print }' benches/channel.sp > $@
 
-crossings: netlist logic $(PORE_CASES:%=build/crossings/%.sp)
+crossings: netlist logic layout $(PORE_CASES:%=build/crossings/%.sp)
 	$(CROSS) --out build/crossings/blocks --corner $(CROSSINGS) tia ota comparator dac noise startup 2>&1 | tee build/crossings/blocks.log
 	$(CROSS) --out build/crossings/channel --corner $(CROSSINGS) channel 2>&1 | tee build/crossings/channel.log
 	$(CROSS) --out build/crossings/pores --corner tt,slow_cold,fast_hot $(PORE_CASES) 2>&1 | tee build/crossings/pores.log
 
 # MISMATCH CHANNEL
 # Outside CI, because CI runs every configuration under signoff/.
-mismatch-channel: netlist logic
+mismatch-channel: netlist logic layout
 	signoff sim runs/mismatch_channel.toml channel --corner tt -j 8 --out build/mismatch-channel 2>&1 | tee build/mismatch-channel.log
 
-signoff: netlist logic
+signoff: netlist logic layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "pending rows (signoff/pending):"
 	@cat signoff/pending
 
-test: netlist logic test-logic test-python signoff
+test: netlist logic layout test-logic test-python signoff
 
 clean:
 	rm -rf build

@@ -3,6 +3,7 @@ Segnull comparator: decisions at 0.5 mV, static threshold and threshold in place
 .include sg13g2_stdcell.spice
 .include $ROOT/spice/tia.spice
 .include $ROOT/spice/vcmf.spice
+.include $ROOT/spice/dac.spice
 
 .param vcm=0.35
 .param rpore=3.3283meg  $ 30 nA with 0.1 V across the pore and Rs

@@ -1,6 +1,7 @@
 Segnull DAC transfer over every code, on-chip bias
 
 .include $ROOT/spice/tia.spice
+.include $ROOT/spice/dac.spice
 
 * BIAS AND DAC
 xbias iota nbias ncas vdd 0 bias

@@ -2,6 +2,7 @@ OTA open loop in the TIA's output load, and the TIA at reset with 60 nA
 
 .include $ROOT/spice/tia.spice
 .include $ROOT/spice/vcmf.spice
+.include $ROOT/spice/dac.spice
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}

@@ -2,6 +2,7 @@ TIA bandwidth and loop gain with the pore model
 
 .include $ROOT/spice/tia.spice
 .include $ROOT/spice/vcmf.spice
+.include $ROOT/spice/dac.spice
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
