@@ -103,8 +103,9 @@ set start1 = "$&start1"
 save v(clk) v(out) v(inp) v(inn) i(vdd) v(cmp0) v(vout0) v(vcmf0) v(cmp1) v(vout1) v(vcmf1)
 
 * THRESHOLD SEARCH
-* Two ramps: a coarse one of 1 mV (0.15 nA) a cycle, then a fine one of 0.07 mV (0.01 nA) a cycle
-* about the first flip. Each comparator is read 4 us after its rising edge, and its threshold is the
+* Two ramps: a coarse one of 1 mV (0.15 nA) a cycle, then a fine one of 0.07 mV (0.02 nA) a cycle
+* about the first flip. The fine current ramp starts 0.3 nA below the coarse flip, because the in-place
+* threshold seen on the coarse ramp sits up to 0.15 nA higher than on the fine one. Each comparator is read 4 us after its rising edge, and its threshold is the
 * mean of the settled input differences 50 ns before the last low and the first high decision.
 set sbase = -10m
 set srate = 100
@@ -163,13 +164,13 @@ foreach pass 1 2
     end
   end
   let sbase = $thr_s - 0.7m
-  let start0 = $start0 + $irate * $tflip_a - 0.17n
-  let start1 = $start1 + $irate * $tflip_b - 0.17n
+  let start0 = $start0 + $irate * $tflip_a - 0.3n
+  let start1 = $start1 + $irate * $tflip_b - 0.3n
   set sbase = "$&sbase"
   set start0 = "$&start0"
   set start1 = "$&start1"
   set srate = 7
-  set irate = 1u
+  set irate = 2u
   set ncycles = 20
 end
 if $rf_a < 1e6

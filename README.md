@@ -24,8 +24,15 @@ flow through the 5 Mohm feedback resistor.
  (VCM, 100 k, cmim)+--------+           v          | B[6:0], DONE
                        ^ CLK      [ segnull_sar ]--+
                                     ^ CLK, RST_N
- bias: beta multiplier on rppd with start-up -> OTA reference, NBIAS, NCAS
+ bias: beta multiplier on rppd with start-up, degenerated PMOS mirrors -> OTA reference, NBIAS, NCAS
 ```
+
+The DAC's unit array (127 units of 0.5/160 um, the half unit, a cascode for each, dummies) is
+drawn in Magic Tcl, common-centroid in one column about the bit 0 row, and every testbench
+simulates its C-only extraction. The steering switches, the bias, the OTA and the comparator are
+simulated as schematics with estimated wire loads.
+
+![DAC unit array](doc/dac_layout.png)
 
 ## Results
 
@@ -75,8 +82,13 @@ built or not met stands in `signoff/pending` with its reason, and CI prints that
 ## Commands
 
 ```
-make channel     # the whole channel at typical: calibrates 1, 30 and 60 nA
-make test        # netlists, search-logic tests, measurement tests, then signoff run
+make channel           # the whole channel at typical: calibrates 1, 30 and 60 nA
+make test              # netlists, DAC layout, search-logic tests, measurement tests, signoff run
+make layout            # build/gds/dac_array.gds from layout/dac.tcl
+make plot              # doc/dac_layout.png, with KLayout's Python module ($PYTHON_EXE)
+make crossings         # outside CI: block testbenches and the channel at the corner crossings,
+                       # and the pore-range cases at the three corners (doc/crossings.rst)
+make mismatch-channel  # outside CI: the channel on 8 mismatch samples at tt (doc/crossings.rst)
 ```
 
 `.ci/run` installs what the tests import and runs `make test`.
@@ -88,6 +100,8 @@ make test        # netlists, search-logic tests, measurement tests, then signoff
 | `signoff` | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 with d_cosim and Icarus's ivlng | every testbench |
 | xschem | netlists the leaf cells |
+| Magic | draws the DAC unit array with the kit's device generator, and extracts it for signoff |
+| Netgen, KLayout | LVS and the kit's DRC deck, run by signoff; KLayout's Python module draws the layout plot |
 | Icarus Verilog 13, Verilator, Yosys with read_slang | the search logic |
 | IHP SG13G2 under `$PDK_ROOT` | models, sg13g2_stdcell |
 | Python 3 with numpy and pytest | waveform measurements and their tests |
@@ -114,10 +128,12 @@ that adds 1 or holds, and raises DONE. DONE comes at most 11 periods after RST_N
 
 | Path | Content |
 |---|---|
-| `xschem/` | leaf cells: ota, comparator, dac, bias |
-| `spice/` | tia, vcmf and the channel top, segnull |
+| `xschem/` | leaf cells: ota, comparator, dac_array, dac_steer, bias |
+| `spice/` | tia, vcmf, dac (the array and its steering) and the channel top, segnull |
+| `layout/` | the Magic script of the DAC unit array and its plot script |
 | `rtl/` | the search logic and the three-channel wrapper that the channel testbench co-simulates |
 | `benches/` | ngspice testbenches and their measurement scripts |
-| `tests/` | tests of the measurement scripts, the search sweep, planted faults |
-| `signoff/` | the configuration, the locked limits copy and the pending list |
-| `doc/` | design review and design notes |
+| `tests/` | tests of the measurement scripts, the search sweep, planted faults, pore cases |
+| `signoff/` | the channel's configuration, the locked limits copy, the DAC array's configuration and the pending list |
+| `runs/` | configurations for runs outside CI: corner crossings and the mismatch channel |
+| `doc/` | design review, design notes, crossing and mismatch records, the layout plot |
