@@ -51,6 +51,12 @@ xcmp_l x vcmf_l vss cmp_l vdd vss comparator
 .nodeset v(xtia.xcore.xota.tail)=0.74 v(xtia.xcore.xota.foldl)=0.12 v(xtia.xcore.xota.foldr)=0.12 v(xtia.xcore.xota.mira)={vdd-0.51} v(xtia.xcore.xota.mirb)={vdd-0.65} v(xtia.xcore.xota.psl)={vdd-0.21} v(xtia.xcore.xota.psr)={vdd-0.21}
 .nodeset v(xloop.xota.tail)=0.74 v(xloop.xota.foldl)=0.12 v(xloop.xota.foldr)=0.12 v(xloop.xota.mira)={vdd-0.51} v(xloop.xota.mirb)={vdd-0.65} v(xloop.xota.psl)={vdd-0.21} v(xloop.xota.psr)={vdd-0.21}
 
+* The bias lines and the DAC's cascode drains are set too, because without them the solver falls
+* back to gmin stepping and lands a loop with the wrong sign on a rail.
+.nodeset v(iota)={vdd-0.49} v(nbias)=0.145 v(iota_l)={vdd-0.49} v(nbias_l)=0.145
+.nodeset v(xdac.y0)=0.35 v(xdac.y1)=0.35 v(xdac.y2)=0.35 v(xdac.y3)=0.35 v(xdac.y4)=0.35 v(xdac.y5)=0.35 v(xdac.y6)=0.35 v(xdac.yh)=0.35
+.nodeset v(xdac_l.y0)=0.35 v(xdac_l.y1)=0.35 v(xdac_l.y2)=0.35 v(xdac_l.y3)=0.35 v(xdac_l.y4)=0.35 v(xdac_l.y5)=0.35 v(xdac_l.y6)=0.35 v(xdac_l.yh)=0.35
+
 .option method=gear reltol=1e-4
 .control
 set num_threads=1

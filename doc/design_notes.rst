@@ -238,3 +238,11 @@ VSS label on a generated shape
    After that change LVS stopped with "the port VSS has no label on a drawn shape of the top cell",
    because the label sat on the side dummy's own strip. A short piece of that strip is now drawn
    again in the top cell under the label.
+
+Channel testbench past its time limit
+   With three extracted arrays the channel testbench takes about 10.5 minutes at a corner on a
+   core of its own. Run beside the crossing runs on a loaded machine (a load of 16 to 19 on eight
+   cores), every channel run passed the 20 minutes that the testbench was allowed and was stopped.
+   The limit is now 40 minutes, which covers a run on a core of its own with a factor of almost
+   four, and the crossing and mismatch runs allow 60 minutes because they start many channels at
+   once.
