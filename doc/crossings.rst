@@ -46,7 +46,7 @@ Block testbenches
 
 Printed by `make crossings` (``signoff sim runs/crossings.toml --samples 0 -j 8 --corner
 fast_hot_low,slow_cold_high,typical_rc_wcs,typical_rc_bcs tia ota comparator dac noise startup``)
-on commit eec12d2.
+on commit 44ca549.
 
 .. list-table::
    :header-rows: 1
@@ -145,3 +145,216 @@ The first pass of these runs (before the DAC layout) stopped the comparator test
 typical_rc_bcs. Its fine ramp was centred 5 us early and missed the threshold of the loaded copy.
 The ramp is now centred on the first high decision and spans 0.4 nA, and the testbench passes at
 all seven corners.
+
+Whole channel
+~~~~~~~~~~~~~
+
+``signoff sim runs/crossings.toml --samples 0 -j 4 --out build/crossings/channel --corner
+fast_hot_low,slow_cold_high,typical_rc_wcs,typical_rc_bcs channel`` (the second step of
+`make crossings`) on commit eec12d2, with the extracted DAC array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - fast_hot_low
+     - slow_cold_high
+     - typical_rc_wcs
+     - typical_rc_bcs
+   * - residual at 1 nA (nA)
+     - 0.18
+     - 0.31
+     - 0.38
+     - 0.22
+   * - residual at 30 nA (nA)
+     - 0.07
+     - 0.46
+     - -0.27
+     - 0.34
+   * - residual at 60 nA (nA)
+     - 0.08
+     - 0.20
+     - 0.08
+     - -0.14
+   * - clocks to DONE
+     - 11
+     - 11
+     - 11
+     - 11
+   * - gain (Mohm)
+     - 3.35
+     - 6.57
+     - 6.16
+     - 3.71
+   * - supply current (uA)
+     - 59.5
+     - 37.3
+     - 41.1
+     - 51.1
+   * - first codes at 30 and 60 nA
+     - 32, 96
+     - 32, 96
+     - 32, 96
+     - 32, 96
+   * - final codes at 30 and 60 nA
+     - 34, 68
+     - 42, 85
+     - 47, 93
+     - 37, 75
+
+The channel calibrates at every crossing, within 0.46 nA. The first pass of this step ran beside
+the mismatch runs on a loaded machine, and every run passed the 20 minutes that the testbench was
+then allowed. The limit is now 40 minutes (see the design notes).
+
+Pore range
+----------
+
+The channel testbench takes its three lanes from a block of parameters, and `make crossings`
+writes one deck for each case in ``tests/cases/pore_range_*.param``. Lane 2 carries the 6 nA
+blockade in every case.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Baselines (nA)
+     - Membrane (pF)
+     - Rs (kohm)
+     - VCM offset (mV)
+     - Reset
+   * - a
+     - 4.2, 23.7, 47.1
+     - 15, 5, 15
+     - 20, 1, 1
+     - +20, -20, -20
+     - released 2 ns before a falling clock edge
+   * - b
+     - 1.0, 38.6, 60.0
+     - 5, 15, 5
+     - 1, 20, 20
+     - -20, +20, +20
+     - released on a rising edge, asserted again in the fifth decision and released 11.6 us later
+   * - c
+     - 12.17, 32.09, 52.75
+     - 12, 8, 10
+     - 10, 3, 15
+     - +10, 0, -10
+     - released in the middle of the high phase
+
+Case c was chosen on decision thresholds for an LSB of 0.738 nA. The bias change for noise moved
+the LSB at tt to 0.711 nA, so these baselines now lie 0.3 to 0.4 LSB from a threshold.
+
+The third step of `make crossings` (``signoff sim runs/crossings.toml --samples 0 -j 8 --out
+build/crossings/pores --corner tt,slow_cold,fast_hot pore_range_a pore_range_b pore_range_c``) ran
+on commit e6f436f, before the array was drawn, so the DAC is its schematic there. The extraction
+moved the channel's residuals by less than 0.001 nA at the crossings above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case, corner
+     - Residuals by lane (nA)
+     - Final codes
+     - Clocks from the last release
+   * - a, tt
+     - -0.06, 0.13, -0.06
+     - 6, 33, 66
+     - 11
+   * - a, slow_cold
+     - -0.32, -0.23, -0.13
+     - 7, 37, 73
+     - 11
+   * - a, fast_hot
+     - 0.52, 0.34, 0.29
+     - 4, 25, 50
+     - 11
+   * - b, tt
+     - 0.31, 0.05, 0.03
+     - 1, 54, 84
+     - 11
+   * - b, slow_cold
+     - no result: ngspice stopped with 'timestep too small' at 275 us, a rising clock edge after
+       the blockade
+     -
+     -
+   * - b, slow_cold, again
+     - 0.36, -0.18, -0.11
+     - 1, 60, 93
+     - 11
+   * - b, fast_hot
+     - 0.14, 0.26, 0.09
+     - 1, 41, 64
+     - 11
+   * - c, tt
+     - 0.05, -0.04, -0.12
+     - 17, 45, 74
+     - 11
+   * - c, slow_cold
+     - -0.11, 0.41, 0.36
+     - 19, 49, 81
+     - 11
+   * - c, fast_hot
+     - 0.07, 0.29, 0.32
+     - 13, 34, 56
+     - 11
+
+The failed case was run once more on its own (``signoff sim runs/crossings.toml --samples 0 -j 1
+--out build/crossings/pores_b --corner slow_cold pore_range_b``) on commit daad392, with the
+extracted array, and calibrated. The time-step failure did not recur there, and its cause was not
+found. Every other run of the channel testbench so far, at the three corners and the four
+crossings, has finished, but a channel run can still stop this way.
+
+Channel over mismatch
+---------------------
+
+`make mismatch-channel` runs the channel testbench on transistors for 8 mismatch samples at tt
+through ``runs/mismatch_channel.toml``, with the seeds of samples 1 to 8 of the 40-sample rows
+(seed N + 1 for sample N, read from each run's deck). This record was made on commit daad392,
+with the extracted array, as ``signoff sim runs/mismatch_channel.toml channel --corner tt -j 3
+--out build/mismatch-channel`` (the make target runs the same with -j 8).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Residual at 1, 30, 60 nA (nA)
+     - Final codes at 1, 30, 60 nA
+     - Clocks to DONE
+   * - 1
+     - -0.43, 0.05, 0.14
+     - 2, 42, 84
+     - 11
+   * - 2
+     - 0.32, -0.07, -0.02
+     - 1, 42, 84
+     - 11
+   * - 3
+     - 0.29, 0.32, 0.07
+     - 1, 42, 83
+     - 11
+   * - 4
+     - -0.40, -0.22, -0.57
+     - 2, 42, 85
+     - 11
+   * - 5
+     - 0.29, 0.23, -0.34
+     - 1, 42, 84
+     - 11
+   * - 6
+     - -0.41, -0.06, 0.70
+     - 2, 42, 82
+     - 11
+   * - 7
+     - 0.30, -0.23, -0.66
+     - 1, 43, 85
+     - 11
+   * - 8
+     - -0.41, 0.09, -0.49
+     - 2, 42, 85
+     - 11
+
+Over these samples the residual at 30 nA has a mean of 0.01 nA and a sigma of 0.20 nA (0.38 nA
+at 1 nA, 0.46 nA at 60 nA). Every first code was 32 at 30 nA and 96 at 60 nA. The kit draws each
+device's mismatch as the netlist is read, so a seed does not give the same devices in the block
+testbenches and in this deck (see the design notes). The model's residual sigma can be compared
+with this record as a distribution.

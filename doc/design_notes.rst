@@ -246,3 +246,17 @@ Channel testbench past its time limit
    The limit is now 40 minutes, which covers a run on a core of its own with a factor of almost
    four, and the crossing and mismatch runs allow 60 minutes because they start many channels at
    once.
+
+Swapped-input fault lost on the rail
+   With the bias cell and the real DAC in the TIA testbench, the operating point of the planted
+   fault (OTA inputs swapped) fell back to gmin stepping and settled with VOUT at 0.015 V. The
+   testbench stopped on its operating-point check, which is a crash and no catch. Nodesets on the
+   bias lines and on the DAC's cascode drains let Newton start at the balanced point, and the fault
+   now shows -87 to -94 degrees of phase margin at the three corners. The clean figures did not
+   move.
+
+Comparator fine ramp centred 5 us early
+   The fine ramp was centred on the coarse ramp's value 5 us before the first high decision, and
+   the in-place threshold seen on the coarse ramp sits up to 0.15 nA higher than on the fine one.
+   At typical_rc_bcs the fine ramp of the loaded copy missed the threshold. It is now centred on
+   the first high decision, starts 0.3 nA below it and spans 0.4 nA.

@@ -18,10 +18,10 @@ flow through the 5 Mohm feedback resistor.
           |       |        +|----- VCM
           |       +---------+       |
           |                         +----> DAC: 127 steered unit sinks,
-          |       +---------+                0.75 nA LSB, half-LSB unit
+          |       +---------+                0.71 nA LSB at tt, half-LSB unit
           +-------|+  CMP   |                while searching
  VCMF ------------|-        |--- CMP ---+          ^
- (VCM, 100 k, cmim)+--------+           v          | B[6:0], DONE
+ (VCM, 92 k, cmim) +--------+           v          | B[6:0], DONE
                        ^ CLK      [ segnull_sar ]--+
                                     ^ CLK, RST_N
  bias: beta multiplier on rppd with start-up, degenerated PMOS mirrors -> OTA reference, NBIAS, NCAS
@@ -36,31 +36,38 @@ simulated as schematics with estimated wire loads.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from the run named under the
-table. The model and the extracted DAC are not built yet.
+Figures from `.ci/run` on a clean clone of commit daad392 (2026-12-21), with an empty HOME. The
+DAC unit array is its C-only extraction from the drawn layout in every testbench that holds the
+DAC (marked extracted); the bias, OTA, comparator and steering switches are schematics. The tia
+testbench holds the DAC too, but bandwidth and phase margin are the specification's schematic
+rows. Noise is a static estimate from .noise with the comparator held in its reset phase, since
+ngspice has no periodic noise analysis. The model is not built yet.
 
-Figures from `.ci/run` on a clean clone of commit 1fb657a (2026-12-20), all on the schematic.
+| Row | Limit | tt | slow_cold | fast_hot | Netlist | Status |
+|---|---|---|---|---|---|---|
+| residual_1 (nA) | -4 to 4 | 0.31 | 0.37 | 0.14 | extracted | met |
+| residual_30 (nA) | -4 to 4 | 0.01 | 0.26 | 0.07 | extracted | met |
+| residual_60 (nA) | -4 to 4 | -0.001 | -0.14 | 0.07 | extracted | met |
+| cal_clocks | at most 12 | 11 | 11 | 11 | extracted | met |
+| residual stretch rows (nA) | -2 to 2 | 0.31 worst | 0.37 worst | 0.14 worst | extracted | met |
+| event_gain_typ (Mohm) | 4.5 to 5.5, tt only | 4.93 | | | extracted | met |
+| event_gain (Mohm) | 3.0 to 7.5 | 4.93 | 6.53 | 3.36 | extracted | met |
+| supply_current (uA) | at most 80, tt only | 45.5 | | | extracted | met |
+| dac_dnl (LSB) | at most 0.5 | 0.004 | 0.000 | 0.033 | extracted | met |
+| dac_dnl_mismatch (LSB), 40 samples at tt | at most 0.5 | 0.35 worst | | | extracted | met |
+| dac_full_scale (nA) | at least 60 | 90.3 | 81.8 | 118.4 | extracted | met |
+| bandwidth (kHz) | at least 50 | 126.1 | 85.0 | 208.5 | schematic, extracted DAC | met |
+| phase_margin (deg) | at least 55 | 91.7 | 93.0 | 86.3 | schematic, extracted DAC | met |
+| noise (pA rms), static .noise estimate | at most 50 | 37.6 | 36.6 | 39.5 | schematic, extracted DAC | met |
+| noise_stretch (pA rms) | at most 40 | 37.6 | 36.6 | 39.5 | schematic, extracted DAC | met (stretch) |
+| startup (us) | at most 200 | 7.0 | 7.7 | 5.6 | extracted | met |
+| residual_sigma, model_agreement | | | | | | not built (pending) |
+| logic and flow rows | | | | | | not built (pending) |
 
-| Row | Limit | tt | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|
-| residual_1 (nA) | -4 to 4 | 0.28 | 0.32 | 0.13 | met |
-| residual_30 (nA) | -4 to 4 | 0.34 | 0.27 | -0.18 | met |
-| residual_60 (nA) | -4 to 4 | -0.18 | -0.25 | 0.44 | met |
-| cal_clocks | at most 12 | 11 | 11 | 11 | met |
-| residual stretch rows (nA) | -2 to 2 | 0.34 worst | 0.32 worst | 0.44 worst | met |
-| event_gain_typ (Mohm) | 4.5 to 5.5, tt only | 4.94 | | | met |
-| event_gain (Mohm) | 3.0 to 7.5 | 4.94 | 6.54 | 3.36 | met |
-| supply_current (uA) | at most 80, tt only | 38.8 | | | met |
-| dac_dnl (LSB) | at most 0.5 | 0.003 | 0.000 | 0.032 | met |
-| dac_dnl_mismatch (LSB), 40 samples at tt | at most 0.5 | 0.33 worst | | | met |
-| dac_full_scale (nA) | at least 60 | 93.7 | 87.4 | 119.2 | met |
-| bandwidth (kHz) | at least 50 | 126.3 | 85.4 | 189.1 | met |
-| phase_margin (deg) | at least 55 | 89.7 | 100.1 | 77.0 | met |
-| noise (pA rms) | at most 50 | 47.5 | 48.4 | 46.5 | met |
-| noise_stretch (pA rms) | at most 40 | 47.5 | 48.4 | 46.5 | missed (stretch) |
-| startup (us) | at most 200 | 13.0 | 20.9 | 8.6 | met |
-| residual_sigma, model_agreement | | | | | not built (pending) |
-| logic and flow rows | | | | | not built (pending) |
+The DAC array's own configuration, `signoff/dac.toml`, ended in SIGNOFF PASS in the same run:
+DRC clean in the kit's KLayout deck, LVS matched (267 devices, 11 ports), 3886 fF of extracted
+wiring, and array_dnl at most 0.0001 LSB at every corner (extracted, no mismatch). The array is
+185.5 by 213.4 um.
 
 The project's own rows, from the same run:
 
@@ -68,13 +75,25 @@ The project's own rows, from the same run:
 |---|---|---|---|---|---|
 | comparator_read_errors | 0 | 0 | 0 | 0 | met |
 | comparator_decision (ns) | at most 200 | 14 | 17 | 13 | met |
-| comparator_kickback (nA) | at most 0.2 | 0.005 | 0.005 | 0.027 | met |
-| reset_vout_60 (V) | at least 0.15 | 0.291 | 0.251 | 0.354 | met |
-| ota_output_floor (V) | at most 0.15 | 0.24 | 0.22 | 0.26 | missed (pending) |
+| comparator_kickback (nA) | at most 0.2 | 0.009 | 0.008 | 0.032 | met |
+| reset_margin_60 (mV) | at least 20 | 43 | 33 | 63 | met |
+| ota_output_floor (V) | at most 0.15 | 0.24 | 0.20 | 0.29 | missed (pending) |
+| half_lsb (LSB) | 0.4 to 0.6 | 0.496 | 0.499 | 0.488 | met |
+| rf_noise_ratio | 0.9 to 1.1 | 0.979 | 0.979 | 0.979 | met |
+| first_code_30 | 32 | 32 | 32 | 32 | met |
+| first_code_60 | 96, tt and slow_cold | 96 | 96 | | met |
+| ota_offset_sigma (mV), 40 samples at tt | at most 1 | 0.58 | | | met |
+| cmp_offset_sigma (mV), 40 samples at tt | at most 2 | 1.06 | | | met |
 
-In the same run the search took the code from 64 to 32 at 30 nA and to 96 at 60 nA on its first
-decision at tt, and the lone copy of Rf in the noise testbench showed 0.98 of its 4kT/R. The DAC
-reference contributes 25 to 33 pA of the noise (`reference_share_pa`).
+Both planted faults of `signoff/segnull.toml` were caught: the swapped OTA inputs by phase_margin
+(-87 to -94 deg) and the swapped DONE on the half unit by half_lsb (-0.49 to -0.50 LSB). The
+MSB unit wired to bit 5 was caught by the DAC configuration's LVS. The run took 37 min 56 s of
+wall time and 176.6 CPU-minutes of user time on 8 cores, beside the crossing and mismatch runs
+of `make crossings` and `make mismatch-channel`, which loaded the same cores.
+
+The corner crossings, the pore-range cases and the channel over 8 mismatch samples are in
+[doc/crossings.rst](doc/crossings.rst). The channel calibrated in every run that finished, within
+0.71 nA. One pore case stopped once on a simulator time-step error and calibrated when run again.
 
 Only `SIGNOFF PASS` is signed off. The channel is at `SIGNOFF OPEN`: every binding row that is not
 built or not met stands in `signoff/pending` with its reason, and CI prints that list.
