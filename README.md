@@ -36,7 +36,7 @@ simulated as schematics with estimated wire loads.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit daad392 (2026-12-21), with an empty HOME. The
+Figures from `.ci/run` on a clean clone of commit 40812cb (2026-12-21), with an empty HOME. The
 DAC unit array is its C-only extraction from the drawn layout in every testbench that holds the
 DAC (marked extracted); the bias, OTA, comparator and steering switches are schematics. The tia
 testbench holds the DAC too, but bandwidth and phase margin are the specification's schematic
@@ -87,9 +87,11 @@ The project's own rows, from the same run:
 
 Both planted faults of `signoff/segnull.toml` were caught: the swapped OTA inputs by phase_margin
 (-87 to -94 deg) and the swapped DONE on the half unit by half_lsb (-0.49 to -0.50 LSB). The
-MSB unit wired to bit 5 was caught by the DAC configuration's LVS. The run took 37 min 56 s of
-wall time and 176.6 CPU-minutes of user time on 8 cores, beside the crossing and mismatch runs
-of `make crossings` and `make mismatch-channel`, which loaded the same cores.
+MSB unit wired to bit 5 was caught by the DAC configuration's LVS. The run took 28 min 42 s of
+wall time and 168.0 CPU-minutes of user time on 8 cores, with nothing else running. The dac
+testbench's 40 mismatch samples are the largest share, because every code of its DC sweep falls
+back to gmin stepping. An earlier run of commit daad392, which differs only in documents and
+the pending list, gave the same figures.
 
 The corner crossings, the pore-range cases and the channel over 8 mismatch samples are in
 [doc/crossings.rst](doc/crossings.rst). The channel calibrated in every run that finished, within
