@@ -89,7 +89,7 @@ Both planted faults of `signoff/segnull.toml` were caught: the swapped OTA input
 (-87 to -94 deg) and the swapped DONE on the half unit by half_lsb (-0.49 to -0.50 LSB). The
 MSB unit wired to bit 5 was caught by the DAC configuration's LVS. The run took 28 min 42 s of
 wall time and 168.0 CPU-minutes of user time on 8 cores, with nothing else running. The dac
-testbench's 40 mismatch samples are the largest share, because every code of its DC sweep falls
+testbench's 40 mismatch samples are the largest share, because most codes of its DC sweep fall
 back to gmin stepping. An earlier run of commit daad392, which differs only in documents and
 the pending list, gave the same figures.
 
