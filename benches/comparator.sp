@@ -104,9 +104,10 @@ save v(clk) v(out) v(inp) v(inn) i(vdd) v(cmp0) v(vout0) v(vcmf0) v(cmp1) v(vout
 
 * THRESHOLD SEARCH
 * Two ramps: a coarse one of 1 mV (0.15 nA) a cycle, then a fine one of 0.07 mV (0.02 nA) a cycle
-* about the first flip. The fine current ramp starts 0.3 nA below the coarse flip, because the in-place
-* threshold seen on the coarse ramp sits up to 0.15 nA higher than on the fine one. Each comparator is read 4 us after its rising edge, and its threshold is the
+* about the first flip. Each comparator is read 4 us after its rising edge, and its threshold is the
 * mean of the settled input differences 50 ns before the last low and the first high decision.
+* The fine current ramp starts 0.3 nA below the coarse flip, because the in-place threshold seen on
+* the coarse ramp sits up to 0.15 nA higher than on the fine one.
 set sbase = -10m
 set srate = 100
 set irate = 15u
