@@ -18,7 +18,7 @@ viin iin 0 0.35
 vdump dump 0 0.35
 
 * CODE AND DONE
-* The code is one swept source, and each bit is a rail-to-rail copy of one binary digit of it.
+* The code is one source, and each bit is a rail-to-rail copy of one binary digit of it.
 vcode code 0 127
 vdonesel donesel 0 1
 bb0 b0s 0 v = {vdd} * (floor((v(code) + 0.5) / 1) - 2 * floor((v(code) + 0.5) / 2))
@@ -55,28 +55,57 @@ if fs_op lt 10
   echo "ERROR: the bias did not start in the operating point"
   set ok = 0
 end
+let sink = -i(viin)
+set sink_127 = "$&sink"
 
-* ALL CODES, DONE HIGH
+* BIT CURRENTS, DONE HIGH
+* Both outputs are held at 0.35 V, so a unit carries the same current on either side of its
+* steering pair and every code is the sum of its bits. One operating point a bit replaces a sweep
+* over 128 codes, where most points fell back to gmin stepping. Codes 63 and 127 are simulated
+* as they are, and dnl.py checks the sum against them.
 if $ok = 1
-  dc vcode 0 127 1
-  let sink = -i(viin)
-  if length(sink) = 128
-    wrdata dac_codes.txt sink
-  else
-    echo "ERROR: code sweep stopped early"
+  foreach code 0 1 2 4 8 16 32 64 63
+    alter vcode dc = $code
+    op
+    let sink = -i(viin)
+    set sink_$code = "$&sink"
   end
-end
-
-* HALF UNIT AT CODE 64
-if $ok = 1
+  alter vdonesel dc = 0
   alter vcode dc = 64
-  dc vdonesel 0 1 1
+  op
   let sink = -i(viin)
-  if length(sink) = 2
-    wrdata dac_half.txt sink
-  else
-    echo "ERROR: DONE sweep stopped early"
-  end
+  set sink_half = "$&sink"
+
+  * EVERY CODE BY SUPERPOSITION
+  setplot new
+  let code = vector(128)
+  setscale code
+  let sink = $sink_0 + ($sink_1 - $sink_0) * (code - 2 * floor(code / 2))
+  let sink = sink + ($sink_2 - $sink_0) * (floor(code / 2) - 2 * floor(code / 4))
+  let sink = sink + ($sink_4 - $sink_0) * (floor(code / 4) - 2 * floor(code / 8))
+  let sink = sink + ($sink_8 - $sink_0) * (floor(code / 8) - 2 * floor(code / 16))
+  let sink = sink + ($sink_16 - $sink_0) * (floor(code / 16) - 2 * floor(code / 32))
+  let sink = sink + ($sink_32 - $sink_0) * (floor(code / 32) - 2 * floor(code / 64))
+  let sink = sink + ($sink_64 - $sink_0) * floor(code / 64)
+  wrdata dac_codes.txt sink
+
+  * SIMULATED CODES
+  setplot new
+  let code = vector(2)
+  let code[0] = 63
+  let code[1] = 127
+  setscale code
+  let sink = vector(2)
+  let sink[0] = $sink_63
+  let sink[1] = $sink_127
+  wrdata dac_simulated.txt sink
+
+  * HALF UNIT AT CODE 64, DONE LOW THEN HIGH
+  setplot new
+  let done = vector(2)
+  setscale done
+  let sink = $sink_half * (1 - done) + $sink_64 * done
+  wrdata dac_half.txt sink
 end
 .endc
 

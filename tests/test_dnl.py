@@ -30,15 +30,19 @@ def binary_dac(bit_weights, offset=2e-12):
                      for code in range(128)])
 
 
-def write_run(folder, currents, half=0.5 * LSB):
+def write_run(folder, currents, half=0.5 * LSB, simulated_shift=0.0):
     with open(folder / "dac_codes.txt", "w") as handle:
-        handle.write(" v-sweep           sink\n")
+        handle.write(" code           sink\n")
         for code, current in enumerate(currents):
             handle.write(f" {code:.10e}  {current:.10e}\n")
     with open(folder / "dac_half.txt", "w") as handle:
-        handle.write(" v-sweep           sink\n")
+        handle.write(" done           sink\n")
         handle.write(f" 0.0  {currents[64] + half:.10e}\n")
         handle.write(f" 1.0  {currents[64]:.10e}\n")
+    with open(folder / "dac_simulated.txt", "w") as handle:
+        handle.write(" code           sink\n")
+        handle.write(f" 63.0  {currents[63] + simulated_shift:.10e}\n")
+        handle.write(f" 127.0  {currents[-1]:.10e}\n")
 
 
 def run_script(folder):
@@ -122,7 +126,39 @@ def test_script_prints_uneven_weights(tmp_path):
     assert float(figures["half_unit_na"]) == pytest.approx(0.41, abs=1e-5)
 
 
+def test_script_writes_linearity(tmp_path):
+    write_run(tmp_path, ramp({64: 1.4}))
+    assert run_script(tmp_path).returncode == 0
+    lines = (tmp_path / "dac_linearity.csv").read_text().splitlines()
+    assert lines[0] == "code,current_a,dnl_lsb,inl_lsb"
+    rows = [[float(field) for field in line.split(",")] for line in lines[1:]]
+    assert len(rows) == 128
+    assert rows[64][2] == pytest.approx(0.4, abs=1e-4)
+    assert rows[63][2] == pytest.approx(125.6 / 126 - 1, abs=1e-4)
+    # INL at 64 is the sum of the first 64 steps less 64
+    assert rows[64][3] == pytest.approx(63 * 125.6 / 126 + 1.4 - 64, abs=1e-4)
+    assert rows[0][2] == 0 and rows[0][3] == 0
+
+
+def test_superposition_within_limit(tmp_path):
+    write_run(tmp_path, binary_dac(UNEVEN), simulated_shift=0.01 * LSB)
+    result = run_script(tmp_path)
+    assert result.returncode == 0
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["superposition_lsb"]) > 0.005
+
+
 # BAD INPUT
+
+def test_superposition_missed(tmp_path):
+    write_run(tmp_path, binary_dac(UNEVEN), simulated_shift=0.05 * LSB)
+    assert_fails(tmp_path)
+
+
+def test_missing_simulated_codes(tmp_path):
+    write_run(tmp_path, ramp({}))
+    os.remove(tmp_path / "dac_simulated.txt")
+    assert_fails(tmp_path)
 
 def assert_fails(tmp_path):
     result = run_script(tmp_path)
