@@ -13,7 +13,8 @@ SAR := rtl/segnull_sar.sv
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlist logic layout plot sim-% channel crossings mismatch-channel test test-python test-logic lint signoff clean
+.PHONY: all netlist logic layout plot sim-% channel crossings mismatch-channel sweep model model-params \
+	logic-bench reset-test flow flow-plot plots test test-python test-logic lint signoff clean
 
 all: netlist logic
 
@@ -63,6 +64,67 @@ test-logic: lint build/sar/search_sweep.vvp
 	vvp -n build/sar/search_sweep.vvp | tee build/sar/search_sweep.log
 	@grep -q ' 0 failed$$' build/sar/search_sweep.log
 
+# CHANNEL MODEL
+MODEL_WORK := build/model
+LANE_TT_LOG ?= tests/cases/lane_tt.log
+
+model: $(MODEL_WORK)/channel_run.vvp
+
+$(MODEL_WORK)/channel_run.vvp: $(SAR) model/segnull_channel.sv model/channel_run_tb.sv
+	@mkdir -p $(MODEL_WORK)
+	iverilog -g2012 -o $@ $^
+
+# The typical parameter file is committed, because the logic testbench reads it.
+model-params: tests/cases/model_tt.params
+
+tests/cases/model_tt.params: $(LANE_TT_LOG) model/params.py
+	$(PYTHON) model/params.py $< $@
+
+logic-bench: tests/cases/model_tt.params
+	model/logic_bench.sh
+
+build/logic/reset_tb.vvp: $(SAR) tests/logic/reset_tb.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -o $@ $^
+
+reset-test: build/logic/reset_tb.vvp
+	vvp -n $< > build/logic/reset_tb.log
+	@cat build/logic/reset_tb.log
+	@grep -q '^unknowns = 0$$' build/logic/reset_tb.log
+
+# FINE SWEEP
+# Outside CI. Each corner's lane and comparator testbenches give the model its parameters, and
+# the model runs every 0.25 nA from 0 to 60 nA. doc/model_sweep.csv names the command and commit.
+sweep: netlist logic layout
+	rm -rf build/sweep
+	signoff sim runs/sweep.toml sweep --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/sweep 2>&1 | tee build/sweep.log
+	$(PYTHON) model/sweep.py collect doc/model_sweep.csv build/sweep/spec/sweep/*/sweep.csv --command "make sweep"
+
+# LOGIC FLOW
+# The flow testbench runs flow/run.sh in its own folder. The plot is made by hand and committed.
+FLOW_GDS := build/flow/results/ihp-sg13g2/segnull_sar/base/6_final.gds
+
+flow:
+	flow/run.sh
+
+$(FLOW_GDS): $(SAR) $(wildcard flow/*.tcl flow/*.sdc flow/config.mk flow/run.sh)
+	flow/run.sh
+
+flow-plot: $(FLOW_GDS)
+	$(PYTHON_EXE) flow/plot.py $(FLOW_GDS) doc/logic_layout.png
+
+# DATASHEET PLOTS
+# doc/plots.py runs under KLayout's Python, with matplotlib installed for it. CI draws them from
+# its own run into build/plots; the committed ones come from the run that the datasheet names.
+PLOT_RUN ?= build/signoff/segnull/spec
+PLOT_OUT ?= build/plots
+PLOT_SWEEP ?= doc/model_sweep.csv
+PLOT_LOGIC_GDS ?= $(firstword $(wildcard $(PLOT_RUN)/flow/*/results/ihp-sg13g2/segnull_sar/base/6_final.gds) $(FLOW_GDS))
+
+plots: build/gds/dac_array.gds
+	$(PYTHON_EXE) doc/plots.py $(PLOT_RUN) $(PLOT_OUT) --sweep $(PLOT_SWEEP) \
+		--gds dac_array=build/gds/dac_array.gds --gds segnull_sar=$(PLOT_LOGIC_GDS)
+
 # OWN MEASUREMENTS
 test-python:
 	$(PYTHON) -m pytest -q tests
@@ -99,7 +161,7 @@ signoff: netlist logic layout
 	@echo "pending rows (signoff/pending):"
 	@cat signoff/pending
 
-test: netlist logic layout test-logic test-python signoff
+test: netlist logic layout test-logic test-python signoff plots
 
 clean:
 	rm -rf build

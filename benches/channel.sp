@@ -33,6 +33,29 @@ Rdig vdig_src vdig 1
 * BLOCKADE STEP, 1 nA per volt of blk, on lane 2
 Vblk blk 0 pwl(0 0 {tblk} 0 {tblk+0.1u} 6)
 
+* LANE 1, 30 NA BY DEFAULT
+* Lane 1 comes first. A mismatch sample draws its devices in netlist order, so the model's lane
+* testbench, which opens with the same lines, gets the same 30 nA die for the same seed.
+Vdd1 vdd1_src 0 {vdd}
+Rdd1 vdd1_src vdd1 1
+Vcm1 vcm1_src 0 {vcm+dvcm1}
+Rcm1 vcm1_src vcm1 100
+Rclk1 clk clk1 100
+Vel1 el1 0 {vcm+dvcm1+0.1}
+Rs1 el1 pore1 {rs1}
+Rpore1 pore1 iin1 {0.1/base1-rs1}
+Cpore1 pore1 iin1 {cpore1}
+Cext1 vout1 0 1p
+xch1 iin1 vout1 vcm1 clk1 cmp1 b1_0 b1_1 b1_2 b1_3 b1_4 b1_5 b1_6 done1 vdd1 0 segnull
+xbuf1_0 b1_0 b1_0_d vdig 0 sg13g2_buf_1
+xbuf1_1 b1_1 b1_1_d vdig 0 sg13g2_buf_1
+xbuf1_2 b1_2 b1_2_d vdig 0 sg13g2_buf_1
+xbuf1_3 b1_3 b1_3_d vdig 0 sg13g2_buf_1
+xbuf1_4 b1_4 b1_4_d vdig 0 sg13g2_buf_1
+xbuf1_5 b1_5 b1_5_d vdig 0 sg13g2_buf_1
+xbuf1_6 b1_6 b1_6_d vdig 0 sg13g2_buf_1
+xbuf1_done done1 done1_d vdig 0 sg13g2_buf_1
+
 * LANE 0, 1 NA BY DEFAULT
 Vdd0 vdd0_src 0 {vdd}
 Rdd0 vdd0_src vdd0 1
@@ -53,27 +76,6 @@ xbuf0_4 b0_4 b0_4_d vdig 0 sg13g2_buf_1
 xbuf0_5 b0_5 b0_5_d vdig 0 sg13g2_buf_1
 xbuf0_6 b0_6 b0_6_d vdig 0 sg13g2_buf_1
 xbuf0_done done0 done0_d vdig 0 sg13g2_buf_1
-
-* LANE 1, 30 NA BY DEFAULT
-Vdd1 vdd1_src 0 {vdd}
-Rdd1 vdd1_src vdd1 1
-Vcm1 vcm1_src 0 {vcm+dvcm1}
-Rcm1 vcm1_src vcm1 100
-Rclk1 clk clk1 100
-Vel1 el1 0 {vcm+dvcm1+0.1}
-Rs1 el1 pore1 {rs1}
-Rpore1 pore1 iin1 {0.1/base1-rs1}
-Cpore1 pore1 iin1 {cpore1}
-Cext1 vout1 0 1p
-xch1 iin1 vout1 vcm1 clk1 cmp1 b1_0 b1_1 b1_2 b1_3 b1_4 b1_5 b1_6 done1 vdd1 0 segnull
-xbuf1_0 b1_0 b1_0_d vdig 0 sg13g2_buf_1
-xbuf1_1 b1_1 b1_1_d vdig 0 sg13g2_buf_1
-xbuf1_2 b1_2 b1_2_d vdig 0 sg13g2_buf_1
-xbuf1_3 b1_3 b1_3_d vdig 0 sg13g2_buf_1
-xbuf1_4 b1_4 b1_4_d vdig 0 sg13g2_buf_1
-xbuf1_5 b1_5 b1_5_d vdig 0 sg13g2_buf_1
-xbuf1_6 b1_6 b1_6_d vdig 0 sg13g2_buf_1
-xbuf1_done done1 done1_d vdig 0 sg13g2_buf_1
 
 * LANE 2, 60 NA BY DEFAULT
 Vdd2 vdd2_src 0 {vdd}

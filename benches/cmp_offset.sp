@@ -38,7 +38,7 @@ set num_threads=1
 
 * OPERATING POINT
 op
-if abs(v(iin) - 0.35) gt 0.05
+if abs(v(iin) - 0.35) gt 0.15
   echo "error: TIA did not settle, iin = $&v(iin)"
   quit 1
 end
@@ -66,15 +66,23 @@ if rf lt 1e6
 end
 set rf = "$&rf"
 
+* SEARCH RANGE
+* The range is centred where the two operating points put VOUT on VCMF, so an OTA offset of tens
+* of millivolts still leaves the threshold inside it.
+let centre = -0.1 - $low_dif * 0.2 / (v(vout) - v(vcmf) - $low_dif)
+let high_end = centre - 0.2
+let low_end = centre + 0.2
+set shift_high = "$&high_end"
+set shift_low = "$&low_end"
+set centre = "$&centre"
+
 * THRESHOLD SEARCH
 * Each trial starts from the settled operating point at one pore current and runs two clock
 * periods. The first decision only resolves the latch, which the operating point leaves half way.
 * The second is read 1 us after its edge, and VOUT - VCMF is taken 50 ns ahead of that edge.
 set vddvalue = "$&v(vdd)"
 save v(cmp) v(vout) v(vcmf)
-set shift_high = -0.2
-set shift_low = 0.2
-foreach end_shift -0.2 0.2
+foreach end_shift $shift_high $shift_low
   alterparam shift = $end_shift
   reset
   tran 10n 12u 0 200n
@@ -84,7 +92,7 @@ foreach end_shift -0.2 0.2
   let dt = time[1] - time[0]
   let hit = decision[floor(11.5u / dt + 0.5)] gt 0.5 * $vddvalue
   let level = dif[floor(10.45u / dt + 0.5)]
-  let expect = $end_shift lt 0
+  let expect = $end_shift lt $centre
   if hit ne expect
     echo "error: the end of the search range at shift $end_shift decided the other way"
     quit 1

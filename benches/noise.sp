@@ -87,6 +87,15 @@ let in_rms_pa = inoise_total * 1e12
 echo "in_rms_pa = $&in_rms_pa"
 set in_rms_pa = "$&in_rms_pa"
 
+* NOISE DENSITY CURVE
+* The spectrum is the plot before the totals, so it is written from there and the totals are
+* made current again.
+set wr_singlescale
+set wr_vecnames
+setplot previous
+wrdata noise_density.dat inoise_spectrum
+setplot next
+
 * DAC REFERENCE SHARE
 * The gate line is held at AC ground, and the noise that leaves with it is the reference's.
 alter Cnbias capacitance=1e-6

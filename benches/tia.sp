@@ -89,6 +89,11 @@ let rf_mohm = zt[0] / 1e6
 echo "rf_mohm = $&rf_mohm"
 echo "bw_khz = $&bw_khz"
 
+* TRANSIMPEDANCE CURVE
+set wr_singlescale
+set wr_vecnames
+wrdata tia_transimpedance.dat zt
+
 * PHASE MARGIN, 1 PF AND NO EXTERNAL LOAD
 set worst = 1000
 alter itest ac = 0

@@ -260,3 +260,61 @@ Comparator fine ramp centred 5 us early
    the in-place threshold seen on the coarse ramp sits up to 0.15 nA higher than on the fine one.
    At typical_rc_bcs the fine ramp of the loaded copy missed the threshold. It is now centred on
    the first high decision, starts 0.3 nA below it and spans 0.4 nA.
+
+Channel model and its testbenches
+---------------------------------
+
+DAC testbench in gmin stepping
+   The code sweep of the dac testbench fell back to gmin stepping at most of its 128 points, so a
+   run took 80 to 130 s and the 40 mismatch samples were the largest share of CI. Both outputs are
+   held at 0.35 V, so a unit carries the same current on either side of its steering pair and every
+   code is the sum of its bits. The testbench now solves one operating point a bit, builds every
+   code from them, and simulates codes 63 and 127 as they are. dnl.py stops if the sum misses
+   either by more than 0.02 LSB (it misses by 0.0001 LSB at tt). A run takes about 20 s, and every
+   figure at tt is unchanged.
+
+A seed was not a die across testbenches
+   The kit draws each device's mismatch in netlist order, so the block testbenches and the channel
+   drew different devices for the same seed, and the model could not be compared with the channel
+   sample by sample. Lane 1 (30 nA) now opens the channel testbench, and segnull.spice places bias,
+   TIA, VCMF and comparator ahead of the DAC. The lane testbench opens with the same lines, and
+   the ota_offset and cmp_offset testbenches place the same four blocks in the same order, so all
+   of them draw the channel's 30 nA die. At seeds 1 to 8 cmp_offset gives the same thresholds as
+   before, and the lane's OTA offset differs from ota_offset's by a constant 0.10 mV, which is
+   Rf times the 20 pA that leaks into IIN at code 0.
+
+VCM source as the DAC's meter
+   The lane testbench first took each bit as the change in the current that the VCM source sinks.
+   The bits then summed to 0.36 nA more than that current, because VCMF sits 37 uV above VCM and
+   about 0.4 nA flows back to VCM through the 92 kohm. Each bit is now the current of its dump-side
+   switch at code 0, read from the device, and the testbench checks that the IIN-side switches
+   carry no current there.
+
+Code sweep by continuation
+   A DC sweep that ramped one bit down as the next ramped up still fell back to gmin stepping at 15
+   of its 33 points, because the bit buffers and the steering inverters snap through their
+   thresholds. Reading the switch currents at code 0 needs a single operating point.
+
+Threshold search beside the whole DAC
+   The comparator threshold in place cost 85 s when it was searched in the lane testbench, because
+   every trial simulates the 267 devices of the array. The model takes it from cmp_offset.sp, which
+   leaves the DAC out and now draws the same die.
+
+Input-pair fault crashed the threshold search
+   With the OTA input pair at minimum size the OTA offset reached 25 mV, and cmp_offset's search,
+   fixed at 10 mV either side of zero at VOUT, stopped on its end check. That is a crash and no
+   catch. The search is now centred where its two Rf operating points put VOUT on VCMF, and the
+   fault shows a residual sigma of 3.8 nA over four samples.
+
+Model time step
+   A fixed 50 ns step took 39 s for the 241 baselines of a sweep. The model now solves the pore
+   pole and the TIA pole exactly between events (clock edges, code, DONE and baseline changes),
+   with a 500 ns tick, and a sweep takes about 2 s at the same residuals.
+
+Logic flow
+----------
+
+Falling-edge registers
+   Every register of segnull_sar runs on the falling edge, and sg13g2_stdcell has no falling-edge
+   flip-flop, so synthesis puts an inverter ahead of each clock pin. The port delays in the SDC take
+   the mean clock arrival of the built tree, at the slow corner when two are loaded.

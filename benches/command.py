@@ -1,0 +1,104 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+import params  # noqa: E402
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+class SimulationError(Exception):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SimulationError(f"{name} is not set")
+    return value
+
+
+def compose(deck, folder, name, replace=None):
+    """Write the deck with the corner's header and netlist in place of its own models and cells."""
+    with open(environment("SIGNOFF_HEADER")) as handle:
+        header = handle.read()
+    netlist = environment("SIGNOFF_NETLIST")
+    with open(deck) as handle:
+        title, body = handle.read().split("\n", 1)
+    body = body.replace("$ROOT", ROOT)
+    for old, new in (replace or {}).items():
+        if body.count(old) != 1:
+            raise SimulationError(f"{deck}: '{old}' is not there exactly once")
+        body = body.replace(old, new)
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(f"{title}\n{header}\n.include {netlist}\n{body}")
+    return path
+
+
+def spiceinit(folder):
+    source = os.path.join(environment("PDK_ROOT"), "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
+    shutil.copyfile(source, os.path.join(folder, ".spiceinit"))
+
+
+def run(deck, folder, name, replace=None):
+    """Run one deck in ngspice and return its log; any error voids the run."""
+    path = compose(deck, folder, name, replace)
+    spiceinit(folder)
+    log = os.path.join(folder, f"{name}.log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, env=dict(os.environ, PDK="ihp-sg13g2"))
+    with open(log) as handle:
+        text = handle.read()
+    errors = [line for line in text.splitlines() if line.lower().startswith("error")]
+    if result.returncode != 0 or errors:
+        detail = errors[0] if errors else f"exit status {result.returncode}"
+        raise SimulationError(f"{name}: {detail} (see {log})")
+    return text
+
+
+def figures(text):
+    """Lines printed as 'name = number'."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue
+    return found
+
+
+# CHANNEL MODEL PARAMETERS
+# The lane testbench gives the offset, Rf, the DAC bits, the output swing, the bandwidth and the
+# noise; the cmp_offset testbench gives the comparator threshold in place, as VOUT - VCMF. The
+# model compares VOUT with VCM, so the threshold is moved by VCMF - VCM.
+
+def block_parameters(folder):
+    lane = run(os.path.join(ROOT, "benches", "lane.sp"), folder, "lane")
+    comparator = figures(run(os.path.join(ROOT, "benches", "cmp_offset.sp"), folder, "cmp_offset"))
+    lane_figures = figures(lane)
+    for name in ("lane_vcm_v", "lane_vcmf_v"):
+        if name not in lane_figures:
+            raise SimulationError(f"lane: {name} is missing")
+    if "cmp_thr_mv" not in comparator:
+        raise SimulationError("cmp_offset: cmp_thr_mv is missing")
+    threshold = comparator["cmp_thr_mv"] * 1e-3 + lane_figures["lane_vcmf_v"] - lane_figures["lane_vcm_v"]
+
+    blocks = os.path.join(folder, "blocks.log")
+    with open(blocks, "w") as handle:
+        handle.write(lane)
+        handle.write(f"lane_cmp_thr_v = {threshold:.9g}\n")
+    try:
+        values = params.model_params(blocks)
+        path = os.path.join(folder, "model.params")
+        params.write_params(values, path, "benches/command.py from lane.sp and cmp_offset.sp")
+    except params.ParamsError as error:
+        raise SimulationError(f"parameters: {error}") from None
+    return path, values, lane_figures, comparator

@@ -1,0 +1,78 @@
+import os
+import sys
+
+import numpy as np
+
+import channel
+import command
+
+sys.path.insert(0, os.path.join(command.ROOT, "model"))
+
+import run_model  # noqa: E402
+
+BASELINES = {"1": 1e-9, "30": 30e-9, "60": 60e-9}
+LANES = {"1": 0, "30": 1, "60": 2}
+
+# The reference is the channel testbench cut short after the search, with no blockade step.
+SHORTEN = {".param tblk=170u tstop=220u": ".param tblk=1 tstop=165u"}
+
+
+def transistor_residuals(folder, rf):
+    """Residual of each lane of the channel testbench, as the Rf current over the lane's Rf."""
+    waves = channel.read_waveforms(os.path.join(folder, "channel.dat"))
+    time = waves["time"]
+    half = 0.5 * float(np.max(waves["clk"]))
+    edges = channel.crossings(time, waves["clk"], half)
+    if len(edges) < 3:
+        raise channel.WaveformError("fewer than three clock edges")
+    period = float(np.median(np.diff(edges)))
+    releases = channel.crossings(time, waves["rst_n"], half)
+    if len(releases) == 0:
+        raise channel.WaveformError("reset is never released")
+    release = releases[-1]
+
+    done = {}
+    for name, lane in LANES.items():
+        rises = channel.crossings(time, waves[f"done{lane}"], half)
+        rises = rises[rises > release]
+        if len(rises) == 0:
+            raise channel.WaveformError(f"the {name} nA lane never finishes")
+        done[name] = rises[0]
+    settled = max(done.values()) + period
+
+    result = {}
+    for name, lane in LANES.items():
+        drop = channel.window_mean(time, waves[f"iin{lane}"] - waves[f"vout{lane}"], settled, settled + 2 * period)
+        result[name] = drop / rf
+    return result
+
+
+def main():
+    try:
+        folder = command.environment("SIGNOFF_DIR")
+        path, values, _, _ = command.block_parameters(folder)
+        rows = run_model.run_model(path, list(BASELINES.values()), seed=1, work=os.path.join(folder, "model"))
+        command.run(os.path.join(command.ROOT, "benches", "channel.sp"), folder, "channel", SHORTEN)
+        transistors = transistor_residuals(folder, values["rf_ohm"])
+    except (command.SimulationError, run_model.ModelError, channel.WaveformError, KeyError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    model = {}
+    for (name, _), row in zip(BASELINES.items(), rows):
+        if row["status"] != "ok":
+            print(f"model: the model never finished at {name} nA ({row['status']})", file=sys.stderr)
+            return 1
+        model[name] = row["residual_a"]
+
+    for name in BASELINES:
+        print(f"model_residual_{name} = {model[name] * 1e9:.4f}")
+        print(f"transistor_residual_{name} = {transistors[name] * 1e9:.4f}")
+    print(f"residual_30 = {model['30'] * 1e9:.4f}")
+    error = max(abs(model[name] - transistors[name]) for name in BASELINES)
+    print(f"error = {error * 1e9:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
