@@ -13,6 +13,9 @@ SAR := rtl/segnull_sar.sv
 
 .DELETE_ON_ERROR:
 
+comma := ,
+space := $(subst ,, )
+
 .PHONY: all netlist logic layout plot sim-% channel crossings mismatch-channel sweep model model-params \
 	logic-bench reset-test flow flow-plot plots test test-python test-logic lint signoff clean
 
@@ -95,10 +98,15 @@ reset-test: build/logic/reset_tb.vvp
 # FINE SWEEP
 # Outside CI. Each corner's lane and comparator testbenches give the model its parameters, and
 # the model runs every 0.25 nA from 0 to 60 nA. doc/model_sweep.csv names the command and commit.
+# The CSV is written even when a case fails, and make then stops with signoff's status.
+SWEEP_CORNERS := tt slow_cold fast_hot
+
 sweep: netlist logic layout
 	rm -rf build/sweep
-	signoff sim runs/sweep.toml sweep --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/sweep 2>&1 | tee build/sweep.log
-	$(PYTHON) model/sweep.py collect doc/model_sweep.csv build/sweep/spec/sweep/*/sweep.csv --command "make sweep"
+	signoff sim runs/sweep.toml sweep --corner $(subst $(space),$(comma),$(SWEEP_CORNERS)) --samples 0 -j 3 \
+		--out build/sweep > build/sweep.log 2>&1; status=$$?; cat build/sweep.log; \
+	$(PYTHON) model/sweep.py collect doc/model_sweep.csv $(SWEEP_CORNERS:%=build/sweep/spec/sweep/%/sweep.csv) \
+		--command "make sweep" && exit $$status
 
 # LOGIC FLOW
 # The flow testbench runs flow/run.sh in its own folder. The plot is made by hand and committed.

@@ -67,8 +67,8 @@ set num_threads=1
 
 * OPERATING POINT, NO PORE CURRENT
 op
-if v(xch1.nbias) lt 0.1
-  echo "error: the bias did not start, nbias = $&v(xch1.nbias)"
+if v(xch1.xbias.ng) lt 0.1
+  echo "error: the bias did not start, ng = $&v(xch1.xbias.ng)"
   quit 1
 end
 if abs(v(iin1) - v(vcm1)) gt 0.1
