@@ -16,8 +16,8 @@ SAR := rtl/segnull_sar.sv
 comma := ,
 space := $(subst ,, )
 
-.PHONY: all netlist logic layout plot sim-% channel crossings mismatch-channel sweep model model-params \
-	logic-bench reset-test flow flow-plot plots test test-python test-logic lint signoff clean
+.PHONY: all netlist logic layout sim-% channel crossings mismatch-channel sweep model model-params \
+	logic-bench reset-test flow plots test test-python test-logic lint signoff clean
 
 all: netlist logic
 
@@ -42,10 +42,6 @@ build/gds/dac_array.gds: layout/dac.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dac.tcl < /dev/null > build/gds/dac_array.log 2>&1 || { tail -20 build/gds/dac_array.log; exit 1; }
 	@test -s $@ || { tail -20 build/gds/dac_array.log; exit 1; }
-
-# The plot needs KLayout's Python module, so it is made by hand and committed.
-plot: build/gds/dac_array.gds
-	$(PYTHON_EXE) layout/plot.py build/gds/dac_array.gds doc/dac_layout.png
 
 # SEARCH LOGIC
 logic: build/sar/segnull_sar_triple.vvp
@@ -109,21 +105,16 @@ sweep: netlist logic layout
 		--command "make sweep" && exit $$status
 
 # LOGIC FLOW
-# The flow testbench runs flow/run.sh in its own folder. The plot is made by hand and committed.
+# The flow testbench runs flow/run.sh in its own folder. make flow runs it in build/flow.
 FLOW_GDS := build/flow/results/ihp-sg13g2/segnull_sar/base/6_final.gds
 
 flow:
 	flow/run.sh
 
-$(FLOW_GDS): $(SAR) $(wildcard flow/*.tcl flow/*.sdc flow/config.mk flow/run.sh)
-	flow/run.sh
-
-flow-plot: $(FLOW_GDS)
-	$(PYTHON_EXE) flow/plot.py $(FLOW_GDS) doc/logic_layout.png
-
 # DATASHEET PLOTS
 # doc/plots.py runs under KLayout's Python, with matplotlib installed for it. CI draws them from
-# its own run into build/plots; the committed ones come from the run that the datasheet names.
+# its own run into build/plots. The committed ones in doc/ come from the run that the datasheet
+# names, with PLOT_RUN set to that run's spec folder and PLOT_OUT=doc.
 PLOT_RUN ?= build/signoff/segnull/spec
 PLOT_OUT ?= build/plots
 PLOT_SWEEP ?= doc/model_sweep.csv

@@ -39,10 +39,15 @@ def sweep(params_path, corner, seed=1, work=DEFAULT_WORK):
     return rows
 
 
-def commit():
+def commit(written=None):
+    # The file being written doesn't make the tree dirty.
+    exclude = []
+    if written and pathlib.Path(written).resolve().is_relative_to(ROOT):
+        exclude = [f":(exclude){pathlib.Path(written).resolve().relative_to(ROOT)}"]
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True)
-        state = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True, check=True)
+        state = subprocess.run(["git", "status", "--porcelain", "--", "."] + exclude, cwd=ROOT, capture_output=True,
+                               text=True, check=True)
     except (OSError, subprocess.CalledProcessError) as error:
         raise SweepError(f"git cannot name the commit: {error}") from error
     return head.stdout.strip() + ("-dirty" if state.stdout.strip() else "")
@@ -148,7 +153,7 @@ def main(argv=None):
                 raise SweepError(f"{path}: corner {', '.join(sorted(corners & seen))} appears twice")
             seen |= corners
             rows += part
-        write_rows(args.out, rows, [args.command or command_line(argv), f"commit {commit()}"])
+        write_rows(args.out, rows, [args.command or command_line(argv), f"commit {commit(args.out)}"])
         print_summary(rows)
         return 0
     except (ModelError, SweepError) as error:

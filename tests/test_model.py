@@ -7,7 +7,7 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-LANE_TT = CASES / "lane_tt.log"
+LANE_KNOWN = CASES / "lane_known.log"
 
 sys.path.insert(0, str(ROOT / "model"))
 params = importlib.import_module("params")
@@ -25,7 +25,7 @@ IDEAL = {
 
 
 def lane_text(replace=None, drop=None, add=""):
-    lines = LANE_TT.read_text().splitlines()
+    lines = LANE_KNOWN.read_text().splitlines()
     if drop:
         lines = [line for line in lines if not line.startswith(drop)]
     text = "\n".join(lines) + "\n" + add
@@ -60,7 +60,7 @@ def ideal(tmp_path):
 
 # PARAMETER SCRIPT
 def test_params_typical_figures():
-    values = params.model_params(LANE_TT)
+    values = params.model_params(LANE_KNOWN)
     expected = {
         "vcm_v": 0.35, "rs_ohm": 5e3, "cpore_f": 10e-12, "rf_ohm": 4.93e6, "bw_hz": 126e3, "vos_v": 0.3e-3,
         "irf0_a": 0.0, "vout_min_v": 0.12, "vout_max_v": 0.95, "bit0_a": 0.7107e-9, "bit1_a": 1.4219e-9,
@@ -87,9 +87,9 @@ def test_params_skip_other_lines(tmp_path):
     assert params.model_params(lane)["rf_ohm"] == pytest.approx(4.93e6)
 
 
-def test_params_file_is_generated_from_the_typical_log(tmp_path):
+def test_params_file_from_the_known_log(tmp_path):
     out = tmp_path / "model.params"
-    result = subprocess.run([sys.executable, str(ROOT / "model" / "params.py"), str(LANE_TT), str(out)],
+    result = subprocess.run([sys.executable, str(ROOT / "model" / "params.py"), str(LANE_KNOWN), str(out)],
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     lines = out.read_text().splitlines()
@@ -98,6 +98,13 @@ def test_params_file_is_generated_from_the_typical_log(tmp_path):
     assert list(values) == params.MODEL_NAMES
     assert values["bit6_a"] == pytest.approx(45.517e-9, rel=1e-9)
 
+
+def test_committed_params_follow_the_lane_log(tmp_path):
+    out = tmp_path / "model.params"
+    result = subprocess.run([sys.executable, str(ROOT / "model" / "params.py"), str(CASES / "lane_tt.log"), str(out)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    lines = out.read_text().splitlines()
     committed = (CASES / "model_tt.params").read_text().splitlines()
     assert [line for line in committed if not line.startswith("#")] == [line for line in lines if not line.startswith("#")]
 
