@@ -55,13 +55,15 @@ def superposition_error(currents, simulated):
     return max(abs(currents[int(code)] - current) / lsb for code, current in simulated)
 
 
-def load(folder):
+def load(folder, checked=True):
     codes = read_columns(os.path.join(folder, "dac_codes.txt"), CODES)
     if not np.array_equal(codes[:, 0], np.arange(CODES)):
         raise ValueError("dac_codes.txt: codes are not 0 to 127 in order")
     half = read_columns(os.path.join(folder, "dac_half.txt"), 2)
     if not np.array_equal(half[:, 0], [0, 1]):
         raise ValueError("dac_half.txt: expected DONE at 0, then at 1")
+    if not checked:
+        return codes[:, 1], half[0, 1] - half[1, 1], None
     simulated = read_columns(os.path.join(folder, "dac_simulated.txt"), 2)
     if not np.array_equal(simulated[:, 0], [63, 127]):
         raise ValueError("dac_simulated.txt: expected codes 63 and 127")
@@ -80,17 +82,24 @@ def write_linearity(path, currents):
             handle.write(f"{code},{currents[code]:.6e},{dnl[code]:.5f},{inl[code]:.5f}\n")
 
 
-def main():
+def main(arguments):
+    # --array: the array testbench holds every drain, so its codes are the sum of its bits by
+    # construction and there is no simulated code to check the sum against.
+    if arguments not in ([], ["--array"]):
+        print("usage: dnl.py [--array]", file=sys.stderr)
+        return 2
+    checked = arguments == []
     folder = os.environ.get("SIGNOFF_DIR")
     try:
         if not folder:
             raise ValueError("SIGNOFF_DIR is not set")
-        currents, half, simulated = load(folder)
+        currents, half, simulated = load(folder, checked)
         dnl, lsb, full_scale = linearity(currents)
         weights = bit_weights(currents)
-        error = superposition_error(currents, simulated)
-        if error > SUPERPOSITION_LIMIT:
-            raise ValueError(f"the summed bits miss a simulated code by {error:.4f} LSB")
+        if checked:
+            error = superposition_error(currents, simulated)
+            if error > SUPERPOSITION_LIMIT:
+                raise ValueError(f"the summed bits miss a simulated code by {error:.4f} LSB")
         write_linearity(os.path.join(folder, "dac_linearity.csv"), currents)
     except (OSError, ValueError) as error:
         print(f"ERROR: {error}", file=sys.stderr)
@@ -99,7 +108,8 @@ def main():
     print(f"full_scale_na = {full_scale * 1e9:.3f}")
     print(f"lsb_na = {lsb * 1e9:.4f}")
     print(f"half_lsb = {half / lsb:.4f}")
-    print(f"superposition_lsb = {error:.5f}")
+    if checked:
+        print(f"superposition_lsb = {error:.5f}")
 
     # weights for the channel model
     for bit, weight in enumerate(weights):
@@ -109,4 +119,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -152,3 +152,80 @@ fixed at its cause.
        its current. No switch and no control signal were added. The reference share is 6.5 to
        8.5 pA.
      - ``noise`` (in_rms_pa, reference_share_pa) at every corner.
+
+Channel model, logic and flow
+-----------------------------
+
+Building the model, its testbenches, the logic testbench and the flow found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 10 22 16
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A seed was not a die
+     - The kit draws each device's mismatch in netlist order. The block testbenches and the channel
+       placed the blocks in other orders, so sample N of ota_offset and sample N of the channel were
+       different dies, and the model could not be compared with the transistors sample by sample.
+     - blocks the mismatch comparison
+     - Lane 1 (30 nA) opens the channel testbench, segnull.spice places bias, TIA, VCMF and
+       comparator ahead of the DAC, and the lane testbench repeats lane 1's lines. cmp_offset and
+       ota_offset already place those four blocks in that order.
+     - ``mismatch`` against ``make mismatch-channel``, sample by sample (doc/crossings.rst).
+   * - VCMF is not VCM
+     - About 0.4 nA flows from VCMF back to VCM through the 92 kohm, so VCMF sits 37 uV above VCM
+       at tt, and a bit current read from the VCM source came out 0.36 nA short in sum.
+     - erodes model_agreement
+     - The bits are the currents of the dump-side switches, and the model's threshold is the
+       cmp_offset threshold (VOUT - VCMF) moved by VCMF - VCM from the lane testbench.
+     - ``model`` (error), ``mismatch``.
+   * - Threshold search range
+     - cmp_offset searched 10 mV either side of zero at VOUT. The input-pair fault gives OTA offsets
+       of 25 mV, and the search stopped on its end check, which is a crash and no catch.
+     - hides fault 2
+     - The range is centred where the two Rf operating points put VOUT on VCMF.
+     - fault ``tests/faults/input_pair_minimum.patch`` on residual_sigma.
+   * - Residual beyond half an LSB
+     - The half unit is 0.353 nA at tt while the step from code 63 to 64 is 0.714 nA, so the final
+       residual can lie 0.36 nA below zero before any offset. A check at plus or minus half an LSB
+       would fail a correct search.
+     - test would be wrong
+     - The logic testbench allows the larger of the half unit and the largest one-code step less
+       the half unit, plus the offset difference, four sigma of the comparator noise and the
+       settling of the last step, all from the parameter file (0.58 nA at tt).
+     - ``logic`` (failures).
+   * - DONE a sliver after 11 periods
+     - A release of RST_N inside the capture window of the synchroniser's first flop, just ahead of
+       a falling edge, can delay DONE by one period, so cal_clocks rounds up to 12.
+     - none, within the specification's 12 clocks
+     - No change. Icarus can't show the window, and the logic testbench moves a release that lands
+       exactly on an edge by 1 ps.
+     - ``logic`` (releases at random phases), ``channel`` (cal_clocks).
+   * - Falling-edge registers
+     - Every register of segnull_sar runs on the falling edge and sg13g2_stdcell has no falling-edge
+       flip-flop, so every register is clocked through an inverter and the tree has no upright
+       register to serve as a reference pin.
+     - blocks the flow's port budgets
+     - The port delays in the SDC take the mean clock arrival of the built tree.
+     - ``flow`` (setup and hold slack at slow and fast).
+   * - Step table slip
+     - A step table that repeats 16 in place of 8 leaves codes 14 to 19 and others unreachable.
+     - blocks residual rows
+     - None needed in the design. Planted as fault 4.
+     - fault ``tests/faults/step_table_16.patch`` on logic_failures.
+   * - Input pair at minimum size
+     - An OTA input pair left at minimum size gives OTA offsets of tens of millivolts over mismatch.
+     - blocks residual_sigma
+     - None needed in the design. Planted as fault 2.
+     - fault ``tests/faults/input_pair_minimum.patch`` on residual_sigma.
+   * - DAC testbench cost
+     - The dac testbench's code sweep fell back to gmin stepping at most points and took 80 to 130 s
+       a run, the largest share of CI.
+     - CI time
+     - One operating point a bit and every code by superposition, checked against codes 63 and 127
+       simulated as they are.
+     - ``dac`` (superposition_lsb, stops above 0.02 LSB), ``tests/test_dnl.py``.

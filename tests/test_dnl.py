@@ -45,9 +45,9 @@ def write_run(folder, currents, half=0.5 * LSB, simulated_shift=0.0):
         handle.write(f" 127.0  {currents[-1]:.10e}\n")
 
 
-def run_script(folder):
+def run_script(folder, *arguments):
     env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "dnl.py")],
+    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "dnl.py"), *arguments],
                           capture_output=True, text=True, env=env)
 
 
@@ -148,7 +148,23 @@ def test_superposition_within_limit(tmp_path):
     assert float(figures["superposition_lsb"]) > 0.005
 
 
+def test_array_needs_no_simulated_codes(tmp_path):
+    write_run(tmp_path, binary_dac(UNEVEN))
+    os.remove(tmp_path / "dac_simulated.txt")
+    result = run_script(tmp_path, "--array")
+    assert result.returncode == 0
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert "superposition_lsb" not in figures
+    assert float(figures["weight_b6_na"]) == pytest.approx(UNEVEN[6] * 1e9, abs=1e-5)
+
+
 # BAD INPUT
+
+def test_unknown_option(tmp_path):
+    write_run(tmp_path, ramp({}))
+    result = run_script(tmp_path, "--arrays")
+    assert result.returncode != 0
+    assert " = " not in result.stdout
 
 def test_superposition_missed(tmp_path):
     write_run(tmp_path, binary_dac(UNEVEN), simulated_shift=0.05 * LSB)
