@@ -33,6 +33,10 @@ cext vout 0 1p
 
 .option method=gear reltol=1e-4
 
+* The operating point left the SR latch balanced, and at two samples its resolution at the first
+* clock edge stopped the transient on 'timestep too small'. The latch now starts in one state.
+.nodeset v(xcmp.q)=0 v(xcmp.qb)={vdd}
+
 .control
 set num_threads=1
 

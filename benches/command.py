@@ -10,6 +10,9 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 import params  # noqa: E402
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
+# ngspice goes on after a failed analysis, so its log is searched for the failure.
+FAILURE = re.compile(r"error|timestep too small|aborted", re.IGNORECASE)
+
 
 class SimulationError(Exception):
     pass
@@ -45,21 +48,32 @@ def spiceinit(folder):
     shutil.copyfile(source, os.path.join(folder, ".spiceinit"))
 
 
-def run(deck, folder, name, replace=None):
-    """Run one deck in ngspice and return its log; any error voids the run."""
+def start(deck, folder, name, replace=None):
+    """Start one deck in ngspice, one thread, and return what finish() needs."""
     path = compose(deck, folder, name, replace)
     spiceinit(folder)
     log = os.path.join(folder, f"{name}.log")
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, env=dict(os.environ, PDK="ihp-sg13g2"))
+        process = subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=handle,
+                                   stderr=subprocess.STDOUT, env=dict(os.environ, PDK="ihp-sg13g2"))
+    return name, log, process
+
+
+def finish(started):
+    """Wait for a deck and return its log; any error voids the run."""
+    name, log, process = started
+    status = process.wait()
     with open(log) as handle:
         text = handle.read()
-    errors = [line for line in text.splitlines() if line.lower().startswith("error")]
-    if result.returncode != 0 or errors:
-        detail = errors[0] if errors else f"exit status {result.returncode}"
+    errors = [line for line in text.splitlines() if FAILURE.search(line)]
+    if status != 0 or errors:
+        detail = errors[0] if errors else f"exit status {status}"
         raise SimulationError(f"{name}: {detail} (see {log})")
     return text
+
+
+def run(deck, folder, name, replace=None):
+    return finish(start(deck, folder, name, replace))
 
 
 def figures(text):
@@ -81,8 +95,16 @@ def figures(text):
 # model compares VOUT with VCM, so the threshold is moved by VCMF - VCM.
 
 def block_parameters(folder):
-    lane = run(os.path.join(ROOT, "benches", "lane.sp"), folder, "lane")
-    comparator = figures(run(os.path.join(ROOT, "benches", "cmp_offset.sp"), folder, "cmp_offset"))
+    """The model's parameters from the lane and cmp_offset testbenches, run side by side."""
+    lane_run = start(os.path.join(ROOT, "benches", "lane.sp"), folder, "lane")
+    comparator_run = start(os.path.join(ROOT, "benches", "cmp_offset.sp"), folder, "cmp_offset")
+    try:
+        lane = finish(lane_run)
+        comparator = figures(finish(comparator_run))
+    finally:
+        for started in (lane_run, comparator_run):
+            if started[2].poll() is None:
+                started[2].kill()
     lane_figures = figures(lane)
     for name in ("lane_vcm_v", "lane_vcmf_v"):
         if name not in lane_figures:

@@ -122,7 +122,7 @@ foreach pass 1 2
   alterparam rate1 = $irate
   reset
   let tstop = 10u * $ncycles
-  tran 1n $&tstop 0 50n
+  tran 1n $&tstop 0 200n
   let dec_s = v(out)
   let dif_s = v(inp) - v(inn)
   let dec_a = v(cmp0)
@@ -212,7 +212,7 @@ alterparam amp = 0.5m
 alterparam rate0 = 0
 alterparam rate1 = 0
 reset
-tran 1n 104.98u 0 50n
+tran 1n 104.98u 0 200n
 let charge = integ(i(vdd))
 let dec_s = v(out)
 let clock = v(clk)

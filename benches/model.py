@@ -13,7 +13,8 @@ import run_model  # noqa: E402
 BASELINES = {"1": 1e-9, "30": 30e-9, "60": 60e-9}
 LANES = {"1": 0, "30": 1, "60": 2}
 
-# The reference is the channel testbench cut short after the search, with no blockade step.
+# The reference is the channel testbench cut short after the search, with no blockade step. It
+# runs beside the lane and cmp_offset testbenches.
 SHORTEN = {".param tblk=170u tstop=220u": ".param tblk=1 tstop=165u"}
 
 
@@ -48,15 +49,20 @@ def transistor_residuals(folder, rf):
 
 
 def main():
+    reference = None
     try:
         folder = command.environment("SIGNOFF_DIR")
+        reference = command.start(os.path.join(command.ROOT, "benches", "channel.sp"), folder, "channel", SHORTEN)
         path, values, _, _ = command.block_parameters(folder)
         rows = run_model.run_model(path, list(BASELINES.values()), seed=1, work=os.path.join(folder, "model"))
-        command.run(os.path.join(command.ROOT, "benches", "channel.sp"), folder, "channel", SHORTEN)
+        command.finish(reference)
         transistors = transistor_residuals(folder, values["rf_ohm"])
     except (command.SimulationError, run_model.ModelError, channel.WaveformError, KeyError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
+    finally:
+        if reference is not None and reference[2].poll() is None:
+            reference[2].kill()
 
     model = {}
     for (name, _), row in zip(BASELINES.items(), rows):

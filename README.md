@@ -104,15 +104,19 @@ built or not met stands in `signoff/pending` with its reason, and CI prints that
 
 ```
 make channel           # the whole channel at typical: calibrates 1, 30 and 60 nA
-make test              # netlists, DAC layout, search-logic tests, measurement tests, signoff run
+make test              # netlists, DAC layout, logic and measurement tests, signoff run, plots
 make layout            # build/gds/dac_array.gds from layout/dac.tcl
-make plot              # doc/dac_layout.png, with KLayout's Python module ($PYTHON_EXE)
+make logic-bench       # the logic testbench and the reset test around the model (Icarus)
+make flow              # the search logic through the OpenROAD flow into build/flow
+make sweep             # outside CI: the model every 0.25 nA from 0 to 60 nA at the three
+                       # corners, recorded in doc/model_sweep.csv
+make plots             # the datasheet plots from a signoff run (PLOT_RUN) into PLOT_OUT
 make crossings         # outside CI: block testbenches and the channel at the corner crossings,
                        # and the pore-range cases at the three corners (doc/crossings.rst)
 make mismatch-channel  # outside CI: the channel on 8 mismatch samples at tt (doc/crossings.rst)
 ```
 
-`.ci/run` installs what the tests import and runs `make test`.
+`.ci/run` installs what the tests and the plot script import and runs `make test`.
 
 ## Tools
 
@@ -122,10 +126,11 @@ make mismatch-channel  # outside CI: the channel on 8 mismatch samples at tt (do
 | ngspice 45 with d_cosim and Icarus's ivlng | every testbench |
 | xschem | netlists the leaf cells |
 | Magic | draws the DAC unit array with the kit's device generator, and extracts it for signoff |
-| Netgen, KLayout | LVS and the kit's DRC deck, run by signoff; KLayout's Python module draws the layout plot |
-| Icarus Verilog 13, Verilator, Yosys with read_slang | the search logic |
+| Netgen, KLayout | LVS and the kit's DRC deck, run by signoff |
+| Icarus Verilog 13, Verilator, Yosys with read_slang | the search logic and the channel model |
+| OpenROAD with the flow under `$FLOW_HOME` | places and routes the search logic on sg13g2_stdcell |
 | IHP SG13G2 under `$PDK_ROOT` | models, sg13g2_stdcell |
-| Python 3 with numpy and pytest | waveform measurements and their tests |
+| Python 3 with numpy, pytest and matplotlib, KLayout's Python module | measurements, the model's scripts, the datasheet plots |
 
 ## Ports
 
@@ -151,10 +156,12 @@ that adds 1 or holds, and raises DONE. DONE comes at most 11 periods after RST_N
 |---|---|
 | `xschem/` | leaf cells: ota, comparator, dac_array, dac_steer, bias |
 | `spice/` | tia, vcmf, dac (the array and its steering) and the channel top, segnull |
-| `layout/` | the Magic script of the DAC unit array and its plot script |
+| `layout/` | the Magic script of the DAC unit array |
 | `rtl/` | the search logic and the three-channel wrapper that the channel testbench co-simulates |
-| `benches/` | ngspice testbenches and their measurement scripts |
-| `tests/` | tests of the measurement scripts, the search sweep, planted faults, pore cases |
+| `model/` | the real-number channel model, its parameter, run and sweep scripts, the logic testbench's command |
+| `flow/` | the OpenROAD flow's configuration, SDC and its one script |
+| `benches/` | ngspice testbenches, the command testbenches and their measurement scripts |
+| `tests/` | tests of the scripts, the logic testbenches, planted faults, pore cases and typical model parameters |
 | `signoff/` | the channel's configuration, the locked limits copy, the DAC array's configuration and the pending list |
-| `runs/` | configurations for runs outside CI: corner crossings and the mismatch channel |
-| `doc/` | design review, design notes, crossing and mismatch records, the layout plot |
+| `runs/` | configurations for runs outside CI: corner crossings, the mismatch channel and the model sweep |
+| `doc/` | datasheet, design review, design notes, crossing and mismatch records, the model sweep, plots |
