@@ -5,7 +5,8 @@ The three corners of the limits file pair slow transistors with a cold, low supp
 passives, and fast transistors with a hot, high supply and low passives. The runs below take the
 other pairings that the specification's ranges allow, the range of pores that a reader can present,
 and the channel over mismatch. None of them runs in CI. Every figure comes from ngspice on the
-schematic, with the C-only extraction of the DAC unit array in place of its schematic.
+schematic, with the C-only extraction of the DAC unit array in place of its schematic, except the
+model's residuals in the last table, which come from the model in CI's mismatch testbench.
 
 Crossings
 ---------
@@ -308,10 +309,11 @@ Channel over mismatch
 ---------------------
 
 `make mismatch-channel` runs the channel testbench on transistors for 8 mismatch samples at tt
-through ``runs/mismatch_channel.toml``, with the seeds of samples 1 to 8 of the 40-sample rows
-(seed N + 1 for sample N, read from each run's deck). This record was made on commit daad392,
-with the extracted array, as ``signoff sim runs/mismatch_channel.toml channel --corner tt -j 3
---out build/mismatch-channel`` (the make target runs the same with -j 8).
+through ``runs/mismatch_channel.toml``. Sample N takes seed N, as every 40-sample row does (read
+from each run's deck). Lane 1 (30 nA) opens the deck, so its devices draw the same mismatch as
+the lane, cmp_offset and ota_offset testbenches at the same seed. This record was made on the tree
+of commit 29f6669, with the extracted array, by ``make mismatch-channel`` (-j 8). It replaces the
+record of commit daad392, whose lanes stood in another order and so were other dies.
 
 .. list-table::
    :header-rows: 1
@@ -321,40 +323,110 @@ with the extracted array, as ``signoff sim runs/mismatch_channel.toml channel --
      - Final codes at 1, 30, 60 nA
      - Clocks to DONE
    * - 1
-     - -0.43, 0.05, 0.14
-     - 2, 42, 84
+     - 0.31, 0.05, 0.04
+     - 1, 42, 84
      - 11
    * - 2
-     - 0.32, -0.07, -0.02
-     - 1, 42, 84
+     - 0.29, -0.38, 0.13
+     - 1, 43, 84
      - 11
    * - 3
-     - 0.29, 0.32, 0.07
-     - 1, 42, 83
+     - -0.39, 0.20, 0.10
+     - 2, 42, 83
      - 11
    * - 4
-     - -0.40, -0.22, -0.57
-     - 2, 42, 85
+     - -0.43, -0.18, 0.15
+     - 2, 43, 84
      - 11
    * - 5
-     - 0.29, 0.23, -0.34
-     - 1, 42, 84
+     - 0.30, -0.46, 0.46
+     - 1, 42, 83
      - 11
    * - 6
-     - -0.41, -0.06, 0.70
-     - 2, 42, 82
+     - 0.30, -0.35, 0.14
+     - 1, 43, 83
      - 11
    * - 7
-     - 0.30, -0.23, -0.66
-     - 1, 43, 85
+     - 0.31, 0.60, -0.02
+     - 1, 41, 84
      - 11
    * - 8
-     - -0.41, 0.09, -0.49
-     - 2, 42, 85
+     - 0.31, 0.50, -0.27
+     - 1, 41, 85
      - 11
 
-Over these samples the residual at 30 nA has a mean of 0.01 nA and a sigma of 0.20 nA (0.38 nA
-at 1 nA, 0.46 nA at 60 nA). Every first code was 32 at 30 nA and 96 at 60 nA. The kit draws each
-device's mismatch as the netlist is read, so a seed does not give the same devices in the block
-testbenches and in this deck (see the design notes). The model's residual sigma can be compared
-with this record as a distribution.
+Over these samples the residual at 30 nA has a mean of 0.00 nA and a sigma of 0.41 nA (0.33 nA
+at 1 nA, 0.20 nA at 60 nA). Every first code was 32 at 30 nA and 96 at 60 nA.
+
+Model against transistors, sample by sample
+-------------------------------------------
+
+The ``mismatch`` testbench runs the lane and cmp_offset testbenches at each sample and the model
+at 30 nA with the comparator noise seeded by the sample's seed. Its first eight samples from the
+CI run of commit f2f400e are set beside the transistor runs above, seed by seed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - OTA offset in place (mV)
+     - Comparator threshold in place (mV)
+     - Model residual at 30 nA (nA), code
+     - Transistor residual at 30 nA (nA), code
+     - Difference (nA)
+   * - 1
+     - 0.425
+     - 1.174
+     - 0.049, 42
+     - 0.052, 42
+     - -0.003
+   * - 2
+     - -0.642
+     - -0.194
+     - -0.380, 43
+     - -0.380, 43
+     - -0.001
+   * - 3
+     - 0.041
+     - -1.169
+     - 0.193, 42
+     - 0.197, 42
+     - -0.004
+   * - 4
+     - -0.549
+     - -0.114
+     - -0.178, 43
+     - -0.177, 43
+     - -0.001
+   * - 5
+     - 1.262
+     - 2.147
+     - -0.466, 42
+     - -0.465, 42
+     - -0.001
+   * - 6
+     - 0.242
+     - 1.528
+     - -0.355, 43
+     - -0.354, 43
+     - -0.002
+   * - 7
+     - 0.788
+     - -0.661
+     - 0.595, 41
+     - 0.602, 41
+     - -0.007
+   * - 8
+     - 1.005
+     - 0.242
+     - -0.232, 42
+     - 0.498, 41
+     - -0.730
+
+Seven of the eight samples agree within 0.007 nA and end on the same code. Sample 8 differs by
+0.73 nA, one code, which is inside the 0.75 nA allowed and so no listed miss. At code 41 with the
+half unit the transistor lane's residual was 0.15 nA, which puts VOUT - VCMF at about 0.24 mV at
+the last decision, within a few microvolts of the comparator's threshold in place (0.242 mV). At
+that margin the last step is decided by the model's comparator noise, 0.75 mV rms from the static
+.noise estimate of VOUT - VCMF, or by a few microvolts of difference between model and
+transistors. ngspice's devices are silent in a transient, so the transistor run has no such noise.

@@ -18,6 +18,25 @@ GBW of 12.8 to 16 MHz
    The gates of the self-biased PMOS mirror (18 um2) put a pole near the GBW. The mirror devices were
    shortened to 4/1.5 um and the tail raised to 24 uA, which gives 16 to 21 MHz.
 
+Output floor above 0.15 V
+   The floor (lowest output with the open-loop gain within 6 dB of mid-range) is 0.24, 0.20 and
+   0.29 V at tt, slow_cold and fast_hot against the 0.15 V the OTA was sized for. The output sits
+   on an NMOS cascode over a folding sink, both in weak inversion, and each needs about four
+   thermal voltages across it to stay saturated, so the stack needs about 0.2 V at 27 C and more
+   when hot. Three attempts were run with the ota testbench at the three corners on commit
+   f2f400e, in scratch copies:
+
+   1. Cascode gate lowered (RN 115 to 58 um): floor 0.20, 0.17 and 0.24 V, but the open-loop gain
+      fell from 51 to 43 dB, the GBW from 19 to 12.8 MHz and the systematic offset rose from 0.47
+      to 1.6 mV at tt.
+   2. Cascodes doubled to 80 um as well: floor 0.21, 0.18 and 0.26 V, gain 46 dB, GBW 15.3 MHz.
+   3. Sinks doubled to 144 um, cascodes 80 um, RN 30 um: the sinks leave saturation, and the
+      testbench can no longer hold the output at 0.2 V.
+
+   None reaches 0.15 V at every corner, and each costs gain that the residual and the phase margin
+   depend on, so the design keeps its sizes. The row stays open with its best figure. The headroom
+   it stands for is held by reset_margin_60, met at every corner.
+
 TIA testbench
 -------------
 
@@ -305,6 +324,19 @@ Input-pair fault crashed the threshold search
    fixed at 10 mV either side of zero at VOUT, stopped on its end check. That is a crash and no
    catch. The search is now centred where its two Rf operating points put VOUT on VCMF, and the
    fault shows a residual sigma of 3.8 nA over four samples.
+
+Balanced latch at the first clock edge
+   After the search range was centred, two of the 40 cmp_offset samples (36, and 15 with a shunt
+   resistance tried as a cure) stopped on 'timestep too small' about 15 ns after the first rising
+   edge. The operating point leaves the comparator's SR latch balanced, and its resolution at that
+   edge is where the step collapsed. A nodeset now starts the latch in one state. All 40 samples
+   and the three corners run, and the threshold sigma is unchanged at 1.06 mV.
+
+Failed analyses passed on
+   ngspice goes on after a failed transient, and the command testbenches first looked only for
+   lines that begin with "error". The mismatch testbench took a threshold from the broken trial of
+   sample 36 as a value. Every line that holds "error", "timestep too small" or "aborted" now
+   voids the run.
 
 Model time step
    A fixed 50 ns step took 39 s for the 241 baselines of a sweep. The model now solves the pore

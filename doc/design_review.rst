@@ -196,7 +196,8 @@ Building the model, its testbenches, the logic testbench and the flow found the 
      - test would be wrong
      - The logic testbench allows the larger of the half unit and the largest one-code step less
        the half unit, plus the offset difference, four sigma of the comparator noise and the
-       settling of the last step, all from the parameter file (0.58 nA at tt).
+       settling of the last step, all from the parameter file: 1.05 nA at tt, of which 0.59 nA is
+       four sigma of the comparator noise.
      - ``logic`` (failures).
    * - DONE a sliver after 11 periods
      - A release of RST_N inside the capture window of the synchroniser's first flop, just ahead of

@@ -32,16 +32,22 @@ drawn in Magic Tcl, common-centroid in one column about the bit 0 row, and every
 simulates its C-only extraction. The steering switches, the bias, the OTA and the comparator are
 simulated as schematics with estimated wire loads.
 
-![DAC unit array](doc/dac_layout.png)
+A real-number SystemVerilog model of the channel, `model/segnull_channel.sv`, holds the pore, the
+TIA as one pole with its offset and output swing, the 127 unit currents and the half unit, and
+the comparator with its threshold and noise, around the unchanged `rtl/segnull_sar.sv`. Its parameters come from the lane and cmp_offset testbenches at the same
+corner or mismatch sample. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+
+![DAC unit array](doc/layout_dac_array.png)
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 40812cb (2026-12-21), with an empty HOME. The
+Figures from `.ci/run` on a clean clone of commit f2f400e (2026-12-21), with an empty HOME. The
 DAC unit array is its C-only extraction from the drawn layout in every testbench that holds the
 DAC (marked extracted); the bias, OTA, comparator and steering switches are schematics. The tia
 testbench holds the DAC too, but bandwidth and phase margin are the specification's schematic
 rows. Noise is a static estimate from .noise with the comparator held in its reset phase, since
-ngspice has no periodic noise analysis. The model is not built yet.
+ngspice has no periodic noise analysis. Model rows come from the real-number model fed by
+transistor testbenches at the same corner or sample.
 
 | Row | Limit | tt | slow_cold | fast_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -50,6 +56,7 @@ ngspice has no periodic noise analysis. The model is not built yet.
 | residual_60 (nA) | -4 to 4 | -0.001 | -0.14 | 0.07 | extracted | met |
 | cal_clocks | at most 12 | 11 | 11 | 11 | extracted | met |
 | residual stretch rows (nA) | -2 to 2 | 0.31 worst | 0.37 worst | 0.14 worst | extracted | met |
+| residual_sigma (nA), 40 samples at tt | at most 1.2 | 0.38 | | | model | met |
 | event_gain_typ (Mohm) | 4.5 to 5.5, tt only | 4.93 | | | extracted | met |
 | event_gain (Mohm) | 3.0 to 7.5 | 4.93 | 6.53 | 3.36 | extracted | met |
 | supply_current (uA) | at most 80, tt only | 45.5 | | | extracted | met |
@@ -61,13 +68,17 @@ ngspice has no periodic noise analysis. The model is not built yet.
 | noise (pA rms), static .noise estimate | at most 50 | 37.6 | 36.6 | 39.5 | schematic, extracted DAC | met |
 | noise_stretch (pA rms) | at most 40 | 37.6 | 36.6 | 39.5 | schematic, extracted DAC | met (stretch) |
 | startup (us) | at most 200 | 7.0 | 7.7 | 5.6 | extracted | met |
-| residual_sigma, model_agreement | | | | | | not built (pending) |
-| logic and flow rows | | | | | | not built (pending) |
+| model_agreement (nA) | at most 0.75 | 0.003 | 0.004 | 0.007 | model against extracted | met |
+| logic_failures | 0 | 0 | | | Icarus | met |
+| logic_unknowns | 0 | 0 | | | Icarus | met |
+| flow_setup_slow, flow_setup_fast (ns) | at least 0 | 99.134, 99.524 | | | routed | met |
+| flow_hold_slow, flow_hold_fast (ns) | at least 0 | 0.391, 0.134 | | | routed | met |
+| flow_route | 0 | 0 | | | routed | met |
 
 The DAC array's own configuration, `signoff/dac.toml`, ended in SIGNOFF PASS in the same run:
-DRC clean in the kit's KLayout deck, LVS matched (267 devices, 11 ports), 3886 fF of extracted
-wiring, and array_dnl at most 0.0001 LSB at every corner (extracted, no mismatch). The array is
-185.5 by 213.4 um.
+DRC clean in the kit's KLayout deck, LVS matched (267 devices, 11 ports), and array_dnl at most
+0.0001 LSB at every corner (extracted, no mismatch). The array is 185.5 by 213.4 um. The search
+logic routes on a 102 by 102 um die with 222 cells ahead of the fillers.
 
 The project's own rows, from the same run:
 
@@ -76,29 +87,35 @@ The project's own rows, from the same run:
 | comparator_read_errors | 0 | 0 | 0 | 0 | met |
 | comparator_decision (ns) | at most 200 | 14 | 17 | 13 | met |
 | comparator_kickback (nA) | at most 0.2 | 0.009 | 0.008 | 0.032 | met |
-| reset_margin_60 (mV) | at least 20 | 43 | 33 | 63 | met |
-| ota_output_floor (V) | at most 0.15 | 0.24 | 0.20 | 0.29 | missed (pending) |
-| half_lsb (LSB) | 0.4 to 0.6 | 0.496 | 0.499 | 0.488 | met |
-| rf_noise_ratio | 0.9 to 1.1 | 0.979 | 0.979 | 0.979 | met |
+| reset_margin_60 (mV) | at least 20 | 43 | 33 | 62 | met |
+| ota_output_floor (V) | at most 0.15 | 0.24 | 0.20 | 0.29 | missed, three attempts recorded (pending) |
+| half_lsb (LSB) | 0.4 to 0.6 | 0.496 | 0.498 | 0.488 | met |
+| rf_noise_ratio | 0.9 to 1.1 | 0.979 | 0.979 | 0.978 | met |
 | first_code_30 | 32 | 32 | 32 | 32 | met |
 | first_code_60 | 96, tt and slow_cold | 96 | 96 | | met |
 | ota_offset_sigma (mV), 40 samples at tt | at most 1 | 0.58 | | | met |
 | cmp_offset_sigma (mV), 40 samples at tt | at most 2 | 1.06 | | | met |
 
-Both planted faults of `signoff/segnull.toml` were caught: the swapped OTA inputs by phase_margin
-(-87 to -94 deg) and the swapped DONE on the half unit by half_lsb (-0.49 to -0.50 LSB). The
-MSB unit wired to bit 5 was caught by the DAC configuration's LVS. The run took 28 min 42 s of
-wall time and 168.0 CPU-minutes of user time on 8 cores, with nothing else running. The dac
-testbench's 40 mismatch samples are the largest share, because most codes of its DC sweep fall
-back to gmin stepping. An earlier run of commit daad392, which differs only in documents and
-the pending list, gave the same figures.
+The model agrees with its own transistor run of the channel within 0.007 nA at 1, 30 and 60 nA at
+every corner. `make sweep` (commit 75386fc, doc/model_sweep.csv) runs the model every 0.25 nA from
+0 to 60 nA: the worst residual is 0.67, 0.55 and 1.13 nA at tt, slow_cold and fast_hot, none over
+2 nA and no case failed. Over mismatch the model's residual at 30 nA has a sigma of 0.38 nA (40
+samples), and its first eight samples match the transistor channel on the same seeds
+(doc/crossings.rst).
+
+All four planted faults were caught: the swapped OTA inputs by phase_margin, the swapped DONE on
+the half unit by half_lsb, the OTA input pair at minimum size by residual_sigma, and the step table
+that repeats 16 by logic_failures. The MSB unit wired to bit 5 was caught by the DAC
+configuration's LVS. The run took 29 min 45 s of wall time and 174.3 CPU-minutes of user time on
+8 cores, with nothing else running but a 10-second run of the logic testbench, which is above the
+150 CPU-minutes aimed at. The comparator,
+channel and model testbenches (three corners each) take about half of it.
 
 The corner crossings, the pore-range cases and the channel over 8 mismatch samples are in
-[doc/crossings.rst](doc/crossings.rst). The channel calibrated in every run that finished, within
-0.71 nA. One pore case stopped once on a simulator time-step error and calibrated when run again.
+[doc/crossings.rst](doc/crossings.rst).
 
 Only `SIGNOFF PASS` is signed off. The channel is at `SIGNOFF OPEN`: every binding row that is not
-built or not met stands in `signoff/pending` with its reason, and CI prints that list.
+met stands in `signoff/pending` with its reason, and CI prints that list.
 
 ## Commands
 
