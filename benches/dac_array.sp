@@ -6,8 +6,11 @@ Segnull DAC unit array: bit currents from the on-chip bias, summed over every co
 xbias iota nbias ncas vdd 0 bias
 xarray nbias ncas y0 y1 y2 y3 y4 y5 y6 yh 0 dac_array
 
-* OTA reference load, sized as the OTA's own diode
-xload iota iota vdd vdd sg13_lv_pmos w=4u l=2u
+* OTA ON IOTA
+* The OTA is not drawn either. It loads IOTA with its bias diode, and runs as a follower of the
+* held drain voltage.
+.include $ROOT/build/netlist/ota.spice
+xota hold ota_out ota_out iota vdd 0 ota
 
 * SUPPLY AND HELD DRAINS
 * Every cascode drain is held at VCM, where the steering pairs put it.
