@@ -230,3 +230,10 @@ Building the model, its testbenches, the logic testbench and the flow found the 
      - One operating point a bit and every code by superposition, checked against codes 63 and 127
        simulated as they are.
      - ``dac`` (superposition_lsb, stops above 0.02 LSB), ``tests/test_dnl.py``.
+   * - Stand-in on IOTA
+     - The DAC array testbench of ``signoff/dac.toml`` loaded the bias cell's OTA output with a PMOS
+       diode of the OTA's size in place of the OTA.
+     - none at DC, a testbench rule
+     - The OTA's own netlist loads IOTA, as a follower of the held drain voltage. array_dnl and the
+       full scale did not move (0.0001 LSB, 81.84 nA at slow_cold).
+     - ``dac_array`` (array_dnl).
