@@ -108,7 +108,9 @@ foreach end_shift $shift_high $shift_low
   end
 end
 
-repeat 9
+* Seven halvings leave a bracket of 3 mV of shift, about 0.15 mV at VOUT, and the threshold is
+* the mean of its two ends.
+repeat 7
   let middle = ($shift_high + $shift_low) / 2
   set middle = "$&middle"
   alterparam shift = $middle
