@@ -363,7 +363,7 @@ Model against transistors, sample by sample
 
 The ``mismatch`` testbench runs the lane and cmp_offset testbenches at each sample and the model
 at 30 nA with the comparator noise seeded by the sample's seed. Its first eight samples from the
-CI run of commit f2f400e are set beside the transistor runs above, seed by seed.
+CI run of commit a38ab48 are set beside the transistor runs above, seed by seed.
 
 .. list-table::
    :header-rows: 1
@@ -376,49 +376,49 @@ CI run of commit f2f400e are set beside the transistor runs above, seed by seed.
      - Difference (nA)
    * - 1
      - 0.425
-     - 1.174
+     - 1.155
      - 0.049, 42
      - 0.052, 42
      - -0.003
    * - 2
      - -0.642
-     - -0.194
+     - -0.253
      - -0.380, 43
      - -0.380, 43
      - -0.001
    * - 3
      - 0.041
-     - -1.169
+     - -1.188
      - 0.193, 42
      - 0.197, 42
      - -0.004
    * - 4
      - -0.549
-     - -0.114
+     - -0.094
      - -0.178, 43
      - -0.177, 43
      - -0.001
    * - 5
      - 1.262
-     - 2.147
+     - 2.088
      - -0.466, 42
      - -0.465, 42
      - -0.001
    * - 6
      - 0.242
-     - 1.528
+     - 1.470
      - -0.355, 43
      - -0.354, 43
      - -0.002
    * - 7
      - 0.788
-     - -0.661
+     - -0.720
      - 0.595, 41
      - 0.602, 41
      - -0.007
    * - 8
      - 1.005
-     - 0.242
+     - 0.222
      - -0.232, 42
      - 0.498, 41
      - -0.730
@@ -426,7 +426,7 @@ CI run of commit f2f400e are set beside the transistor runs above, seed by seed.
 Seven of the eight samples agree within 0.007 nA and end on the same code. Sample 8 differs by
 0.73 nA, one code, which is inside the 0.75 nA allowed and so no listed miss. At code 41 with the
 half unit the transistor lane's residual was 0.15 nA, which puts VOUT - VCMF at about 0.24 mV at
-the last decision, within a few microvolts of the comparator's threshold in place (0.242 mV). At
-that margin the last step is decided by the model's comparator noise, 0.75 mV rms from the static
+the last decision, within about 0.02 mV of the comparator's threshold in place (0.22 mV). At that
+margin the last step is decided by the model's comparator noise, 0.75 mV rms from the static
 .noise estimate of VOUT - VCMF, or by a few microvolts of difference between model and
 transistors. ngspice's devices are silent in a transient, so the transistor run has no such noise.

@@ -41,7 +41,7 @@ corner or mismatch sample. The datasheet is [doc/datasheet.rst](doc/datasheet.rs
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit f2f400e (2026-12-21), with an empty HOME. The
+Figures from `.ci/run` on a clean clone of commit a38ab48 (2026-12-21), with an empty HOME. The
 DAC unit array is its C-only extraction from the drawn layout in every testbench that holds the
 DAC (marked extracted); the bias, OTA, comparator and steering switches are schematics. The tia
 testbench holds the DAC too, but bandwidth and phase margin are the specification's schematic
@@ -56,7 +56,7 @@ transistor testbenches at the same corner or sample.
 | residual_60 (nA) | -4 to 4 | -0.001 | -0.14 | 0.07 | extracted | met |
 | cal_clocks | at most 12 | 11 | 11 | 11 | extracted | met |
 | residual stretch rows (nA) | -2 to 2 | 0.31 worst | 0.37 worst | 0.14 worst | extracted | met |
-| residual_sigma (nA), 40 samples at tt | at most 1.2 | 0.38 | | | model | met |
+| residual_sigma (nA), 40 samples at tt | at most 1.2 | 0.39 | | | model | met |
 | event_gain_typ (Mohm) | 4.5 to 5.5, tt only | 4.93 | | | extracted | met |
 | event_gain (Mohm) | 3.0 to 7.5 | 4.93 | 6.53 | 3.36 | extracted | met |
 | supply_current (uA) | at most 80, tt only | 45.5 | | | extracted | met |
@@ -99,16 +99,15 @@ The project's own rows, from the same run:
 The model agrees with its own transistor run of the channel within 0.007 nA at 1, 30 and 60 nA at
 every corner. `make sweep` (commit 75386fc, doc/model_sweep.csv) runs the model every 0.25 nA from
 0 to 60 nA: the worst residual is 0.67, 0.55 and 1.13 nA at tt, slow_cold and fast_hot, none over
-2 nA and no case failed. Over mismatch the model's residual at 30 nA has a sigma of 0.38 nA (40
+2 nA and no case failed. Over mismatch the model's residual at 30 nA has a sigma of 0.39 nA (40
 samples), and its first eight samples match the transistor channel on the same seeds
 (doc/crossings.rst).
 
 All four planted faults were caught: the swapped OTA inputs by phase_margin, the swapped DONE on
 the half unit by half_lsb, the OTA input pair at minimum size by residual_sigma, and the step table
 that repeats 16 by logic_failures. The MSB unit wired to bit 5 was caught by the DAC
-configuration's LVS. The run took 29 min 45 s of wall time and 174.3 CPU-minutes of user time on
-8 cores, with nothing else running but a 10-second run of the logic testbench, which is above the
-150 CPU-minutes aimed at. The comparator,
+configuration's LVS. `make test` took 27 min 40 s of wall time and 165.5 CPU-minutes of user time
+on 8 cores, with nothing else running, which is above the 150 CPU-minutes aimed at. The comparator,
 channel and model testbenches (three corners each) take about half of it.
 
 The corner crossings, the pore-range cases and the channel over 8 mismatch samples are in
