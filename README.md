@@ -34,8 +34,9 @@ simulated as schematics with estimated wire loads.
 
 A real-number SystemVerilog model of the channel, `model/segnull_channel.sv`, holds the pore, the
 TIA as one pole with its offset and output swing, the 127 unit currents and the half unit, and
-the comparator with its threshold and noise, around the unchanged `rtl/segnull_sar.sv`. Its parameters come from the lane and cmp_offset testbenches at the same
-corner or mismatch sample. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+the comparator with its threshold and noise, around the unchanged `rtl/segnull_sar.sv`. Its
+parameters come from the lane and cmp_offset testbenches at the same corner or mismatch sample.
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ![DAC unit array](doc/layout_dac_array.png)
 
