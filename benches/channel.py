@@ -58,10 +58,10 @@ def code_at(waves, channel, moment, threshold):
     return sum(int(bit) << i for i, bit in enumerate(bits))
 
 
-def figures(waves, names=CHANNELS, first_decisions=FIRST_DECISION_CHANNELS):
+def search_timing(waves, names=CHANNELS):
+    """Rising clock edges, the clock period, the last release of RST_N and each channel's DONE."""
     time = waves["time"]
-    vdd = float(np.max(waves["clk"]))
-    half = 0.5 * vdd
+    half = 0.5 * float(np.max(waves["clk"]))
 
     edges = crossings(time, waves["clk"], half)
     if len(edges) < 3:
@@ -73,7 +73,6 @@ def figures(waves, names=CHANNELS, first_decisions=FIRST_DECISION_CHANNELS):
         raise WaveformError("reset is never released")
     release = releases[-1]
 
-    result = {}
     done = {}
     for channel, name in names.items():
         rises = crossings(time, waves[f"done{channel}"], half)
@@ -81,6 +80,15 @@ def figures(waves, names=CHANNELS, first_decisions=FIRST_DECISION_CHANNELS):
         if len(rises) == 0:
             raise WaveformError(f"channel {name} never finishes")
         done[channel] = rises[0]
+    return edges, period, release, done
+
+
+def figures(waves, names=CHANNELS, first_decisions=FIRST_DECISION_CHANNELS):
+    time = waves["time"]
+    half = 0.5 * float(np.max(waves["clk"]))
+    edges, period, release, done = search_timing(waves, names)
+
+    result = {}
     result["cal_clocks"] = max(math.ceil((moment - release) / period - 1e-6) for moment in done.values())
 
     steps = crossings(time, waves["blk"], 0.5 * float(np.max(waves["blk"])))

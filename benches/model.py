@@ -1,8 +1,6 @@
 import os
 import sys
 
-import numpy as np
-
 import channel
 import command
 
@@ -11,7 +9,6 @@ sys.path.insert(0, os.path.join(command.ROOT, "model"))
 import run_model  # noqa: E402
 
 BASELINES = {"1": 1e-9, "30": 30e-9, "60": 60e-9}
-LANES = {"1": 0, "30": 1, "60": 2}
 
 # The reference is the channel testbench cut short after the search, with no blockade step. It
 # runs beside the lane and cmp_offset testbenches.
@@ -21,29 +18,13 @@ SHORTEN = {".param tblk=170u tstop=220u": ".param tblk=1 tstop=165u"}
 def transistor_residuals(folder, rf):
     """Residual of each lane of the channel testbench, as the Rf current over the lane's Rf."""
     waves = channel.read_waveforms(os.path.join(folder, "channel.dat"))
-    time = waves["time"]
-    half = 0.5 * float(np.max(waves["clk"]))
-    edges = channel.crossings(time, waves["clk"], half)
-    if len(edges) < 3:
-        raise channel.WaveformError("fewer than three clock edges")
-    period = float(np.median(np.diff(edges)))
-    releases = channel.crossings(time, waves["rst_n"], half)
-    if len(releases) == 0:
-        raise channel.WaveformError("reset is never released")
-    release = releases[-1]
-
-    done = {}
-    for name, lane in LANES.items():
-        rises = channel.crossings(time, waves[f"done{lane}"], half)
-        rises = rises[rises > release]
-        if len(rises) == 0:
-            raise channel.WaveformError(f"the {name} nA lane never finishes")
-        done[name] = rises[0]
+    _, period, _, done = channel.search_timing(waves)
     settled = max(done.values()) + period
 
     result = {}
-    for name, lane in LANES.items():
-        drop = channel.window_mean(time, waves[f"iin{lane}"] - waves[f"vout{lane}"], settled, settled + 2 * period)
+    for lane, name in channel.CHANNELS.items():
+        drop = channel.window_mean(waves["time"], waves[f"iin{lane}"] - waves[f"vout{lane}"], settled,
+                                   settled + 2 * period)
         result[name] = drop / rf
     return result
 
