@@ -154,12 +154,12 @@ Electrical characteristics
 
 Minimum and maximum are taken over the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C,
 res and cap at wcs) and fast_hot (ff, 1.32 V, 70 C, res and cap at bcs), and typical is tt. Unless
-a row says otherwise the figures come from the CI run of commit a38ab48 on a clean clone, and the
+a row says otherwise the figures come from the CI run of commit 813102b on a clean clone, and the
 source column names the testbench and the netlist:
 
 - E: schematic with the extracted (C-only) DAC unit array.
 - S: every block as a schematic, ``signoff sim signoff/segnull.toml dac tia noise --schematic``
-  on commit f2f400e, whose dac, tia and noise testbenches are those of a38ab48, only where it
+  on commit f2f400e, whose dac, tia and noise testbenches are those of 813102b, only where it
   differs from E.
 - M: the real-number model, fed by the lane and cmp_offset testbenches (E) at the same corner or
   sample. The sweep is ``make sweep`` at commit 75386fc.
@@ -500,7 +500,7 @@ Typical curves
 --------------
 
 The curves are drawn by ``doc/plots.py`` (``make plots``) from the testbenches' own outputs of the
-CI run of commit a38ab48, and the sweep from ``doc/model_sweep.csv``. Each plot names its source
+CI run of commit 813102b, and the sweep from ``doc/model_sweep.csv``. Each plot names its source
 in its title.
 
 .. figure:: residual_sweep.png

@@ -42,7 +42,7 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit a38ab48 (2026-12-21), with an empty HOME. The
+Figures from `.ci/run` on a clean clone of commit 813102b (2026-12-21), with an empty HOME. The
 DAC unit array is its C-only extraction from the drawn layout in every testbench that holds the
 DAC (marked extracted); the bias, OTA, comparator and steering switches are schematics. The tia
 testbench holds the DAC too, but bandwidth and phase margin are the specification's schematic
@@ -107,8 +107,11 @@ samples), and its first eight samples match the transistor channel on the same s
 All four planted faults were caught: the swapped OTA inputs by phase_margin, the swapped DONE on
 the half unit by half_lsb, the OTA input pair at minimum size by residual_sigma, and the step table
 that repeats 16 by logic_failures. The MSB unit wired to bit 5 was caught by the DAC
-configuration's LVS. `make test` took 27 min 40 s of wall time and 165.5 CPU-minutes of user time
-on 8 cores, with nothing else running, which is above the 150 CPU-minutes aimed at. The comparator,
+configuration's LVS. `make test` took 34 min 24 s of wall time and 201.6 CPU-minutes of user time
+on 8 cores, with nothing else running. The run of commit a38ab48 before it did the same work with
+the same figures in 27 min 40 s and 165.5 CPU-minutes, so the machine itself ran about a fifth
+slower this time. Both are above the 150 CPU-minutes aimed at, and this one is above the 30
+minutes aimed at. The comparator,
 channel and model testbenches (three corners each) take about half of it.
 
 The corner crossings, the pore-range cases and the channel over 8 mismatch samples are in
