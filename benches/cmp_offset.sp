@@ -82,7 +82,7 @@ set centre = "$&centre"
 
 * THRESHOLD SEARCH
 * Each trial starts from the settled operating point at one pore current and runs two clock
-* periods. The first decision only resolves the latch, which the operating point leaves half way.
+* periods, so that the decision read carries the kickback of the one before it, as in the search.
 * The second is read 1 us after its edge, and VOUT - VCMF is taken 50 ns ahead of that edge.
 set vddvalue = "$&v(vdd)"
 save v(cmp) v(vout) v(vcmf)
