@@ -146,7 +146,7 @@ build/crossings/%.sp: tests/cases/%.param benches/channel.sp
 	awk -v case=$< '/^\.param (base0|cpore0|rs0|dvcm0|release|tblk)=/ { if (!done) { while ((getline line < case) > 0) print line; done = 1 } next } { print }' benches/channel.sp > $@
 
 crossings: netlist logic layout $(PORE_CASES:%=build/crossings/%.sp)
-	$(CROSS) --out build/crossings/blocks --corner $(CROSSINGS) tia ota comparator dac noise startup 2>&1 | tee build/crossings/blocks.log
+	$(CROSS) --out build/crossings/blocks --corner $(CROSSINGS) tia ota comparator comparator_reads dac noise startup 2>&1 | tee build/crossings/blocks.log
 	$(CROSS) --out build/crossings/channel --corner $(CROSSINGS) channel 2>&1 | tee build/crossings/channel.log
 	$(CROSS) --out build/crossings/pores --corner tt,slow_cold,fast_hot $(PORE_CASES) 2>&1 | tee build/crossings/pores.log
 
@@ -155,8 +155,30 @@ crossings: netlist logic layout $(PORE_CASES:%=build/crossings/%.sp)
 mismatch-channel: netlist logic layout
 	signoff sim runs/mismatch_channel.toml channel --corner tt -j 8 --out build/mismatch-channel 2>&1 | tee build/mismatch-channel.log
 
+# The configurations run side by side, each into its own log, and the logs are printed whole
+# when all have ended. When one does not pass, the lines of what failed are printed once more at
+# the end, where a CI log that keeps only its tail still has them.
 signoff: netlist logic layout
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@mkdir -p build/logs
+	@for config in $(CONFIGS); do \
+	  log=build/logs/$$(basename $$config .toml).log; \
+	  echo "signoff run $$config, into $$log"; \
+	  { signoff run $$config > $$log 2>&1; echo $$? > $$log.status; } & \
+	done; wait
+	@failed=0; \
+	for config in $(CONFIGS); do \
+	  log=build/logs/$$(basename $$config .toml).log; \
+	  cat $$log; \
+	  [ "$$(cat $$log.status)" = 0 ] || failed=1; \
+	done; \
+	for config in $(CONFIGS); do \
+	  log=build/logs/$$(basename $$config .toml).log; \
+	  if [ "$$(cat $$log.status)" != 0 ]; then \
+	    echo "what did not pass in $$config (all of it is in $$log):"; \
+	    grep -E '^(FAIL|ERROR|SIGNOFF)|^ +[a-z]+ ' $$log | grep -v -E '^ +(note:|pass )' | cut -c1-400; \
+	  fi; \
+	done; \
+	[ $$failed = 0 ]
 	@echo "pending rows (signoff/pending):"
 	@cat signoff/pending
 

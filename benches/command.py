@@ -45,8 +45,21 @@ def compose(deck, folder, name, replace=None):
 
 
 def spiceinit(folder):
+    """Put the kit's .spiceinit in the folder, which every ngspice started there reads at start-up.
+
+    Decks of one bench start side by side in one folder. Copying over the file in place would
+    empty it for a moment, and an ngspice starting in that moment would load no device models, so
+    the copy is written under another name and renamed, which no reader can see half done.
+    """
     source = os.path.join(environment("PDK_ROOT"), "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
-    shutil.copyfile(source, os.path.join(folder, ".spiceinit"))
+    target = os.path.join(folder, ".spiceinit")
+    if os.path.isfile(target):
+        with open(source, "rb") as wanted, open(target, "rb") as present:
+            if wanted.read() == present.read():
+                return
+    partial = f"{target}.{os.getpid()}"
+    shutil.copyfile(source, partial)
+    os.replace(partial, target)
 
 
 def start(deck, folder, name, replace=None):

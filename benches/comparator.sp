@@ -1,4 +1,4 @@
-Segnull comparator: decisions at 0.5 mV, static threshold and threshold in place
+Segnull comparator: static threshold and threshold in place, with the kickback between them
 
 .include sg13g2_stdcell.spice
 .include $ROOT/spice/tia.spice
@@ -7,7 +7,7 @@ Segnull comparator: decisions at 0.5 mV, static threshold and threshold in place
 
 .param vcm=0.35
 .param rpore=3.3283meg  $ 30 nA with 0.1 V across the pore and Rs
-.param base=0 rate=0 amp=0
+.param base=0 rate=0
 .param start0=0 rate0=0 start1=0 rate1=0
 
 * SUPPLIES AND CLOCK
@@ -18,13 +18,13 @@ VCLK clks 0 PULSE(0 {vdd} 5u 5n 5n 4.995u 10u)
 RCLK clks clk 100
 
 * STATIC COMPARATOR
-* INP is base, ramp and alternation in series, so one netlist serves every run.
+* INP is a base and a ramp in series. Its reads at 0.5 mV and its decision time are taken in the
+* comparator_reads testbench, which holds the static comparator alone.
 VINN inns 0 {vcm}
 RINN inns inn 100
 VBASE inpa 0 {vcm + base}
 BRAMP inpb inpa V = {rate} * time
-VALT inps inpb PULSE({-amp} {amp} 1u 5n 5n 9.995u 20u)
-RINP inps inp 100
+RINP inpb inp 100
 XCMP inp inn clk out vdd 0 comparator
 XLOAD load out vddl 0 sg13g2_buf_1
 
@@ -100,7 +100,7 @@ let residual_na = (start0 + 1.5n) * 1e9
 echo "cmp_residual_na = $&residual_na"
 set start0 = "$&start0"
 set start1 = "$&start1"
-save v(clk) v(out) v(inp) v(inn) i(vdd) v(cmp0) v(vout0) v(vcmf0) v(cmp1) v(vout1) v(vcmf1)
+save v(clk) v(out) v(inp) v(inn) v(cmp0) v(vout0) v(vcmf0) v(cmp1) v(vout1) v(vcmf1)
 
 * THRESHOLD SEARCH
 * Two ramps: a coarse one of 1 mV (0.15 nA) a cycle, then a fine one of 0.07 mV (0.02 nA) a cycle
@@ -115,7 +115,6 @@ set ncycles = 20
 foreach pass 1 2
   alterparam base = $sbase
   alterparam rate = $srate
-  alterparam amp = 0
   alterparam start0 = $start0
   alterparam rate0 = $irate
   alterparam start1 = $start1
@@ -202,79 +201,4 @@ echo "cmp_thr_inplace_1pf_mv = $&cmp_thr_inplace_1pf_mv"
 echo "cmp_thr_inplace_mv = $&cmp_thr_inplace_mv"
 echo "cmp_rf_mohm = $&cmp_rf_mohm"
 echo "cmp_kick_na = $&cmp_kick_na"
-
-* ALTERNATING OVERDRIVE
-* The 0.5 mV overdrive is taken about the static threshold, so that a mismatch sample is tested
-* about its own trip point.
-alterparam base = $thr_s
-alterparam rate = 0
-alterparam amp = 0.5m
-alterparam rate0 = 0
-alterparam rate1 = 0
-reset
-tran 1n 104.98u 0 200n
-let charge = integ(i(vdd))
-let dec_s = v(out)
-let clock = v(clk)
-linearize dec_s clock charge
-let dt = time[1] - time[0]
-let half = 0.5 * $vddvalue
-
-let errors = 0
-let worst = 0
-let lost = 0
-let k = 0
-while k < 10
-  let expect = 1 - (k - 2 * floor(k / 2))
-
-  * reads after the falling edge
-  let ifall = floor((10u * (k + 1)) / dt + 0.5)
-  let window = clock[ifall - 20, ifall + 40]
-  let ifall = ifall - 20 + floor(mean(window gt half) * length(window gt half) + 0.5)
-  foreach offset 1n 2.5u 4.9u
-    let iread = ifall + floor($offset / dt + 0.5)
-    if (dec_s[iread] > half) ne expect
-      let errors = errors + 1
-    end
-  end
-
-  * decision time from the rising edge
-  if k > 0
-    let irise = floor((10u * k + 5u) / dt + 0.5)
-    let window = clock[irise - 20, irise + 40]
-    let irise = irise - 20 + floor(mean(window lt half) * length(window lt half) + 0.5)
-    let trise = time[irise - 1] + dt * (half - clock[irise - 1]) / (clock[irise] - clock[irise - 1])
-    let j = irise
-    let icross = -1
-    while j < irise + 1000
-      if (dec_s[j] > half) = expect
-        let icross = j
-        break
-      end
-      let j = j + 1
-    end
-    if icross < 0
-      let lost = lost + 1
-    else
-      let tcross = time[icross - 1] + dt * (half - dec_s[icross - 1]) / (dec_s[icross] - dec_s[icross - 1])
-      if tcross - trise > worst
-        let worst = tcross - trise
-      end
-    end
-  end
-  let k = k + 1
-end
-let cmp_errors = errors + lost
-echo "cmp_errors = $&cmp_errors"
-if lost > 0
-  echo "error: OUT did not switch within 1 us of $&lost rising edges"
-  quit 1
-end
-let cmp_decide_ns = worst * 1e9
-echo "cmp_decide_ns = $&cmp_decide_ns"
-
-let istart = floor(20u / dt + 0.5)
-let istop = floor(100u / dt + 0.5)
-let cmp_idd_ua = -(charge[istop] - charge[istart]) / (time[istop] - time[istart]) * 1e6
-echo "cmp_idd_ua = $&cmp_idd_ua"
 .endc

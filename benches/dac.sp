@@ -60,18 +60,54 @@ set sink_127 = "$&sink"
 
 * BIT CURRENTS, DONE HIGH
 * Both outputs are held at 0.35 V, so a unit carries the same current on either side of its
-* steering pair and every code is the sum of its bits. One operating point a bit replaces a sweep
-* over 128 codes, where most points fell back to gmin stepping. Codes 63 and 127 are simulated
-* as they are, and dnl.py checks the sum against them.
+* steering pair and every code is the sum of its bits. The drain of the IIN-side switch of bit k
+* carries that bit's current, less the gate leakage its high gate adds, at code 127, and only its
+* leakage at code 0, so two operating points give every bit. The drain terminal current [ide] is
+* taken, not the channel current [ids], because the gate leakage also reaches IIN. The steering
+* switches are a schematic, so their names hold. Code 63 is simulated as it is, and dnl.py checks
+* the sum against it and against code 127.
 if $ok = 1
-  foreach code 0 1 2 4 8 16 32 64 63
-    alter vcode dc = $code
-    op
-    let sink = -i(viin)
-    set sink_$code = "$&sink"
-  end
-  alter vdonesel dc = 0
+  let on = @n.xdac.xsteer.xmsi0.nsg13_lv_nmos[ide]
+  set on_0 = "$&on"
+  let on = @n.xdac.xsteer.xmsi1.nsg13_lv_nmos[ide]
+  set on_1 = "$&on"
+  let on = @n.xdac.xsteer.xmsi2.nsg13_lv_nmos[ide]
+  set on_2 = "$&on"
+  let on = @n.xdac.xsteer.xmsi3.nsg13_lv_nmos[ide]
+  set on_3 = "$&on"
+  let on = @n.xdac.xsteer.xmsi4.nsg13_lv_nmos[ide]
+  set on_4 = "$&on"
+  let on = @n.xdac.xsteer.xmsi5.nsg13_lv_nmos[ide]
+  set on_5 = "$&on"
+  let on = @n.xdac.xsteer.xmsi6.nsg13_lv_nmos[ide]
+  set on_6 = "$&on"
+  alter vcode dc = 0
+  op
+  let sink = -i(viin)
+  set sink_0 = "$&sink"
+  let weight = $on_0 - @n.xdac.xsteer.xmsi0.nsg13_lv_nmos[ide]
+  set weight_0 = "$&weight"
+  let weight = $on_1 - @n.xdac.xsteer.xmsi1.nsg13_lv_nmos[ide]
+  set weight_1 = "$&weight"
+  let weight = $on_2 - @n.xdac.xsteer.xmsi2.nsg13_lv_nmos[ide]
+  set weight_2 = "$&weight"
+  let weight = $on_3 - @n.xdac.xsteer.xmsi3.nsg13_lv_nmos[ide]
+  set weight_3 = "$&weight"
+  let weight = $on_4 - @n.xdac.xsteer.xmsi4.nsg13_lv_nmos[ide]
+  set weight_4 = "$&weight"
+  let weight = $on_5 - @n.xdac.xsteer.xmsi5.nsg13_lv_nmos[ide]
+  set weight_5 = "$&weight"
+  let weight = $on_6 - @n.xdac.xsteer.xmsi6.nsg13_lv_nmos[ide]
+  set weight_6 = "$&weight"
+  alter vcode dc = 63
+  op
+  let sink = -i(viin)
+  set sink_63 = "$&sink"
+  * Code 64 with DONE high is the sum of code 0 and bit 6.
+  let sink = $sink_0 + $weight_6
+  set sink_64 = "$&sink"
   alter vcode dc = 64
+  alter vdonesel dc = 0
   op
   let sink = -i(viin)
   set sink_half = "$&sink"
@@ -80,13 +116,13 @@ if $ok = 1
   setplot new
   let code = vector(128)
   setscale code
-  let sink = $sink_0 + ($sink_1 - $sink_0) * (code - 2 * floor(code / 2))
-  let sink = sink + ($sink_2 - $sink_0) * (floor(code / 2) - 2 * floor(code / 4))
-  let sink = sink + ($sink_4 - $sink_0) * (floor(code / 4) - 2 * floor(code / 8))
-  let sink = sink + ($sink_8 - $sink_0) * (floor(code / 8) - 2 * floor(code / 16))
-  let sink = sink + ($sink_16 - $sink_0) * (floor(code / 16) - 2 * floor(code / 32))
-  let sink = sink + ($sink_32 - $sink_0) * (floor(code / 32) - 2 * floor(code / 64))
-  let sink = sink + ($sink_64 - $sink_0) * floor(code / 64)
+  let sink = $sink_0 + $weight_0 * (code - 2 * floor(code / 2))
+  let sink = sink + $weight_1 * (floor(code / 2) - 2 * floor(code / 4))
+  let sink = sink + $weight_2 * (floor(code / 4) - 2 * floor(code / 8))
+  let sink = sink + $weight_3 * (floor(code / 8) - 2 * floor(code / 16))
+  let sink = sink + $weight_4 * (floor(code / 16) - 2 * floor(code / 32))
+  let sink = sink + $weight_5 * (floor(code / 32) - 2 * floor(code / 64))
+  let sink = sink + $weight_6 * floor(code / 64)
   wrdata dac_codes.txt sink
 
   * SIMULATED CODES

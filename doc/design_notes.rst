@@ -338,6 +338,41 @@ Failed analyses passed on
    sample 36 as a value. Every line that holds "error", "timestep too small" or "aborted" now
    voids the run.
 
+Testbenches side by side emptied .spiceinit
+   The model and mismatch testbenches start the lane and cmp_offset decks (and the model's channel
+   reference) in one folder, and each start copied the kit's .spiceinit over the one there. The
+   copy empties the file before it writes it, so an ngspice starting in that moment would load no
+   device models and stop. No run here was seen to fail this way, but a CI run on another machine
+   failed in the spec check without the failing item in the part of its log that was kept. The
+   file is now written under another name and renamed, and left alone when it is already the
+   kit's. The Makefile also prints what did not pass once more at the end of a failed signoff run.
+
+Out-of-reach records that were not files
+   The three attempts on ota_output_floor were written into segnull.toml as sentences, and signoff
+   reads each entry of out_of_reach as a file: it printed "there is no file" for the row. Each
+   attempt is now a record under doc/attempts/, with the change, the run and its figures.
+
+DAC testbench: an operating point a bit
+   One operating point a bit still cost about 1.5 s each, most of it in gmin stepping, so a run
+   took 19 s alone and 28 s in CI, and its 43 runs added up to 20 minutes. The drain of bit k's
+   IIN-side switch carries that bit at code 127 and only leakage at code 0, so two operating
+   points give every bit. The drain terminal current is read, not the channel current: the channel
+   current left out the 0.26 pA of gate leakage that a high switch gate adds at IIN, which moved
+   the DNL at tt from 0.0036 to 0.0018 LSB and the sum at code 127 by 0.0025 LSB. With the drain
+   current every figure at tt is as before, and a run takes 10.5 s alone.
+
+Comparator reads beside two DAC arrays
+   The 105 us read test of the comparator testbench ran with the two in-place copies and their DAC
+   arrays, though it reads only the static comparator. It is now its own testbench,
+   comparator_reads.sp, with the static comparator, its load and its own threshold search, and
+   takes 15 s a corner. At tt the static threshold is the same to 0.1 uV, and the decision time
+   moved from 13.9985 to 13.9995 ns because the clock no longer drives three comparators.
+
+Comparator threshold sigma simulated twice
+   cmp_offset_sigma ran cmp_offset.sp for 40 samples, which the mismatch testbench also runs for
+   the same 40 seeds and prints. The row now takes the mismatch testbench's figure, and signoff
+   runs each sample once for both rows.
+
 Model time step
    A fixed 50 ns step took 39 s for the 241 baselines of a sweep. The model now solves the pore
    pole and the TIA pole exactly between events (clock edges, code, DONE and baseline changes),
