@@ -363,7 +363,8 @@ Model against transistors, sample by sample
 
 The ``mismatch`` testbench runs the lane and cmp_offset testbenches at each sample and the model
 at 30 nA with the comparator noise seeded by the sample's seed. Its first eight samples from the
-CI run of commit 813102b are set beside the transistor runs above, seed by seed.
+CI run of commit 813102b are set beside the transistor runs above, seed by seed. The CI run of
+commit cb2ccce gave the same eight residuals.
 
 .. list-table::
    :header-rows: 1

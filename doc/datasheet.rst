@@ -154,15 +154,18 @@ Electrical characteristics
 
 Minimum and maximum are taken over the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C,
 res and cap at wcs) and fast_hot (ff, 1.32 V, 70 C, res and cap at bcs), and typical is tt. Unless
-a row says otherwise the figures come from the CI run of commit 813102b on a clean clone, and the
+a row says otherwise the figures come from the CI run of commit cb2ccce on a clean clone, and the
 source column names the testbench and the netlist:
 
 - E: schematic with the extracted (C-only) DAC unit array.
 - S: every block as a schematic, ``signoff sim signoff/segnull.toml dac tia noise --schematic``
-  on commit f2f400e, whose dac, tia and noise testbenches are those of 813102b, only where it
-  differs from E.
-- M: the real-number model, fed by the lane and cmp_offset testbenches (E) at the same corner or
-  sample. The sweep is ``make sweep`` at commit 75386fc.
+  on commit f2f400e, only where it differs from E. Its tia and noise testbenches are those of
+  cb2ccce. Its dac testbench took each bit from an operating point of its own, where cb2ccce's
+  reads every bit from two; at tt on E the two give the same figures, and at fast_hot E's DNL
+  moved from 0.0325 to 0.0323 LSB.
+- C: a testbench of the same CI run that holds no DAC, so every block in it is a schematic.
+- M: the real-number model, fed by the lane testbench (E) and the cmp_offset testbench (C) at the
+  same corner or sample. The sweep is ``make sweep`` at commit 75386fc.
 
 ngspice has no periodic noise analysis, so every noise figure is a static .noise estimate with the
 comparator held in its reset phase.
@@ -248,7 +251,7 @@ comparator held in its reset phase.
      - at most 0.5
      - 0.0002
      - 0.004
-     - 0.033
+     - 0.032
      - LSB
      - dac, E
    * - 
@@ -386,7 +389,7 @@ comparator held in its reset phase.
      - 0.58
      - 
      - mV
-     - ota_offset, S
+     - ota_offset, C
    * - Comparator decision
      - 0.5 mV overdrive
      - at most 200
@@ -394,7 +397,7 @@ comparator held in its reset phase.
      - 14.0
      - 17.0
      - ns
-     - comparator, E
+     - comparator_reads, C
    * - Comparator read errors
      - 1 ns, 2.5 us, 4.9 us into the low phase
      - 0
@@ -402,7 +405,7 @@ comparator held in its reset phase.
      - 0
      - 0
      - 
-     - comparator, E
+     - comparator_reads, C
    * - Comparator kickback
      - in place against static, referred to IIN
      - at most 0.2
@@ -418,7 +421,7 @@ comparator held in its reset phase.
      - 1.06
      - 
      - mV
-     - cmp_offset, S
+     - mismatch (cmp_offset.sp), C
    * - First code
      - 30 nA
      - 32
@@ -500,7 +503,7 @@ Typical curves
 --------------
 
 The curves are drawn by ``doc/plots.py`` (``make plots``) from the testbenches' own outputs of the
-CI run of commit 813102b, and the sweep from ``doc/model_sweep.csv``. Each plot names its source
+CI run of commit cb2ccce, and the sweep from ``doc/model_sweep.csv``. Each plot names its source
 in its title.
 
 .. figure:: residual_sweep.png

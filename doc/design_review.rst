@@ -27,7 +27,7 @@ the plan or in the design. The last column names the test or run in this reposit
        CMP read high through the whole low phase.
      - blocks every residual row
      - A NOR SR latch, whose hold state is the StrongARM's reset state.
-     - ``comparator`` reads CMP 1 ns, 2.5 us and 4.9 us into each low phase with alternating
+     - ``comparator_reads`` reads CMP 1 ns, 2.5 us and 4.9 us into each low phase with alternating
        0.5 mV overdrive (``cmp_errors``).
    * - Odd final codes
      - Steps 32 to 1 from 64 leave every unclamped code odd, so the residual is a 2 LSB staircase.
@@ -227,8 +227,9 @@ Building the model, its testbenches, the logic testbench and the flow found the 
      - The dac testbench's code sweep fell back to gmin stepping at most points and took 80 to 130 s
        a run, the largest share of CI.
      - CI time
-     - One operating point a bit and every code by superposition, checked against codes 63 and 127
-       simulated as they are.
+     - Every code by superposition, checked against codes 63 and 127 simulated as they are. Each
+       bit was first an operating point of its own; it is now the drain current of its IIN-side
+       switch at code 127 less that at code 0, so two operating points give all seven.
      - ``dac`` (superposition_lsb, stops above 0.02 LSB), ``tests/test_dnl.py``.
    * - Stand-in on IOTA
      - The DAC array testbench of ``signoff/dac.toml`` loaded the bias cell's OTA output with a PMOS
@@ -237,3 +238,33 @@ Building the model, its testbenches, the logic testbench and the flow found the 
      - The OTA's own netlist loads IOTA, as a follower of the held drain voltage. array_dnl and the
        full scale did not move (0.0001 LSB, 81.84 nA at slow_cold).
      - ``dac_array`` (array_dnl).
+   * - .spiceinit emptied at a start
+     - The model and mismatch testbenches start two or three decks in one folder, and each start
+       copied the kit's .spiceinit over the one there. An ngspice starting while the copy had
+       emptied the file would load no device models and void the run. Not seen here; a CI run on
+       another machine failed in the spec check with its failing item cut from the log kept.
+     - can void a model or mismatch run
+     - The file is written under another name and renamed into place, and left alone when it is
+       already the kit's. The Makefile prints what did not pass again at the end of a failed
+       signoff run.
+     - ``tests/test_command.py``.
+   * - Out-of-reach records
+     - The three attempts on ota_output_floor were sentences in segnull.toml, and signoff read each
+       as a file name and reported no such file.
+     - the row's record
+     - One record a file under ``doc/attempts/``.
+     - The spec check's note that the row is unmet and recorded as out of reach.
+   * - Comparator read test cost
+     - The comparator's 105 us read test ran beside the two in-place copies and their DAC arrays,
+       which it does not read: about a fifth of the simulated time of the comparator testbench,
+       the last to end in CI.
+     - CI time
+     - ``comparator_reads.sp`` holds the static comparator and its load alone and finds its own
+       static threshold; the read errors and the decision time come from it.
+     - ``comparator_reads`` (cmp_errors, cmp_decide_ns).
+   * - Comparator threshold simulated twice
+     - cmp_offset_sigma ran cmp_offset.sp on the 40 seeds that the mismatch testbench also runs it
+       on.
+     - CI time
+     - The row takes the mismatch testbench's cmp_thr_mv, and each sample runs once for both rows.
+     - ``mismatch`` (residual_30, cmp_thr_mv).

@@ -42,7 +42,7 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 813102b (2026-12-21), with an empty HOME. The
+Figures from `.ci/run` on a clean clone of commit cb2ccce (2026-12-21), with an empty HOME. The
 DAC unit array is its C-only extraction from the drawn layout in every testbench that holds the
 DAC (marked extracted); the bias, OTA, comparator and steering switches are schematics. The tia
 testbench holds the DAC too, but bandwidth and phase margin are the specification's schematic
@@ -61,7 +61,7 @@ transistor testbenches at the same corner or sample.
 | event_gain_typ (Mohm) | 4.5 to 5.5, tt only | 4.93 | | | extracted | met |
 | event_gain (Mohm) | 3.0 to 7.5 | 4.93 | 6.53 | 3.36 | extracted | met |
 | supply_current (uA) | at most 80, tt only | 45.5 | | | extracted | met |
-| dac_dnl (LSB) | at most 0.5 | 0.004 | 0.000 | 0.033 | extracted | met |
+| dac_dnl (LSB) | at most 0.5 | 0.004 | 0.000 | 0.032 | extracted | met |
 | dac_dnl_mismatch (LSB), 40 samples at tt | at most 0.5 | 0.35 worst | | | extracted | met |
 | dac_full_scale (nA) | at least 60 | 90.3 | 81.8 | 118.4 | extracted | met |
 | bandwidth (kHz) | at least 50 | 126.1 | 85.0 | 208.5 | schematic, extracted DAC | met |
@@ -107,12 +107,17 @@ samples), and its first eight samples match the transistor channel on the same s
 All four planted faults were caught: the swapped OTA inputs by phase_margin, the swapped DONE on
 the half unit by half_lsb, the OTA input pair at minimum size by residual_sigma, and the step table
 that repeats 16 by logic_failures. The MSB unit wired to bit 5 was caught by the DAC
-configuration's LVS. `make test` took 34 min 24 s of wall time and 201.6 CPU-minutes of user time
-on 8 cores, with nothing else running. The run of commit a38ab48 before it did the same work with
-the same figures in 27 min 40 s and 165.5 CPU-minutes, so the machine itself ran about a fifth
-slower this time. Both are above the 150 CPU-minutes aimed at, and this one is above the 30
-minutes aimed at. The comparator,
-channel and model testbenches (three corners each) take about half of it.
+configuration's LVS. `make test` took 24 min 16 s of wall time and 142.2 CPU-minutes of user time
+on 8 cores, with nothing else running, and the two configurations ran side by side. The run of
+commit 813102b before it took 34 min 24 s and 201.6 CPU-minutes. Since then the DAC testbench takes
+its bits from two operating points in place of eight, the comparator's read test runs in its own
+testbench without the two in-place DAC arrays, and cmp_offset_sigma takes the threshold that the
+mismatch testbench already simulates for each sample. The figures are the same, but for the DNL
+(0.0325 to 0.0323 LSB at fast_hot, and 0.3518 to 0.3520 LSB at the worst mismatch sample, since
+each bit is now read with every bit on rather than alone; the sum meets codes 63 and 127, simulated
+as they are, within 0.0005 LSB) and the comparator's decision time and kickback, which moved by
+under 0.002 ns and 0.00002 nA. The channel, comparator and model testbenches (three corners each)
+take about half of the CPU time.
 
 The corner crossings, the pore-range cases and the channel over 8 mismatch samples are in
 [doc/crossings.rst](doc/crossings.rst).
@@ -124,7 +129,8 @@ met stands in `signoff/pending` with its reason, and CI prints that list.
 
 ```
 make channel           # the whole channel at typical: calibrates 1, 30 and 60 nA
-make test              # netlists, DAC layout, logic and measurement tests, signoff run, plots
+make test              # netlists, DAC layout, logic and measurement tests, signoff runs
+                       # (side by side, logs in build/logs), plots
 make layout            # build/gds/dac_array.gds from layout/dac.tcl
 make logic-bench       # the logic testbench and the reset test around the model (Icarus)
 make flow              # the search logic through the OpenROAD flow into build/flow
@@ -184,4 +190,4 @@ that adds 1 or holds, and raises DONE. DONE comes at most 11 periods after RST_N
 | `tests/` | tests of the scripts, the logic testbenches, planted faults, pore cases and typical model parameters |
 | `signoff/` | the channel's configuration, the locked limits copy, the DAC array's configuration and the pending list |
 | `runs/` | configurations for runs outside CI: corner crossings, the mismatch channel and the model sweep |
-| `doc/` | datasheet, design review, design notes, crossing and mismatch records, the model sweep, plots |
+| `doc/` | datasheet, design review, design notes, crossing and mismatch records, the records of the attempts on an unmet row, the model sweep, plots |
