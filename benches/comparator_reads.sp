@@ -13,9 +13,10 @@ RCLK clks clk 100
 
 * STATIC COMPARATOR
 * INP is base, ramp and alternation in series, so one netlist serves every run. The comparator
-* drives one bit-buffer input, its load in the channel. The in-place copies, with the TIA and the
-* DAC, are in the comparator testbench; this one holds only what the read test needs, so its
-* 105 us transient does not carry two DAC arrays.
+* drives one sg13g2_buf_1 input, as the comparator testbench loads it, standing for the input of
+* the search logic that it drives on the chip. The in-place copies, with the TIA and the DAC, are
+* in the comparator testbench; this one holds only what the read test needs, so its 105 us
+* transient does not carry two DAC arrays.
 VINN inns 0 {vcm}
 RINN inns inn 100
 VBASE inpa 0 {vcm + base}
