@@ -100,8 +100,8 @@ def figures(waves, names=CHANNELS, first_decisions=FIRST_DECISION_CHANNELS):
         raise WaveformError("the blockade step comes before the code has settled")
 
     before = window_mean(time, waves["vout2"], step - 2 * period, step)
-    after = window_mean(time, waves["vout2"], step + 2 * period, step + 4 * period)
-    blockade = (window_mean(time, waves["blk"], step + 2 * period, step + 4 * period)
+    after = window_mean(time, waves["vout2"], step + 2 * period, step + 3 * period)
+    blockade = (window_mean(time, waves["blk"], step + 2 * period, step + 3 * period)
                 - window_mean(time, waves["blk"], step - 2 * period, step)) * BLOCKADE_NA_PER_V * 1e-9
     if blockade <= 0:
         raise WaveformError("the blockade step has no size")

@@ -17,7 +17,7 @@ Segnull channel: calibration at 1, 30 and 60 nA and a 6 nA blockade step
 .param rs0=5k rs1=5k rs2=5k
 .param dvcm0=0 dvcm1=0 dvcm2=0
 .param release=22u reassert=400u rerelease=410u
-.param tblk=170u tstop=220u
+.param tblk=162u tstop=192u
 
 .csparam tstop={tstop}
 
@@ -114,7 +114,7 @@ aout [d_done2 d_b2_6 d_b2_5 d_b2_4 d_b2_3 d_b2_2 d_b2_1 d_b2_0 d_done1 d_b1_6 d_
 set num_threads=1
 
 * CALIBRATION AND BLOCKADE
-save v(xch2.nbias) v(clk) v(rst_n) v(blk) v(vout0) v(iin0) v(done0) v(b0_0) v(b0_1) v(b0_2) v(b0_3) v(b0_4) v(b0_5) v(b0_6) v(vout1) v(iin1) v(done1) v(vout2) v(iin2) v(done2) v(b1_0) v(b1_1) v(b1_2) v(b1_3) v(b1_4) v(b1_5) v(b1_6) v(b2_0) v(b2_1) v(b2_2) v(b2_3) v(b2_4) v(b2_5) v(b2_6) i(vdd0) i(vdd1) i(vdd2)
+save v(xch2.nbias) v(xch0.vcmf) v(xch1.vcmf) v(xch2.vcmf) v(clk) v(rst_n) v(blk) v(vout0) v(iin0) v(done0) v(b0_0) v(b0_1) v(b0_2) v(b0_3) v(b0_4) v(b0_5) v(b0_6) v(vout1) v(iin1) v(done1) v(vout2) v(iin2) v(done2) v(b1_0) v(b1_1) v(b1_2) v(b1_3) v(b1_4) v(b1_5) v(b1_6) v(b2_0) v(b2_1) v(b2_2) v(b2_3) v(b2_4) v(b2_5) v(b2_6) i(vdd0) i(vdd1) i(vdd2)
 * Icarus runs once in a session, so the operating point is read from the first point of the transient.
 tran 0.5u $&tstop
 set wr_singlescale
@@ -123,6 +123,6 @@ let op_vout_60 = v(vout2)[0]
 let op_nbias = v(xch2.nbias)[0]
 echo "op_vout_60 = $&op_vout_60"
 echo "op_nbias = $&op_nbias"
-wrdata channel.dat v(clk) v(rst_n) v(blk) v(vout0) v(iin0) v(done0) v(b0_0) v(b0_1) v(b0_2) v(b0_3) v(b0_4) v(b0_5) v(b0_6) v(vout1) v(iin1) v(done1) v(vout2) v(iin2) v(done2) v(b1_0) v(b1_1) v(b1_2) v(b1_3) v(b1_4) v(b1_5) v(b1_6) v(b2_0) v(b2_1) v(b2_2) v(b2_3) v(b2_4) v(b2_5) v(b2_6) i(vdd0) i(vdd1) i(vdd2)
+wrdata channel.dat v(xch0.vcmf) v(xch1.vcmf) v(xch2.vcmf) v(clk) v(rst_n) v(blk) v(vout0) v(iin0) v(done0) v(b0_0) v(b0_1) v(b0_2) v(b0_3) v(b0_4) v(b0_5) v(b0_6) v(vout1) v(iin1) v(done1) v(vout2) v(iin2) v(done2) v(b1_0) v(b1_1) v(b1_2) v(b1_3) v(b1_4) v(b1_5) v(b1_6) v(b2_0) v(b2_1) v(b2_2) v(b2_3) v(b2_4) v(b2_5) v(b2_6) i(vdd0) i(vdd1) i(vdd2)
 .endc
 .end
