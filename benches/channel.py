@@ -53,6 +53,20 @@ def window_mean(time, signal, start, stop):
     return float(np.mean(np.interp(grid, time, signal)))
 
 
+def clock_spur(time, signal, start, period, cycles=2):
+    """Peak to peak, rms and the clock-frequency amplitude of a signal over whole clock periods."""
+    stop = start + cycles * period
+    if not time[0] <= start < stop <= time[-1]:
+        raise WaveformError(f"window {start:.3g} to {stop:.3g} s lies outside the run")
+    inside = (time >= start) & (time <= stop)
+    grid = np.linspace(start, stop, 200 * cycles, endpoint=False)
+    level = np.interp(grid, time, signal)
+    swing = np.concatenate([signal[inside], level])
+    ripple = level - np.mean(level)
+    fundamental = 2 * abs(np.mean(ripple * np.exp(-2j * np.pi * grid / period)))
+    return float(np.max(swing) - np.min(swing)), float(np.sqrt(np.mean(ripple ** 2))), float(fundamental)
+
+
 def code_at(waves, channel, moment, threshold):
     bits = [np.interp(moment, waves["time"], waves[f"b{channel}_{i}"]) > threshold for i in range(7)]
     return sum(int(bit) << i for i, bit in enumerate(bits))
@@ -113,6 +127,17 @@ def figures(waves, names=CHANNELS, first_decisions=FIRST_DECISION_CHANNELS):
     for channel, name in names.items():
         drop = window_mean(time, waves[f"iin{channel}"] - waves[f"vout{channel}"], settled, settled + 2 * period)
         result[f"residual_{name}"] = drop / gain * 1e9
+
+    # CLOCK SPUR AFTER DONE
+    # The comparator keeps its clock while events are measured. VOUT is read over the same two
+    # periods as the residual, and referred to IIN through the gain, as the reader would read it.
+    spurs = [clock_spur(time, waves[f"vout{channel}"], settled, period) for channel in names]
+    peak, rms, fundamental = (max(spur[index] for spur in spurs) for index in range(3))
+    result["spur_vout_pp_mv"] = peak * 1e3
+    result["spur_vout_rms_mv"] = rms * 1e3
+    result["spur_vout_fclk_mv"] = fundamental * 1e3
+    result["spur_iin_rms_pa"] = rms / gain * 1e12
+    result["spur_iin_pp_pa"] = peak / gain * 1e12
 
     result["idd_ua"] = max(
         -window_mean(time, waves[f"vdd{channel}"], settled, settled + 2 * period) * 1e6 for channel in names)

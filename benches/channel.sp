@@ -17,7 +17,7 @@ Segnull channel: calibration at 1, 30 and 60 nA and a 6 nA blockade step
 .param rs0=5k rs1=5k rs2=5k
 .param dvcm0=0 dvcm1=0 dvcm2=0
 .param release=22u reassert=400u rerelease=410u
-.param tblk=162u tstop=192u
+.param tblk=162u tstop=193u
 
 .csparam tstop={tstop}
 

@@ -12,7 +12,7 @@ BASELINES = {"1": 1e-9, "30": 30e-9, "60": 60e-9}
 
 # The reference is the channel testbench cut short after the search, with no blockade step. It
 # runs beside the lane and cmp_offset testbenches.
-SHORTEN = {".param tblk=162u tstop=192u": ".param tblk=1 tstop=165u"}
+SHORTEN = {".param tblk=162u tstop=193u": ".param tblk=1 tstop=165u"}
 
 
 def transistor_residuals(folder, rf):

@@ -86,6 +86,9 @@ noise v(vout) Iin dec 50 100 50k
 let in_rms_pa = inoise_total * 1e12
 echo "in_rms_pa = $&in_rms_pa"
 set in_rms_pa = "$&in_rms_pa"
+setplot previous
+set current_plot = $curplot
+setplot next
 
 * NOISE DENSITY CURVE
 * The spectrum is the plot before the totals, so it is written from there and the totals are
@@ -105,6 +108,31 @@ let reference_share_pa = sqrt(abs($in_rms_pa^2 - without_reference_pa^2))
 echo "noise_without_reference_pa = $&without_reference_pa"
 echo "reference_share_pa = $&reference_share_pa"
 alter Cnbias capacitance=1e-18
+
+* VCM AGAINST THE ELECTRODE
+* With VCM as the input and the electrode held, the ratio of the two input-referred spectra is the
+* current that 1 V/rtHz on the difference of VCM and the electrode drives into IIN. The allowance
+* is the white density that fills what the total leaves under 50 pA, and under the 40 pA stretch.
+alter Vcm ac = 1
+noise v(vout) Vcm dec 50 100 50k
+setplot previous
+let f = frequency
+let gain2 = ({$current_plot}.inoise_spectrum / inoise_spectrum)^2
+let points = length(f)
+let bands = (gain2[1,points-1] + gain2[0,points-2]) / 2 * (f[1,points-1] - f[0,points-2])
+let vcm_pa_per_nv = sqrt(mean(bands) * (points - 1)) * 1e-9 * 1e12
+let left = 50^2 - $in_rms_pa^2
+let left_stretch = 40^2 - $in_rms_pa^2
+let vcm_allow_nv = sqrt(left) / vcm_pa_per_nv
+let vcm_allow_stretch_nv = 0
+if left_stretch > 0
+  let vcm_allow_stretch_nv = sqrt(left_stretch) / vcm_pa_per_nv
+end
+echo "vcm_pa_per_nv = $&vcm_pa_per_nv"
+echo "vcm_allow_nv = $&vcm_allow_nv"
+echo "vcm_allow_stretch_nv = $&vcm_allow_stretch_nv"
+alter Vcm ac = 0
+setplot next
 
 * FEEDBACK RESISTOR CHECK
 * A lone copy of Rf must show its own 4kT/R before the figure above is trusted.

@@ -60,6 +60,30 @@ def test_known_answer():
     assert result["final_code_60"] == 80
 
 
+def test_clock_spur_known_answer():
+    # A 2 mV sine at the clock frequency and a 0.5 mV one at twice it, on a level of 0.35 V.
+    time = np.linspace(0, 100e-6, 20001)
+    vout = 0.35 + 2e-3 * np.sin(2 * np.pi * time / PERIOD) + 0.5e-3 * np.sin(4 * np.pi * time / PERIOD)
+    peak, rms, fundamental = channel.clock_spur(time, vout, 40e-6, PERIOD)
+    assert fundamental == pytest.approx(2e-3, rel=1e-3)
+    assert rms == pytest.approx(np.sqrt((2e-3 ** 2 + 0.5e-3 ** 2) / 2), rel=1e-3)
+    assert peak == pytest.approx(np.ptp(vout[(time >= 40e-6) & (time <= 60e-6)]), rel=1e-6)
+    with pytest.raises(channel.WaveformError):
+        channel.clock_spur(time, vout, 90e-6, PERIOD)
+
+
+def test_spur_is_worst_lane_in_both_orders():
+    for loud in (0, 2):
+        waves = synthetic()
+        time = waves["time"]
+        waves[f"vout{loud}"] = waves[f"vout{loud}"] + 1e-3 * np.sin(2 * np.pi * time / PERIOD)
+        waves[f"vout{2 - loud}"] = waves[f"vout{2 - loud}"] + 0.2e-3 * np.sin(2 * np.pi * time / PERIOD)
+        result = channel.figures(waves)
+        assert result["spur_vout_fclk_mv"] == pytest.approx(1.0, rel=1e-2)
+        assert result["spur_vout_rms_mv"] == pytest.approx(1.0 / np.sqrt(2), rel=1e-2)
+        assert result["spur_iin_rms_pa"] == pytest.approx(1e-3 / np.sqrt(2) / RF * 1e12, rel=1e-2)
+
+
 def test_second_reset_counts_from_last_release():
     # Reset again from 55 to 62 us. The synthetic code is final from 60 us, so the first code seen
     # after the last release is the final one.
