@@ -7,7 +7,8 @@ Segnull channel: calibration at 1, 30 and 60 nA and a 6 nA blockade step
 .include sg13g2_stdcell.spice
 
 .param vcm=0.35
-.option method=gear reltol=1e-4
+* KLU serves the transient; it breaks .noise, which this testbench does not run.
+.option method=gear reltol=1e-4 klu
 
 * LANES AND RESET
 * Baseline, membrane capacitance, series resistance and VCM offset of each lane, then the reset

@@ -67,7 +67,8 @@ XCMP1 vout1 vcmf1 clk cmp1 vdda 0 comparator
 XLOAD1 load1 cmp1 vddl 0 sg13g2_buf_1
 CEXT1 vout1 0 1p
 
-.option method=gear reltol=1e-4
+* KLU serves the transient; it breaks .noise, which this testbench does not run.
+.option method=gear reltol=1e-4 klu
 
 .control
 set num_threads=1
@@ -93,10 +94,10 @@ if bad > 0
 end
 set vddvalue = "$&vddv"
 
-* The ramps start 1.5 nA above the residual that the pore and the DAC leave at this corner.
-let start0 = (v(el0) - v(pore0)) / 5k - i(vdac0) - 1.5n
-let start1 = (v(el1) - v(pore1)) / 5k - i(vdac1) - 1.5n
-let residual_na = (start0 + 1.5n) * 1e9
+* The ramps start 0.9 nA above the residual that the pore and the DAC leave at this corner.
+let start0 = (v(el0) - v(pore0)) / 5k - i(vdac0) - 0.9n
+let start1 = (v(el1) - v(pore1)) / 5k - i(vdac1) - 0.9n
+let residual_na = (start0 + 0.9n) * 1e9
 echo "cmp_residual_na = $&residual_na"
 set start0 = "$&start0"
 set start1 = "$&start1"
@@ -108,10 +109,10 @@ save v(clk) v(out) v(inp) v(inn) v(cmp0) v(vout0) v(vcmf0) v(cmp1) v(vout1) v(vc
 * mean of the settled input differences 50 ns before the last low and the first high decision.
 * The fine current ramp starts 0.3 nA below the coarse flip, because the in-place threshold seen on
 * the coarse ramp sits up to 0.15 nA higher than on the fine one.
-set sbase = -10m
+set sbase = -6m
 set srate = 100
 set irate = 15u
-set ncycles = 20
+set ncycles = 12
 foreach pass 1 2
   alterparam base = $sbase
   alterparam rate = $srate
@@ -171,7 +172,7 @@ foreach pass 1 2
   set start1 = "$&start1"
   set srate = 7
   set irate = 2u
-  set ncycles = 20
+  set ncycles = 16
 end
 if $rf_a < 1e6
   echo "error: transimpedance of the unloaded copy not measured"
