@@ -49,7 +49,8 @@ xvcmf_r ref vcmf_r vss vcmf
 xcmp_r vout_r vcmf_r vss cmp_r vdd vss comparator
 cext_r vout_r 0 1p
 
-.option method=gear reltol=1e-4
+* KLU serves the operating points and AC; it breaks .noise, which this testbench does not run.
+.option method=gear reltol=1e-4 klu
 .control
 set num_threads=1
 save v(inp) v(inn) v(out) v(vdd) i(vdd_ota) v(vout_r)
