@@ -385,3 +385,27 @@ Falling-edge registers
    Every register of segnull_sar runs on the falling edge, and sg13g2_stdcell has no falling-edge
    flip-flop, so synthesis puts an inverter ahead of each clock pin. The port delays in the SDC take
    the mean clock arrival of the built tree, at the slow corner when two are loaded.
+
+Run time
+--------
+
+Channel testbench ran past its last figure
+   The blockade came at 170 us and the gain was read 20 to 40 us after it, so the run went on for
+   28 us that no figure used. The blockade now comes at 162 us, two periods after the residual's
+   window, and the gain is read over one period 20 us after it. The run stops at 193 us instead of
+   220 us. A first cut stopped at 192 us and the post script refused the window that ended 50 ns
+   past the run, so the stop carries one microsecond of margin.
+
+Sparse solver on the large transients
+   The channel, comparator and OTA testbenches hold one to three DAC arrays with their 267
+   devices each. With KLU in place of SPARSE the channel testbench at tt took 8.1 minutes against
+   9.5, and the OTA testbench 1.5 minutes against 2.3, with the same figures to four digits
+   (residual_30 0.01154 against 0.01153 nA). The startup testbench lost its operating point with
+   KLU and keeps SPARSE. No testbench that runs .noise uses KLU, because it breaks that analysis.
+
+Comparator ramps longer than the threshold needed
+   Both ramps ran 20 cycles, and at the three corners the coarse one flipped at cycle 10 and the
+   fine one at cycle 9 or 10. The coarse ramp now starts 0.9 nA (6 mV on the static comparator)
+   above the threshold and runs 12 cycles, and the fine one runs 16, so each flip keeps at least
+   five cycles on either side. The thresholds at tt moved by under 0.00002 mV, and the testbench
+   takes 4.3 minutes in place of 5.9.
