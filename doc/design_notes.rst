@@ -404,7 +404,7 @@ Sparse solver on the large transients
    KLU and keeps SPARSE. No testbench that runs .noise uses KLU, because it breaks that analysis.
 
 Comparator ramps longer than the threshold needed
-   Both ramps ran 20 cycles, and at the three corners the coarse one flipped at cycle 10 and the
+   Both ramps ran 20 cycles, and at tt the coarse one flipped at cycle 10 and the
    fine one at cycle 9 or 10. The coarse ramp now starts 0.9 nA (6 mV on the static comparator)
    above the threshold and runs 12 cycles, and the fine one runs 16, so each flip keeps at least
    five cycles on either side. The thresholds at tt moved by under 0.00002 mV, and the testbench
