@@ -268,3 +268,76 @@ Building the model, its testbenches, the logic testbench and the flow found the 
      - CI time
      - The row takes the mismatch testbench's cmp_thr_mv, and each sample runs once for both rows.
      - ``mismatch`` (residual_30, cmp_thr_mv).
+
+DAC reference and its gate-line driver, plan
+--------------------------------------------
+
+The LSB is today a ratio of unlike geometries (a 15/4 um reference mirrored into 0.5/160 um units).
+The plan read here makes the reference of 128 unit rows (0.5/160 um with the unit's 0.5/10 um
+cascode) in the array's column, fed with one bias-cell finger through a 7 to 1 divider of identical
+fingers and a 1 to 1 PMOS mirror into their joined drains (REFD). A transconductor compares REFD
+with VCM and drives the gate line. An RC branch from REFD (6.7 Mohm of rhigh and 96 pF) makes the
+two-integrator loop stable, and DONE switches it from a wide loop (about 20 kHz, for start-up and
+the search) to a narrow one (about 1 kHz, for the reference's noise). The plan was read against
+scratch simulations with the kit's models, the extracted array and an ideal transconductor, before
+any of it was built. Nothing of it is in the design yet, and dac_lsb stays in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 10 22 16
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Leaking compensation capacitor
+     - 6200 um2 of sg13_lv_pmos gate as the 96 pF capacitor leaks 119 nA at tt, 18.6 nA at
+       slow_cold and 702 nA at fast_hot into its node at 0.35 V, which reaches REFD and is sunk as
+       reference current. Full scale settled at 184 nA (wide) and 124 nA (narrow) at tt against
+       96 nA. An NMOS gate to VSS leaks 27 nA at tt.
+     - blocks dac_lsb at every corner
+     - Only cap_cmim is leak-free here, and 96 pF of it is about 64,000 um2, so the compensation
+       must change (smaller capacitor and larger resistor, or another scheme). Every gate on REFD
+       or on the capacitor's node needs the same check.
+     - open: dac_lsb (dac) at tt and full scale at every corner, once built
+   * - Wide loop settles at its zero
+     - The wide mode crosses at 20 kHz but its zero sits at 2.5 kHz, and an error left on the
+       capacitor decays with about 64 us at tt. Full scale reached 1% only 386 us (tt) and 222 us
+       (fast_hot) after a dead start in the scratch runs.
+     - blocks startup
+     - A wide-mode zero well above 10 kHz, or the capacitor's node held at REFD by a follower while
+       DONE is low. Dead start and both ramps at slow_cold before any sizing is final.
+     - open: startup with DONE low, dead state and both ramps
+   * - Full scale sags after DONE
+     - In the narrow mode REFD sits at VCM plus the line's gate leakage over the transconductance,
+       16 mV at tt and 67 mV at fast_hot. Moving the capacitor there at DONE is paid by the
+       reference rows, and full scale fell 1.85% (tt) and 5.0% (fast_hot), back within 1% after
+       0.8 and 1.1 ms: 3 nA at 60 nA and fast_hot, read just after the code is frozen.
+     - blocks the residual and event-gain rows if read within about 1 ms of DONE
+     - A driver with enough DC gain that REFD sits at one level in both modes. The mode row becomes
+       a transient: full scale from 5 us to 2 ms after DONE against its final value.
+     - open: a transient mode row in the dac testbench, once built
+   * - Clamp that conducts
+     - The clamp that limits the capacitor's windup goes to VCM, but in the narrow mode its node
+       sits near REFD, 10 mV from VCM at fast_hot. 2.25 nA flows through the branch that should
+       carry none, and full scale moves 1.7% between modes, about 1 LSB on half_lsb.
+     - blocks half_lsb at fast_hot
+     - Clamp across the resistor (to REFD), or remove the narrow-mode offset as above.
+     - open: half_lsb (dac) at every corner, once built
+   * - Driver noise left out
+     - The noise estimate counted the driver's output stage but not its input pair, which needs
+       about 1.7 nA a device for its transconductance. Recomputed, the reference term is 8.0 to
+       9.2 pA at 78 pF and 9.1 to 10.5 pA at 60 pF against the 9 pA budget at fast_hot.
+     - blocks noise_stretch at fast_hot
+     - A lower narrow-mode transconductance with a larger resistor, a low-noise input load, and a
+       .noise run of the transistor loop at fast_hot before sizing.
+     - open: noise (reference_share_pa) at fast_hot, once built
+   * - LSB that follows the bias core
+     - A reference of unit devices makes the LSB follow the bias core, which falls to 0.75 of its
+       tt current at slow_cold: 0.565 nA there against 0.644 nA today. Code 64 with the half unit
+       then sinks 5.2 nA less, and reset_margin_60 at slow_cold falls from 33 mV to about -1 mV.
+     - blocks reset_margin_60 at slow_cold
+     - A DAC feed from the bias cell that falls by at most 18% at slow_cold, with another
+       temperature and resistor dependence than the core.
+     - open: reset_margin_60 (ota) at slow_cold, once built
