@@ -1,4 +1,4 @@
-TIA bandwidth and loop gain with the pore model
+TIA bandwidth, loop gain and step response over the pore range
 
 .include $ROOT/spice/tia.spice
 .include $ROOT/spice/vcmf.spice
@@ -16,12 +16,12 @@ rcode_hi vdd code_hi 100
 rcode_lo code_lo vss 100
 
 * CLOSED LOOP
-* Pore at a 1 nA baseline
+* Pore at a 1 nA baseline. The sweep below alters Rs, the pore's capacitance and the load.
 vel el vcm_src 0.1
 rs el pore 5k
 rpore pore iin 100meg
 cpore pore iin 10p
-itest iin 0 dc 0 ac 1
+itest iin 0 dc 0 ac 1 pulse(0 1n 2u 10n 10n 1 2) $ 1 nA step for the overshoot
 xbias iota nbias ncas vdd vss bias
 xdac iin vcm nbias ncas code_hi code_lo code_lo code_lo code_lo code_lo code_lo code_hi vdd vss dac
 xtia iin vout vcm iota vdd vss tia
@@ -37,7 +37,9 @@ rs_l el pore_l 5k
 rpore_l pore_l iin_l 100meg
 cpore_l pore_l iin_l 10p
 xbias_l iota_l nbias_l ncas_l vdd vss bias
-xdac_l iin_l vcm_l nbias_l ncas_l code_hi code_lo code_lo code_lo code_lo code_lo code_lo code_hi vdd vss dac
+rcode_hi_l vdd code_hi_l 100
+rcode_lo_l code_lo_l vss 100
+xdac_l iin_l vcm_l nbias_l ncas_l code_hi_l code_lo_l code_lo_l code_lo_l code_lo_l code_lo_l code_lo_l code_hi_l vdd vss dac
 xloop iin_l x fb vcm_l iota_l vdd vss tia_open
 vprobe x fb dc 0 ac 0
 iprobe 0 x dc 0 ac 0
@@ -60,80 +62,152 @@ xcmp_l x vcmf_l vss cmp_l vdd vss comparator
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(vout) v(iin) v(x) v(fb) v(iin_l) i(vprobe)
+save v(vout) v(iin) v(x) v(iin_l) i(vprobe)
 
 * OPERATING POINT
 op
 let vout_dc = v(vout)
-let iin_dc = v(iin)
 echo "vout_dc = $&vout_dc"
 if abs(v(vout) - 0.345) > 0.05 | abs(v(iin) - 0.35) > 0.01
   echo "error: TIA operating point is off"
   quit 1
 end
 
-* BANDWIDTH
-ac dec 50 100 100meg
-let zt = mag(v(vout))
-let zt_db = db(zt)
-let ref_db = zt_db[0]
-let corner_db = ref_db - 3
-let f3db = -1
-meas ac f3db when zt_db=$&corner_db fall=1
-if f3db <= 0
-  echo "error: no -3 dB point"
-  quit 1
-end
-let bw_khz = f3db / 1e3
-let rf_mohm = zt[0] / 1e6
-echo "rf_mohm = $&rf_mohm"
-echo "bw_khz = $&bw_khz"
-
-* TRANSIMPEDANCE CURVE
+* PORE SWEEP
+* Each case runs two AC analyses. The first drives the closed-loop copy and the probe's voltage
+* source together, which is safe because the copies share only ideal sources, and the second
+* drives the probe's current source.
 set wr_singlescale
 set wr_vecnames
-wrdata tia_transimpedance.dat zt
+set pm_deg = 1000
+set pm_pore_deg = 1000
+set bw_pore_khz = 1e9
+foreach rs_value 1m 5k 20k 50k 100k
+  foreach cpore_value 5 10 15
+    foreach load 0 1
+      alter rs r = $rs_value
+      alter rs_l r = $rs_value
+      let cap = $cpore_value * 1e-12
+      alter cpore c = $&cap
+      alter cpore_l c = $&cap
+      let cap = $load * 1e-12 + 1e-18
+      alter cext c = $&cap
+      alter cext_l c = $&cap
 
-* PHASE MARGIN, 1 PF AND NO EXTERNAL LOAD
-set worst = 1000
-alter itest ac = 0
-foreach load 1 0
-  let cload = $load * 1e-12 + 1e-18
-  alter cext_l c = $&cload
-  alter vprobe ac = 1
-  alter iprobe ac = 0
-  ac dec 50 100 1g
-  let vx1 = v(x)
-  let ix1 = i(vprobe)
-  set voltage_plot = $curplot
-  alter vprobe ac = 0
-  alter iprobe ac = 1
-  ac dec 50 100 1g
-  let vx2 = v(x)
-  let ix2 = i(vprobe)
-  let t = -1 / (1 - 1 / (2 * ({$voltage_plot}.ix1 * vx2 - {$voltage_plot}.vx1 * ix2) + {$voltage_plot}.vx1 + ix2))
-  let t_db = db(t)
-  let t_phase = 180 / pi * cph(t)
-  * A loop with positive feedback starts near 180 degrees; it is referred to -180 so that it fails.
-  if t_phase[0] > 90
-    let t_phase = t_phase - 360
-  end
-  if t_db[0] < 0
-    echo "error: loop gain below 1 at 100 Hz with $load pF"
-    quit 1
-  end
-  let phase_cross = 1000
-  meas ac phase_cross find t_phase when t_db=0 fall=1
-  if phase_cross > 999
-    echo "error: no loop-gain crossover with $load pF"
-    quit 1
-  end
-  let margin = 180 + phase_cross
-  echo "pm_deg_load$load = $&margin"
-  if $&margin < $worst
-    set worst = "$&margin"
+      alter itest ac = 1
+      alter vprobe ac = 1
+      alter iprobe ac = 0
+      ac dec 20 100 1g
+      set voltage_plot = $curplot
+      let vx1 = v(x)
+      let ix1 = i(vprobe)
+
+      * closed-loop bandwidth
+      let zt = mag(v(vout))
+      let zt_db = db(zt)
+      let corner_db = zt_db[0] - 3
+      let f3db = -1
+      meas ac f3db when zt_db=corner_db fall=1
+      if f3db le 0
+        echo "error: no -3 dB point"
+        quit 1
+      end
+      let bw = f3db / 1e3
+      set bw = "$&bw"
+      if $rs_value eq 5k & $cpore_value eq 10 & $load eq 1
+        let rf_mohm = zt[0] / 1e6
+        echo "rf_mohm = $&rf_mohm"
+        echo "bw_khz = $bw"
+        wrdata tia_transimpedance.dat zt
+      end
+
+      * loop gain
+      alter itest ac = 0
+      alter vprobe ac = 0
+      alter iprobe ac = 1
+      ac dec 20 100 1g
+      let vx2 = v(x)
+      let ix2 = i(vprobe)
+      let t = -1 / (1 - 1 / (2 * ({$voltage_plot}.ix1 * vx2 - {$voltage_plot}.vx1 * ix2) + {$voltage_plot}.vx1 + ix2))
+      let t_db = db(t)
+      let t_phase = 180 / pi * cph(t)
+      * A loop with positive feedback starts near 180 degrees; it is referred to -180 so that it fails.
+      if t_phase[0] > 90
+        let t_phase = t_phase - 360
+      end
+      if t_db[0] < 0
+        echo "error: loop gain below 1 at 100 Hz"
+        quit 1
+      end
+
+      * A high Rs leaves the loop gain on a shelf near 0 dB, where it can cross more than once, so
+      * every crossing counts, rising or falling, with its phase interpolated to the crossing.
+      let points = length(t_db)
+      let below = t_db[0,points-2]
+      let above = t_db[1,points-1]
+      let crossing = (below * above) le 0
+      let share = below / (below - above + 1e-30)
+      let phase_below = t_phase[0,points-2]
+      let phase_above = t_phase[1,points-1]
+      let margins = 180 + phase_below + share * (phase_above - phase_below)
+      let margin = vecmin(crossing * margins + (1 - crossing) * 1000)
+      let crossings = mean(crossing) * length(crossing)
+      if margin gt 999
+        echo "error: no loop-gain crossover"
+        quit 1
+      end
+      echo "rs $rs_value, cpore $cpore_value pF, load $load pF: margin $&margin deg at $&crossings crossings, bandwidth $bw kHz"
+
+      * worst cases
+      if $rs_value eq 5k & $cpore_value eq 10
+        echo "pm_deg_load$load = $&margin"
+        if $&margin lt $pm_deg
+          set pm_deg = "$&margin"
+        end
+      end
+      if $&margin lt $pm_pore_deg
+        set pm_pore_deg = "$&margin"
+        set worst_rs = $rs_value
+        set worst_cpore = $cpore_value
+        set worst_load = $load
+      end
+      if $bw lt $bw_pore_khz
+        set bw_pore_khz = $bw
+      end
+      destroy $voltage_plot
+      destroy $curplot
+    end
   end
 end
-echo "pm_deg = $worst"
+echo "pm_deg = $pm_deg"
+echo "pm_pore_deg = $pm_pore_deg"
+echo "bw_pore_khz = $bw_pore_khz"
+
+* STEP RESPONSE AT THE WORST MARGIN
+* A loop with a negative margin has no step response to measure, and its rows already fail.
+if $pm_pore_deg lt 0
+  echo "no step response: negative phase margin"
+else
+  alter rs r = $worst_rs
+  let cap = $worst_cpore * 1e-12
+  alter cpore c = $&cap
+  let cap = $worst_load * 1e-12 + 1e-18
+  alter cext c = $&cap
+  let worst_rs_kohm = $worst_rs / 1e3
+  echo "step case: rs $&worst_rs_kohm kohm, cpore $worst_cpore pF, load $worst_load pF"
+  tran 20n 22u
+  meas tran vout_start find v(vout) at=1.9u
+  meas tran vout_peak max v(vout) from=2u to=22u
+  meas tran vout_final avg v(vout) from=21u to=22u
+  let step_mv = (vout_final - vout_start) * 1e3
+  echo "step_mv = $&step_mv"
+  * Rf spans 3.4 to 6.6 Mohm over the corners, so a 1 nA step outside 2.5 to 8 mV is a broken run.
+  if step_mv lt 2.5 | step_mv gt 8
+    echo "error: VOUT step of $&step_mv mV for 1 nA"
+    quit 1
+  end
+  let overshoot = 100 * (vout_peak - vout_final) / (vout_final - vout_start)
+  echo "overshoot_pct = $&overshoot"
+end
 .endc
 .end

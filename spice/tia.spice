@@ -14,6 +14,12 @@ xrf IIN FB VSS tia_rf
 * The bottom plate goes to FB, where the OTA drives its parasitic.
 xcf IIN FB cap_cmim w=14.1e-6 l=14.1e-6 m=1
 
+* input capacitor, 0.5 pF
+* A pore behind a high series resistance leaves only Cin/Cf of noise gain near the crossover,
+* and this capacitor keeps it high enough for 55 degrees. 1.5 pF would add 0.7 pA of OTA noise at
+* fast_hot and miss the 40 pA stretch, where 0.5 pF adds 0.3 pA.
+xcin IIN VSS cap_cmim w=18.3e-6 l=18.3e-6 m=1
+
 * wire loads
 xwire_in IIN VSS cparasitic C=10f
 xwire_out OUT VSS cparasitic C=10f
