@@ -15,6 +15,8 @@ Features
   periods at 100 kHz after RST_N rises.
 - 5 Mohm transimpedance of rhigh (3.4 to 6.5 Mohm over the corners), closed-loop bandwidth of
   85 kHz and more with the 10 pF pore model.
+- Stable with at least 67 degrees of phase margin for pores with 0 to 100 kohm of series
+  resistance and 5 to 15 pF, with up to 1 pF on VOUT.
 - 7-bit DAC of 127 unit sinks in weak inversion and a half-LSB unit, steered between IIN and VCM
   and never switched off, in a drawn common-centroid array.
 - Search steps of 32, 16, 8, 4, 4, 2, 1, 1 with 5 LSB of redundancy, so a decision taken on an
@@ -138,6 +140,11 @@ Events
 Integration notes
 -----------------
 
+- The TIA is stable for a pore with 0 to 100 kohm of series resistance and 5 to 15 pF of membrane
+  and electrode capacitance, with 0 to 1 pF on VOUT. Over that range the phase margin is at least
+  67 degrees, the bandwidth at least 65.9 kHz, and a 1 nA step overshoots by less than 0.05%. A
+  series resistance cuts the pore's capacitance off from IIN near the loop's crossover, so IIN
+  carries 0.5 pF of cmim to VSS inside the IP. A pore outside that range has not been simulated.
 - VOUT drives at most 1 pF outside the IP. The comparator and the VCMF network are inside, and
   the VCMF capacitor equals the VOUT load that the kickback cancellation assumes.
 - VCM must source the dumped DAC current (at most 0.12 uA at fast_hot) and about 0.4 nA that
@@ -166,6 +173,12 @@ source column names the testbench and the netlist:
 - C: a testbench of the same CI run that holds no DAC, so every block in it is a schematic.
 - M: the real-number model, fed by the lane testbench (E) and the cmp_offset testbench (C) at the
   same corner or sample. The sweep is ``make sweep`` at commit 75386fc.
+
+The tia and noise rows that name commit 81c77df come from ``signoff sim signoff/segnull.toml tia``
+and ``noise`` at each corner on that commit (with ``--schematic`` for S), outside CI. The pore
+range is every combination of Rs of 0, 5, 20, 50 and 100 kohm, 5, 10 and 15 pF and 0 and 1 pF on
+VOUT. Its phase margin is the worst at any crossing of 0 dB, and its worst case is 100 kohm, 15 pF
+and no load at every corner. The step overshoot is printed and not held by a row.
 
 ngspice has no periodic noise analysis, so every noise figure is a static .noise estimate with the
 comparator held in its reset phase.
@@ -306,50 +319,90 @@ comparator held in its reset phase.
      - 10 pF pore model
      - at least 50
      - 85.0
-     - 126.1
-     - 208.5
+     - 126.2
+     - 207.9
      - kHz
-     - tia, E
+     - tia, E, 81c77df
    * - 
      - 
      - 
      - 85.0
-     - 126.1
-     - 208.5
+     - 126.2
+     - 207.9
      - kHz
-     - tia, S
+     - tia, S, 81c77df
+   * - 
+     - pore range, worst
+     - at least 50
+     - 65.9
+     - 94.6
+     - 148.5
+     - kHz
+     - tia, E, 81c77df
+   * - 
+     - 
+     - 
+     - 65.9
+     - 94.6
+     - 148.5
+     - kHz
+     - tia, S, 81c77df
    * - Phase margin
      - 10 pF pore model, 0 and 1 pF load
      - at least 55
-     - 86.3
-     - 91.7
-     - 93.0
+     - 85.1
+     - 90.4
+     - 91.8
      - deg
-     - tia, E
+     - tia, E, 81c77df
    * - 
      - 
      - 
-     - 86.4
+     - 85.2
+     - 90.5
      - 91.8
-     - 93.1
      - deg
-     - tia, S
+     - tia, S, 81c77df
+   * - 
+     - pore range, worst crossing
+     - at least 55
+     - 68.4
+     - 68.9
+     - 74.0
+     - deg
+     - tia, E, 81c77df
+   * - 
+     - 
+     - 
+     - 67.2
+     - 67.9
+     - 73.0
+     - deg
+     - tia, S, 81c77df
+   * - Step overshoot
+     - 1 nA, 10 ns edge, at the worst margin
+     - 
+     - 0.003
+     - 0.042
+     - 0.042
+     - %
+     - tia, E, 81c77df
    * - Input-referred noise
      - 100 Hz to 50 kHz, 60 nA cancelled, static .noise
      - at most 50 (stretch 40)
-     - 36.6
-     - 37.6
-     - 39.5
+     - 36.9
+     - 37.8
+     - 39.8
      - pA rms
-     - noise, E
+     - noise, E, 81c77df
    * - 
      - 
      - 
-     - 36.6
-     - 37.5
-     - 39.5
+     - 36.8
+     - 37.7
+     - 39.7
      - pA rms
-     - noise, S
+     - noise, S, 81c77df
    * - Rf noise over 4kT/R
      - a lone copy of Rf
      - 0.9 to 1.1

@@ -37,6 +37,25 @@ Output floor above 0.15 V
    depend on, so the design keeps its sizes. The row stays open with its best figure. The headroom
    it stands for is held by reset_margin_60, met at every corner.
 
+TIA
+---
+
+Phase margin lost behind the pore's series resistance
+   With Rs of 50 kohm and no load on VOUT the margin was 53.6 degrees at tt, and 46.8 degrees
+   with 100 kohm (the swept tia testbench on the circuit of commit c22bd5e). Rs cuts the pore's
+   capacitance off from IIN above 1/(2 pi Rs Cpore), so the noise gain falls to 1 + Cin/Cf and
+   the loop crosses at tens of MHz, near the OTA's second poles. A 0.5 pF cmim from IIN to VSS
+   raises that shelf, and the worst margin over Rs 0 to 100 kohm, 5 to 15 pF and 0 and 1 pF on
+   VOUT is 68.9, 74.0 and 68.4 degrees at tt, slow_cold and fast_hot (tia testbench, commit
+   81c77df, schematic with the extracted DAC array). The worst case is now 100 kohm with 15 pF
+   and no load at every corner.
+
+Input capacitor of 1.5 pF over the noise stretch
+   The 1.5 pF first planned gave 96 to 101 degrees at 100 kohm over the corners, but it adds the
+   OTA's voltage noise across a larger input capacitance, and the noise testbench gave 40.24 pA
+   at fast_hot against the 40 pA stretch. With 0.5 pF the same run gives 39.77 pA, and tt and
+   slow_cold give 37.82 and 36.89 pA.
+
 TIA testbench
 -------------
 
@@ -50,6 +69,31 @@ Planted fault crashed the bench instead of failing it
    nothing to measure. Nodesets on the OTA's internal nodes, following {vdd}, let the solver find the
    balanced point, so the wrong loop sign shows as a negative phase margin. The bench names nets
    inside the OTA for this, and must follow any renaming.
+
+Loop gain of -1 at every frequency in the sweep
+   The first sweep named the probe's first-run vectors as ``{$plot}.v(x)``, which did not give the
+   vectors of that plot, and the loop gain came out as -1 with no crossing. The
+   vectors are copied into plain ones (``vx1``, ``ix1``) in that plot, and those are named.
+
+Margin read at the first crossing only
+   At 20 kohm, 10 pF and no load the loop gain at tt falls through 0 dB at 0.68 MHz, rises back
+   through it at 1.5 MHz and falls again at 18.7 MHz, with margins of 145.0, 175.2 and 92.8
+   degrees. The testbench now takes the phase at every crossing, rising or falling, interpolated
+   between the two points on either side, and keeps the worst.
+
+Step response at a 5 ns ceiling
+   The 1 nA step at the worst case took 110 s at tt with a 5 ns step ceiling. With 20 ns it takes
+   about 20 s, and the overshoot moved from 0.040 to 0.042%.
+
+Planted fault voided by the step response
+   With the OTA inputs swapped VOUT sits on the rail in the transient, and the check on the size of
+   the step stopped the run, so every row read "not measured". The step is now skipped when the
+   worst margin is negative, and the fault shows -89.7 degrees on phase_margin at tt.
+
+Wall time
+   The tia testbench at tt (``signoff sim signoff/segnull.toml tia --corner tt --samples 0``) took
+   29 s on commit c22bd5e and 109 s on commit 81c77df, run one after the other with a machine load
+   of about 4.6.
 
 Bias and DAC
 ------------

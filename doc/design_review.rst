@@ -268,3 +268,29 @@ Building the model, its testbenches, the logic testbench and the flow found the 
      - CI time
      - The row takes the mismatch testbench's cmp_thr_mv, and each sample runs once for both rows.
      - ``mismatch`` (residual_30, cmp_thr_mv).
+
+Landed design over the pore range
+---------------------------------
+
+A reading of the landed TIA against the pores that a reader can present found the case below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 10 22 16
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Phase margin held only at a 5 kohm pore
+     - The tia testbench fixed Rs at 5 kohm and held 1 pF on VOUT. With no load it gave 53.6
+       degrees at tt with Rs of 50 kohm, 43.4 degrees with 200 kohm and 51.0 degrees at fast_hot
+       with 50 kohm. A high Rs cuts the pore's capacitance off from IIN near the crossover, so the
+       noise gain falls towards 1 + Cin/Cf and the loop crosses at tens of MHz.
+     - blocks phase_margin for real pores
+     - 0.5 pF of cmim from IIN to VSS inside the TIA. The worst margin over Rs 0 to 100 kohm, 5 to
+       15 pF and 0 and 1 pF on VOUT is 68.4 to 74.0 degrees, and the worst bandwidth 65.9 kHz. The
+       1.5 pF first planned missed the 40 pA noise stretch at fast_hot (40.24 pA).
+     - ``tia`` (phase_margin_pore, bandwidth_pore, overshoot_pct) at the three corners on commit
+       81c77df, and ``noise`` at fast_hot (39.77 pA).
