@@ -172,7 +172,7 @@ foreach pass 1 2
   set start1 = "$&start1"
   set srate = 7
   set irate = 2u
-  set ncycles = 16
+  set ncycles = 18
 end
 if $rf_a < 1e6
   echo "error: transimpedance of the unloaded copy not measured"

@@ -448,8 +448,9 @@ Sparse solver on the large transients
    KLU and keeps SPARSE. No testbench that runs .noise uses KLU, because it breaks that analysis.
 
 Comparator ramps longer than the threshold needed
-   Both ramps ran 20 cycles, and at tt the coarse one flipped at cycle 10 and the
-   fine one at cycle 9 or 10. The coarse ramp now starts 0.9 nA (6 mV on the static comparator)
-   above the threshold and runs 12 cycles, and the fine one runs 16, so each flip keeps at least
-   five cycles on either side. The thresholds at tt moved by under 0.00002 mV, and the testbench
-   takes 4.3 minutes in place of 5.9.
+   Both ramps ran 20 cycles, and at tt the coarse one flipped at cycle 10 and the fine one at cycle
+   9 or 10. The coarse ramp now starts 0.9 nA (6 mV on the static comparator) above the threshold
+   and runs 12 cycles, and flips at cycle 6 at the three corners. A fine ramp of 16 cycles flipped
+   at cycle 7 to 12 over the three corners, which left three cycles at slow_cold, so it runs 18.
+   The thresholds at tt moved by under 0.00002 mV, and the testbench takes about 4.5 minutes in
+   place of 5.9.
