@@ -16,7 +16,7 @@ SAR := rtl/segnull_sar.sv
 comma := ,
 space := $(subst ,, )
 
-.PHONY: all netlist logic layout sim-% channel crossings mismatch-channel sweep model model-params \
+.PHONY: all netlist logic layout sim-% channel crossings mismatch-channel sweep model-cases model model-params \
 	logic-bench reset-test flow plots test test-python test-logic lint signoff clean
 
 all: netlist logic
@@ -103,6 +103,21 @@ sweep: netlist logic layout
 		--out build/sweep > build/sweep.log 2>&1; status=$$?; cat build/sweep.log; \
 	$(PYTHON) model/sweep.py collect doc/model_sweep.csv $(SWEEP_CORNERS:%=build/sweep/spec/sweep/%/sweep.csv) \
 		--command "make sweep" && exit $$status
+
+# MODEL CASES
+# Outside CI. The model testbench's two near-threshold baselines and its clipped reset, model
+# against transistors at the three corners, which CI runs at tt only. The decision traces are
+# printed from each corner's command log once all have ended.
+MODEL_CASE_CORNERS := tt slow_cold fast_hot
+MODEL_CASES_JOBS ?= 3
+
+model-cases: netlist logic layout
+	rm -rf build/model-cases
+	signoff sim runs/model_cases.toml model_cases --corner $(subst $(space),$(comma),$(MODEL_CASE_CORNERS)) \
+		--samples 0 -j $(MODEL_CASES_JOBS) --out build/model-cases > build/model-cases.log 2>&1; status=$$?; \
+	for corner in $(MODEL_CASE_CORNERS); do \
+	  echo "$$corner:"; cat build/model-cases/spec/model_cases/$$corner/command.log; \
+	done >> build/model-cases.log; cat build/model-cases.log; exit $$status
 
 # LOGIC FLOW
 # The flow testbench runs flow/run.sh in its own folder. make flow runs it in build/flow.

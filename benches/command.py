@@ -4,6 +4,8 @@ import shutil
 import subprocess
 import sys
 
+import swing
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
@@ -104,21 +106,22 @@ def figures(text):
 
 
 # CHANNEL MODEL PARAMETERS
-# The lane testbench gives the offset, Rf, the DAC bits, the output swing, the bandwidth and the
-# noise; the cmp_offset testbench gives the comparator threshold in place, as VOUT - VCMF. The
-# model compares VOUT with VCM, so the threshold is moved by VCMF - VCM.
+# The lane testbench gives the offset, Rf, the DAC bits, the bandwidth and the noise; the
+# cmp_offset testbench gives the comparator threshold in place, as VOUT - VCMF, and the swing
+# testbench the OTA's linear output range. The model compares VOUT with VCM, so the threshold is
+# moved by VCMF - VCM.
 
 def block_parameters(folder):
-    """The model's parameters from the lane and cmp_offset testbenches, run side by side."""
-    lane_run = start(os.path.join(ROOT, "benches", "lane.sp"), folder, "lane")
-    comparator_run = start(os.path.join(ROOT, "benches", "cmp_offset.sp"), folder, "cmp_offset")
+    """The model's parameters from the lane, cmp_offset and swing testbenches, run side by side."""
+    runs = [start(os.path.join(ROOT, "benches", f"{name}.sp"), folder, name)
+            for name in ("lane", "cmp_offset", "swing")]
     try:
-        lane = finish(lane_run)
-        comparator = figures(finish(comparator_run))
+        lane, comparator, _ = (finish(started) for started in runs)
     finally:
-        for started in (lane_run, comparator_run):
+        for started in runs:
             if started[2].poll() is None:
                 started[2].kill()
+    comparator = figures(comparator)
     lane_figures = figures(lane)
     for name in ("lane_vcm_v", "lane_vcmf_v"):
         if name not in lane_figures:
@@ -126,15 +129,21 @@ def block_parameters(folder):
     if "cmp_thr_mv" not in comparator:
         raise SimulationError("cmp_offset: cmp_thr_mv is missing")
     threshold = comparator["cmp_thr_mv"] * 1e-3 + lane_figures["lane_vcmf_v"] - lane_figures["lane_vcm_v"]
+    try:
+        floor, top = swing.linear_range(*swing.read_sweep(os.path.join(folder, "swing.dat")))
+    except swing.SwingError as error:
+        raise SimulationError(f"swing: {error}") from None
 
     blocks = os.path.join(folder, "blocks.log")
     with open(blocks, "w") as handle:
         handle.write(lane)
         handle.write(f"lane_cmp_thr_v = {threshold:.9g}\n")
+        handle.write(f"lane_floor_v = {floor:.9g}\n")
+        handle.write(f"lane_top_v = {top:.9g}\n")
     try:
         values = params.model_params(blocks)
         path = os.path.join(folder, "model.params")
-        params.write_params(values, path, "benches/command.py from lane.sp and cmp_offset.sp")
+        params.write_params(values, path, "benches/command.py from lane.sp, cmp_offset.sp and swing.sp")
     except params.ParamsError as error:
         raise SimulationError(f"parameters: {error}") from None
     return path, values, lane_figures, comparator

@@ -1,4 +1,4 @@
-Segnull lane for the channel model: offset, Rf, DAC bits, output swing, bandwidth and noise
+Segnull lane for the channel model: offset, Rf, DAC bits, bandwidth and noise
 
 .include $ROOT/spice/tia.spice
 .include $ROOT/spice/vcmf.spice
@@ -110,31 +110,28 @@ echo "lane_bit6_a = $&bit6"
 echo "lane_half_a = $&half"
 set drop0 = "$&drop0"
 
-* RF AND OUTPUT SWING
-* At 30 nA the electrode sweeps 0.5 V either side of VCM, which drives VOUT into its floor and its
-* ceiling. Rf is taken from the three points within 15 nA of zero.
+* RF
+* Rf is the slope of the drop across it over the pore current, at 30 nA with the electrode 50 mV
+* either side of VCM, where the pore carries 15 nA either way and VOUT stays within 75 mV of VCM.
+* The OTA's linear output range comes from swing.sp, which holds the same OTA open loop.
 alterparam base = 30n
 reset
-dc vel1 0.85 -0.15 -0.05
+dc vel1 0.4 0.3 -0.05
 let points = length(v(vout1))
-if points ne 21
+if points ne 3
   echo "error: the electrode sweep stopped after $&points points"
   quit 1
 end
 let pore = (v(el1) - v(pore1)) / 5k
 let drop = v(iin1) - v(vout1)
-let rf = (drop[9] - drop[11]) / (pore[9] - pore[11])
+let rf = (drop[0] - drop[2]) / (pore[0] - pore[2])
 if rf lt 1e6
   echo "error: Rf of $&rf ohm"
   quit 1
 end
 let irf0 = $drop0 / rf
-let vout_min = minimum(v(vout1))
-let vout_max = maximum(v(vout1))
 echo "lane_rf_ohm = $&rf"
 echo "lane_irf0_a = $&irf0"
-echo "lane_vout_min_v = $&vout_min"
-echo "lane_vout_max_v = $&vout_max"
 
 * BANDWIDTH
 * At code 64 with the half unit and a 45 nA pore, near the middle of the search.

@@ -30,6 +30,7 @@ def main():
     print(f"cmp_thr_mv = {comparator['cmp_thr_mv']:.4f}")
     print(f"rf_mohm = {values['rf_ohm'] * 1e-6:.4f}")
     print(f"bit0_na = {values['bit0_a'] * 1e9:.4f}")
+    print(f"floor_v = {values['vout_min_v']:.4f}")
     return 0
 
 

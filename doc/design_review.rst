@@ -268,3 +268,17 @@ Building the model, its testbenches, the logic testbench and the flow found the 
      - CI time
      - The row takes the mismatch testbench's cmp_thr_mv, and each sample runs once for both rows.
      - ``mismatch`` (residual_30, cmp_thr_mv).
+   * - Model agreement nearly circular
+     - The model took its bits, Rf and offset from the lane testbench on the same transistors, and
+       the model testbench divided both residuals by that Rf, so they could differ only when the
+       final code did. The 0.003 to 0.007 nA of agreement tested none of the model's settling,
+       clipping or comparator threshold. The lane also gave the model the output's rails (0.011 to
+       1.088 V at tt) where the OTA's linear range is 0.235 to 0.948 V.
+     - model_agreement and residual_sigma rest on an untested model
+     - The model testbench compares the code after every decision and VOUT - VCMF just before it,
+       model without its comparator noise against the channel on transistors, at 1, 30 and 60 nA.
+       At tt it adds two baselines 0.03 LSB from a decision threshold and a reset held on the
+       output's floor, printed only. The model clips VOUT at the OTA's linear range from
+       ``swing.sp``, the OTA of the same die with its loop open.
+     - ``model`` (decision_codes, decision_vout), ``make model-cases`` at the three corners
+       (doc/model_decisions.rst), ``tests/test_model.py``.

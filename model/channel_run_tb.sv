@@ -28,6 +28,26 @@ module channel_run_tb;
     real baseline, residual_sum;
     realtime release_time;
 
+    // DECISION TRACE
+    // With +trace, each rising edge from the release until DONE prints VOUT - VCM at the edge and
+    // the code three quarters of a period later, once the falling edge has moved it.
+    bit trace = 1'b0;
+    realtime edge_time;
+    real edge_level;
+    integer edge_case;
+
+    initial trace = $test$plusargs("trace");
+
+    always @(posedge clk)
+        if (trace && rst_n && !done) begin
+            edge_time = $realtime;
+            edge_case = cases;
+            #1;
+            edge_level = channel.edge_vout_v - channel.vcm_v;
+            #(0.75 * PERIOD_NS - 1.0);
+            $display("edge %0d %.3f %.9e %0d", edge_case, edge_time - release_time, edge_level, code);
+        end
+
     initial begin
         if (!$value$plusargs("baselines=%s", baselines_file))
             $fatal(1, "channel_run_tb: no +baselines=FILE given");

@@ -6,7 +6,7 @@ import sys
 
 LANE_NAMES = (["lane_vcm_v", "lane_vos_v", "lane_irf0_a", "lane_rf_ohm"]
               + [f"lane_bit{k}_a" for k in range(7)]
-              + ["lane_half_a", "lane_vout_min_v", "lane_vout_max_v", "lane_cmp_thr_v", "lane_bw_hz", "lane_noise_v"])
+              + ["lane_half_a", "lane_floor_v", "lane_top_v", "lane_cmp_thr_v", "lane_bw_hz", "lane_noise_v"])
 
 # testbench pore
 RS_OHM = 5e3
@@ -65,8 +65,8 @@ def model_params(lane_log):
     for name in [f"lane_bit{k}_a" for k in range(7)] + ["lane_half_a"]:
         if lane[name] <= 0:
             raise ParamsError(f"{name} of {lane[name]} A is not positive")
-    if lane["lane_vout_min_v"] >= lane["lane_vout_max_v"]:
-        raise ParamsError(f"output floor {lane['lane_vout_min_v']} V is not below ceiling {lane['lane_vout_max_v']} V")
+    if lane["lane_floor_v"] >= lane["lane_top_v"]:
+        raise ParamsError(f"output floor {lane['lane_floor_v']} V is not below the top {lane['lane_top_v']} V")
     if lane["lane_noise_v"] < 0:
         raise ParamsError(f"noise of {lane['lane_noise_v']} V rms is negative")
 
@@ -78,8 +78,8 @@ def model_params(lane_log):
         "bw_hz": lane["lane_bw_hz"],
         "vos_v": lane["lane_vos_v"],
         "irf0_a": lane["lane_irf0_a"],
-        "vout_min_v": lane["lane_vout_min_v"],
-        "vout_max_v": lane["lane_vout_max_v"],
+        "vout_min_v": lane["lane_floor_v"],
+        "vout_max_v": lane["lane_top_v"],
     }
     for k in range(7):
         params[f"bit{k}_a"] = lane[f"lane_bit{k}_a"]

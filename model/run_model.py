@@ -15,6 +15,7 @@ DEFAULT_WORK = ROOT / "build" / "model"
 CASE = re.compile(r"case (\d+) baseline_a (\S+) code (\d+) clocks (\d+) residual_a (\S+)$")
 NO_DONE = re.compile(r"case (\d+) baseline_a (\S+) no_done$")
 COUNT = re.compile(r"cases = (\d+)$")
+EDGE = re.compile(r"edge (\d+) (\S+) (\S+) (\d+)$")
 
 
 class ModelError(Exception):
@@ -46,6 +47,7 @@ def compile_model(work=DEFAULT_WORK):
 
 def parse(output, baselines):
     rows = []
+    edges = []
     count = None
     for line in output.splitlines():
         line = line.strip()
@@ -53,6 +55,18 @@ def parse(output, baselines):
             continue
         if count is not None:
             raise ModelError(f"output after the case count: {line!r}")
+        match = EDGE.match(line)
+        if match:
+            if int(match.group(1)) != len(rows):
+                raise ModelError(f"edge out of order: {line!r}")
+            try:
+                moment, level = float(match.group(2)) * 1e-9, float(match.group(3))
+            except ValueError:
+                raise ModelError(f"garbled edge: {line!r}") from None
+            if not (math.isfinite(moment) and math.isfinite(level)):
+                raise ModelError(f"edge without finite figures: {line!r}")
+            edges.append((moment, level, int(match.group(4))))
+            continue
         match = CASE.match(line) or NO_DONE.match(line)
         if match:
             index = int(match.group(1))
@@ -70,6 +84,8 @@ def parse(output, baselines):
             else:
                 rows.append({"baseline_a": baselines[index], "code": None, "clocks": None,
                              "residual_a": None, "status": "no_done"})
+            rows[-1]["edges"] = edges
+            edges = []
             continue
         match = COUNT.match(line)
         if match:
@@ -78,12 +94,16 @@ def parse(output, baselines):
         raise ModelError(f"unparsed model output: {line!r}")
     if count is None:
         raise ModelError("the model stopped before the case count")
+    if edges:
+        raise ModelError("edges after the last case")
     if count != len(baselines) or len(rows) != len(baselines):
         raise ModelError(f"{len(rows)} cases reported and {count} counted for {len(baselines)} baselines")
     return rows
 
 
-def run_model(params_path, baselines, seed=1, work=DEFAULT_WORK):
+def run_model(params_path, baselines, seed=1, work=DEFAULT_WORK, trace=False):
+    """Each row carries the case's edges when trace is set: time from the release, VOUT - VCM at
+    each rising edge until DONE, and the code after the falling edge that follows it."""
     baselines = [float(value) for value in baselines]
     if not baselines:
         raise ModelError("no baselines")
@@ -99,9 +119,9 @@ def run_model(params_path, baselines, seed=1, work=DEFAULT_WORK):
     with tempfile.NamedTemporaryFile("w", dir=work, prefix="baselines_", suffix=".txt", delete=False) as handle:
         handle.write("".join(f"{value:.9e}\n" for value in baselines))
         listing = handle.name
+    arguments = [f"+params={params_path}", f"+seed={int(seed)}", f"+baselines={listing}"] + (["+trace"] if trace else [])
     try:
-        result = subprocess.run(["vvp", "-n", str(program), f"+params={params_path}", f"+seed={int(seed)}",
-                                 f"+baselines={listing}"], capture_output=True, text=True)
+        result = subprocess.run(["vvp", "-n", str(program)] + arguments, capture_output=True, text=True)
     except FileNotFoundError as error:
         raise ModelError(f"vvp not found: {error}") from error
     finally:

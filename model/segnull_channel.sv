@@ -124,6 +124,8 @@ module segnull_channel (
         return iin_v - rf_ohm * ((electrode_v - pore_node_v) / rs_ohm - dac_held_a + irf0_a);
     endfunction
 
+    // vout_min_v and vout_max_v are the OTA's linear range, where its open-loop gain is within
+    // 6 dB of mid-range, not its rails. The transistors go on past them at low gain.
     function automatic real clip(input real value);
         return value < vout_min_v ? vout_min_v : (value > vout_max_v ? vout_max_v : value);
     endfunction
@@ -205,12 +207,14 @@ module segnull_channel (
     // COMPARATOR
     // CMP is held until the next rising edge, as the SR latch holds it through the low phase.
     real noise_v;
+    real edge_vout_v;  // VOUT at the last rising edge, for the decision trace
 
     initial cmp = 1'b0;
 
     always @(posedge clk) begin
         if (ready) begin
             update();
+            edge_vout_v = vout_v;
             noise_v = cmp_noise_v * $itor($dist_normal(noise_seed, 0, 1000000)) * 1.0e-6;
             cmp <= (vout_v - vcm_v) > cmp_thr_v + noise_v;
         end

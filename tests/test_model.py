@@ -3,6 +3,7 @@ import pathlib
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -14,6 +15,9 @@ params = importlib.import_module("params")
 run_model_module = importlib.import_module("run_model")
 sweep = importlib.import_module("sweep")
 run_model = run_model_module.run_model
+sys.path.insert(0, str(ROOT / "benches"))
+swing = importlib.import_module("swing")
+model_bench = importlib.import_module("model")
 ModelError = run_model_module.ModelError
 
 LSB = 1e-9
@@ -63,7 +67,7 @@ def test_params_typical_figures():
     values = params.model_params(LANE_KNOWN)
     expected = {
         "vcm_v": 0.35, "rs_ohm": 5e3, "cpore_f": 10e-12, "rf_ohm": 4.93e6, "bw_hz": 126e3, "vos_v": 0.3e-3,
-        "irf0_a": 0.0, "vout_min_v": 0.12, "vout_max_v": 0.95, "bit0_a": 0.7107e-9, "bit1_a": 1.4219e-9,
+        "irf0_a": 0.0, "vout_min_v": 0.235, "vout_max_v": 0.948, "bit0_a": 0.7107e-9, "bit1_a": 1.4219e-9,
         "bit2_a": 2.8443e-9, "bit3_a": 5.6892e-9, "bit4_a": 11.379e-9, "bit5_a": 22.758e-9, "bit6_a": 45.517e-9,
         "half_a": 0.353e-9, "cmp_thr_v": 0.5e-3, "cmp_noise_v": 0.2e-3,
     }
@@ -120,7 +124,7 @@ def test_committed_params_follow_the_lane_log(tmp_path):
     {"replace": {"lane_rf_ohm = 4.930000e+06": "lane_rf_ohm = -4.930000e+06"}},
     {"replace": {"lane_bit0_a = 7.107000e-10": "lane_bit0_a = 0"}},
     {"replace": {"lane_half_a = 3.530000e-10": "lane_half_a = -3.530000e-10"}},
-    {"replace": {"lane_vout_min_v = 1.200000e-01": "lane_vout_min_v = 9.600000e-01"}},
+    {"replace": {"lane_floor_v = 2.350000e-01": "lane_floor_v = 9.600000e-01"}},
 ], ids=["missing", "garbled", "empty", "trailing", "nan", "inf", "repeated", "negative_rf", "zero_bit",
         "negative_half", "floor_above_ceiling"])
 def test_params_bad_log(tmp_path, edits):
@@ -302,3 +306,238 @@ def test_sweep_rejects_missing_csv(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "model" / "sweep.py"), "collect", str(tmp_path / "out.csv"),
                              str(tmp_path / "absent.csv")], capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == 1
+
+
+# DECISION TRACE OF THE MODEL
+def test_model_trace_follows_the_search(ideal, work):
+    row = run_model(ideal(), [37e-9], work=work, trace=True)[0]
+    edges = row["edges"][-9:]
+    assert [code for _, _, code in edges] == [32, 48, 40, 36, 40, 38, 37, 36, 37]
+    assert [round(moment * 1e6, 3) for moment, _, _ in edges] == [23 + 10 * index for index in range(9)]
+    assert edges[0][1] == pytest.approx(5e6 * 27.5e-9, abs=0.1e-3)
+    assert edges[1][1] == pytest.approx(-5e6 * 4.5e-9, abs=0.5e-3)
+    assert row["code"] == 37
+
+
+def test_model_trace_only_when_asked(ideal, work):
+    assert run_model(ideal(), [37e-9], work=work)[0]["edges"] == []
+
+
+@pytest.mark.parametrize("text", [
+    "edge 1 3000.0 1e-3 64\ncase 0 baseline_a 1e-9 code 1 clocks 11 residual_a 2e-11\ncases = 1\n",
+    "edge 0 3000.0 abc 64\ncase 0 baseline_a 1e-9 code 1 clocks 11 residual_a 2e-11\ncases = 1\n",
+    "edge 0 3000.0 nan 64\ncase 0 baseline_a 1e-9 code 1 clocks 11 residual_a 2e-11\ncases = 1\n",
+    "case 0 baseline_a 1e-9 code 1 clocks 11 residual_a 2e-11\nedge 1 3000.0 1e-3 64\ncases = 1\n",
+], ids=["wrong_case", "garbled", "nan", "after_the_last_case"])
+def test_model_trace_must_parse(text):
+    with pytest.raises(ModelError):
+        run_model_module.parse(text, [1e-9])
+
+
+def test_model_trace_parse_known():
+    text = ("edge 0 3000.0 1.5e-3 64\nedge 0 13000.0 -2e-3 32\n"
+            "case 0 baseline_a 1e-9 code 1 clocks 11 residual_a 2e-11\ncases = 1\n")
+    edges = run_model_module.parse(text, [1e-9])[0]["edges"]
+    assert edges == [(pytest.approx(3e-6), 1.5e-3, 64), (pytest.approx(13e-6), -2e-3, 32)]
+
+
+# OUTPUT RANGE
+def swept(floor=0.24, top=1.02, supply=1.2, sign=1.0):
+    """An output sweep whose gain is 60 dB from 0.3 to 0.9 V and falls 100 dB/V below and 50 dB/V
+    above, so that it is 6 dB down at floor and top."""
+    out = np.arange(0.05, supply - 0.05 + 1e-9, 0.005)
+    middle = 0.5 * (out[1:] + out[:-1])
+    gain_db = np.where(middle < floor + 0.06, 60 - 100 * (floor + 0.06 - middle),
+                       np.where(middle > top - 0.12, 60 - 50 * (middle - top + 0.12), 60.0))
+    difference = np.concatenate([[0.0], np.cumsum(np.diff(out) / 10 ** (gain_db / 20))]) * sign
+    return out, difference, supply
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_linear_range_known(sign):
+    floor, top = swing.linear_range(*swept(sign=sign))
+    assert floor == pytest.approx(0.24, abs=1e-3)
+    assert top == pytest.approx(1.02, abs=1e-3)
+
+
+def test_linear_range_either_order():
+    out, difference, supply = swept(floor=0.2, top=0.95)
+    assert swing.linear_range(out[::-1], difference[::-1], supply) == pytest.approx((0.2, 0.95), abs=1e-3)
+
+
+def test_linear_range_needs_both_ends():
+    out, difference, supply = swept()
+    keep = out > 0.28
+    with pytest.raises(swing.SwingError):
+        swing.linear_range(out[keep], difference[keep], supply)
+    with pytest.raises(swing.SwingError):
+        swing.linear_range(out[out < 0.55], difference[out < 0.55], supply)
+
+
+def write_sweep(path, out, difference, supply, header="v-sweep v(out) v(vcm) v(inn) v(vdd)"):
+    lines = [header] + [f"{value - 0.35:.9e} {value:.9e} {0.35:.9e} {0.35 - step:.12e} {supply:.9e}"
+                        for value, step in zip(out, difference)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_sweep_file_known(tmp_path):
+    path = write_sweep(tmp_path / "swing.dat", *swept())
+    assert swing.linear_range(*swing.read_sweep(path)) == pytest.approx((0.24, 1.02), abs=1e-3)
+
+
+@pytest.mark.parametrize("edit", ["columns", "garbled", "nan", "short", "empty"])
+def test_sweep_file_bad(tmp_path, edit):
+    path = write_sweep(tmp_path / "swing.dat", *swept(), header="v-sweep v(out) v(inn) v(vcm) v(vdd)"
+                       if edit == "columns" else "v-sweep v(out) v(vcm) v(inn) v(vdd)")
+    lines = path.read_text().splitlines()
+    if edit == "garbled":
+        lines[5] = lines[5].replace("e", "x", 1)
+    elif edit == "nan":
+        lines[5] = "nan " + " ".join(lines[5].split()[1:])
+    elif edit == "short":
+        lines[5] = " ".join(lines[5].split()[:4])
+    elif edit == "empty":
+        lines = lines[:1]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(swing.SwingError):
+        swing.read_sweep(path)
+
+
+def test_sweep_file_missing(tmp_path):
+    with pytest.raises(swing.SwingError):
+        swing.read_sweep(tmp_path / "absent.dat")
+
+
+# MODEL TESTBENCH
+PERIOD = 10e-6
+SEARCH_CODES = [32, 48, 40, 36, 40, 38, 37, 36, 37]
+LEVELS = [0.1375, -0.0225, 0.0175, 0.0125, -0.0125, 0.0075, 0.0025, 0.0005, -0.0005]
+
+
+def channel_waves(codes=SEARCH_CODES, levels=LEVELS, release=22e-6, vdd=1.2):
+    """One lane that holds each level through the high half of the period before its decision and
+    moves the code at the falling edge after it, with DONE rising at the ninth."""
+    time = np.arange(0, 152e-6, 0.05e-6)
+    first = 45e-6
+    waves = {"time": time}
+    waves["clk"] = np.where(((time - 5e-6) % PERIOD < PERIOD / 2) & (time >= 5e-6), vdd, 0.0)
+    waves["rst_n"] = np.where(time > release, vdd, 0.0)
+    code = np.full(time.shape, 64)
+    level = np.full(time.shape, levels[0])
+    for index, (after, before) in enumerate(zip(codes, levels)):
+        edge = first + index * PERIOD
+        level = np.where(time > edge - PERIOD + 0.5e-6, before, level)
+        code = np.where(time > edge + PERIOD / 2 + 10e-9, after, code)
+    waves["done0"] = np.where(time > first + 8 * PERIOD + PERIOD / 2 + 10e-9, vdd, 0.0)
+    waves["xch0.vcmf"] = np.full(time.shape, 0.35004)
+    waves["vout0"] = waves["xch0.vcmf"] + level
+    for bit in range(7):
+        waves[f"b0_{bit}"] = np.where((code >> bit) & 1, vdd, 0.0)
+    return waves
+
+
+def test_transistor_trace_known():
+    trace = model_bench.transistor_traces(channel_waves(), {0: "lane"})["lane"]
+    assert [code for _, _, code in trace] == SEARCH_CODES
+    assert [level for _, level, _ in trace] == pytest.approx(LEVELS, abs=1e-9)
+    assert [moment for moment, _, _ in trace] == pytest.approx([23e-6 + index * PERIOD for index in range(9)], abs=5e-9)
+
+
+def test_transistor_trace_needs_done():
+    waves = channel_waves()
+    waves["done0"] = np.zeros_like(waves["time"])
+    with pytest.raises(model_bench.channel.WaveformError):
+        model_bench.transistor_traces(waves, {0: "lane"})
+
+
+def test_transistor_trace_needs_nine_decisions():
+    waves = channel_waves(release=112e-6)
+    with pytest.raises(model_bench.TraceError):
+        model_bench.transistor_traces(waves, {0: "lane"})
+
+
+def trace_of(levels, codes=SEARCH_CODES, shift=0.0):
+    return [(23e-6 + index * PERIOD + shift, level, code) for index, (level, code) in enumerate(zip(levels, codes))]
+
+
+def test_compare_known():
+    ours = trace_of(LEVELS)
+    theirs = trace_of([level + 1e-3 if index == 1 else level - 0.2e-3 if index == 6 else level
+                       for index, level in enumerate(LEVELS)], codes=SEARCH_CODES[:8] + [36])
+    codes, worst, last = model_bench.compare(ours, theirs)
+    assert codes == 1
+    assert worst == pytest.approx(1e-3)
+    assert last == pytest.approx(0.2e-3)
+
+
+@pytest.mark.parametrize("first, second", [(0.3e-3, 0.1e-3), (0.1e-3, 0.3e-3)])
+def test_compare_worst_in_both_orders(first, second):
+    theirs = trace_of([level + (first if index == 5 else second if index == 8 else 0.0)
+                       for index, level in enumerate(LEVELS)])
+    assert model_bench.compare(trace_of(LEVELS), theirs)[2] == pytest.approx(0.3e-3)
+    assert model_bench.compare(theirs, trace_of(LEVELS))[2] == pytest.approx(0.3e-3)
+
+
+def test_compare_rejects_other_timing_and_length():
+    with pytest.raises(model_bench.TraceError):
+        model_bench.compare(trace_of(LEVELS), trace_of(LEVELS, shift=PERIOD))
+    with pytest.raises(model_bench.TraceError):
+        model_bench.compare(trace_of(LEVELS)[1:], trace_of(LEVELS)[1:])
+
+
+def test_model_trace_moves_to_vcmf():
+    row = {"status": "ok", "baseline_a": 37e-9, "edges": [(3e-6, 0.08, 64), (13e-6, 0.08, 64)] + trace_of(LEVELS)}
+    trace = model_bench.model_trace(row, 40e-6)
+    assert len(trace) == 9
+    assert trace[0][1] == pytest.approx(LEVELS[0] - 40e-6)
+    assert [code for _, _, code in trace] == SEARCH_CODES
+
+
+@pytest.mark.parametrize("row", [
+    {"status": "no_done", "baseline_a": 37e-9, "edges": trace_of(LEVELS)},
+    {"status": "ok", "baseline_a": 37e-9, "edges": trace_of(LEVELS)[:8]},
+    {"status": "ok", "baseline_a": 37e-9},
+], ids=["no_done", "short", "untraced"])
+def test_model_trace_bad(row):
+    with pytest.raises(model_bench.TraceError):
+        model_bench.model_trace(row, 0.0)
+
+
+def test_threshold_baseline_known():
+    assert model_bench.threshold_baseline(IDEAL, 63) == pytest.approx(63.5e-9)
+    offset = {**IDEAL, "vos_v": 1e-3, "cmp_thr_v": -0.5e-3, "irf0_a": 0.2e-9}
+    assert model_bench.threshold_baseline(offset, 31) == pytest.approx((31.5e-9 - 0.2e-9 + 0.3e-9) * 0.1 / 0.099)
+
+
+def test_threshold_baseline_trips_the_model(tmp_path, work):
+    path = write_model_params(tmp_path / "offset.params", {**IDEAL, "vos_v": 1e-3, "cmp_thr_v": -0.5e-3,
+                                                           "irf0_a": 0.2e-9, "bit3_a": 8.3e-9})
+    values = params_of(path)
+    rows = run_model(path, [model_bench.threshold_baseline(values, 63) + sign * 0.03e-9 for sign in (1, -1)],
+                     work=work)
+    assert [row["code"] for row in rows] == [64, 63]
+
+
+def params_of(path):
+    return {name: float(value) for name, value in (line.split() for line in path.read_text().splitlines())}
+
+
+def test_case_baselines_known():
+    values = {**IDEAL, "vout_min_v": 0.25}
+    cases = model_bench.case_baselines(values)
+    assert cases["threshold_64"] == (pytest.approx(63.53e-9), 64)
+    assert cases["threshold_31"] == (pytest.approx(31.47e-9), 31)
+    assert cases["clipped_reset"][0] == pytest.approx((64.5 + 20 + 10) * 1e-9)
+
+
+def test_case_deck_lines():
+    lines = model_bench.case_deck_lines({"a": (45.1e-9, 64), "b": (22.5e-9, 31), "c": (76.25e-9, None)})
+    assert lines[model_bench.CASE_LINE] == ".param base0=45.100000n base1=22.500000n base2=76.250000n"
+    assert lines["wrdata channel.dat"] == "wrdata cases.dat"
+
+
+def test_quiet_params(tmp_path):
+    path = write_model_params(tmp_path / "noisy.params", {**IDEAL, "cmp_noise_v": 7e-4})
+    quiet = params_of(pathlib.Path(model_bench.quiet_params(str(path), str(tmp_path))))
+    assert quiet == {**params_of(path), "cmp_noise_v": 0.0}
