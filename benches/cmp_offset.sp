@@ -81,15 +81,16 @@ set shift_low = "$&low_end"
 set centre = "$&centre"
 
 * THRESHOLD SEARCH
-* Each trial starts from the settled operating point at one pore current and runs two clock
-* periods, so that the decision read carries the kickback of the one before it, as in the search.
-* The second is read 1 us after its edge, and VOUT - VCMF is taken 50 ns ahead of that edge.
+* Each trial starts from the settled operating point at one pore current and takes two rising clock
+* edges, so that the decision read carries the kickback of the one before it, as in the search.
+* The second is read 1 us after its edge, and VOUT - VCMF is taken 50 ns ahead of that edge. Each
+* trial stops just after that read.
 set vddvalue = "$&v(vdd)"
 save v(cmp) v(vout) v(vcmf)
 foreach end_shift $shift_high $shift_low
   alterparam shift = $end_shift
   reset
-  tran 10n 12u 0 200n
+  tran 10n 11.55u 0 200n
   let decision = v(cmp)
   let dif = v(vout) - v(vcmf)
   linearize decision dif
@@ -115,7 +116,7 @@ repeat 7
   set middle = "$&middle"
   alterparam shift = $middle
   reset
-  tran 10n 12u 0 200n
+  tran 10n 11.55u 0 200n
   let decision = v(cmp)
   let dif = v(vout) - v(vcmf)
   linearize decision dif
