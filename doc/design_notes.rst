@@ -378,6 +378,59 @@ Model time step
    pole and the TIA pole exactly between events (clock edges, code, DONE and baseline changes),
    with a 500 ns tick, and a sweep takes about 2 s at the same residuals.
 
+Rails in place of the linear range
+   The model clipped VOUT at the lowest and highest VOUT of the lane's electrode sweep, 0.011 and
+   1.088 V at tt. Those are the OTA's rails, where its gain is 30 to 40 dB below mid-range. The
+   model now clips at the OTA's linear range, the outputs where its open-loop gain is within 6 dB
+   of its value at half the supply, from a testbench at the same corner or sample. The lane's
+   electrode sweep keeps only the three points that Rf needs.
+
+Linear range taken in a closed loop
+   We first took the gain from a finer electrode sweep of the lane, as the change of VOUT over the
+   change of VCM less IIN. In the closed loop Rf loads the output, which cost about 4 dB at
+   mid-range, and the floor came out at 0.219 V at tt against the 0.23 to 0.24 V of the ota
+   testbench. ``swing.sp`` now holds the OTA of the same die (bias, TIA, VCMF and comparator in
+   the channel's order) with its loop open. Its inverting input follows OUT less a swept source,
+   and the far end of Rf sits on OUT, so no DC current leaves the output. The sweep of OUT in 5 mV
+   steps takes about 1 s and gives a floor of 0.235, 0.194 and 0.288 V at tt, slow_cold and
+   fast_hot, each inside the 10 mV step of the ota testbench's walk (0.24, 0.20 and 0.29 V). The
+   top is 0.948, 0.897 and 0.969 V.
+
+VOUT held at the floor during the search
+   At fast_hot the floor lies only 62 mV below VCM. After the first decision at 60 nA (code 32)
+   the model holds VOUT on the floor, 62 mV below VCMF, while the transistors reach 98 mV below it
+   at low gain. Both decide the same way, and by the next decision they agree within 0.8 mV. The
+   clipped reset at tt shows the same, 115 mV against 147 mV below VCMF before the first decision
+   and within 1 mV before the second. The first four decisions absorb this, so it is printed and
+   not held (see below).
+
+Decision-by-decision comparison
+-------------------------------
+
+The model testbench reads VOUT - VCMF 50 ns before each of the nine rising edges ahead of DONE,
+and the code three quarters of a period after each edge, on the channel deck and in the model with
+its comparator noise off. The model's VOUT - VCM is moved by VCMF - VCM from the lane.
+
+How much a difference matters is set by the search's redundancy: the steps still to come, the
+ninth decision's 1 included, less the step of the decision itself. That is 37 - 32, 21 - 16,
+13 - 8 and 9 - 4, so 5 LSB, in the first four decisions, 1 LSB in the fifth, sixth and seventh,
+and none in the eighth and ninth. A short Python script of the search with an error fed into one
+decision at a time, for baselines every 0.01 LSB over the whole range, gave the same figures. In
+the first four decisions the model may differ by a few mV (its single pole against the
+transistors' settling after a step of 16 or 32 LSB, and its fixed IIN where the OTA's gain has
+fallen near the floor) and by tens of mV where it holds VOUT on the floor. None of that can change
+the code, so those figures are only printed. The last four leave 1 LSB or nothing, and in the
+eighth and ninth a difference moves the model's decision threshold by as much.
+
+decision_vout holds the last four decisions at 0.5 mV. The LSB at VOUT is smallest at fast_hot
+(0.93 nA in 3.4 Mohm, 3.2 mV), where 0.5 mV is 0.16 LSB. It is 0.14 LSB at tt and 0.12 LSB at
+slow_cold. The model's final code can then differ from the transistors' only for baselines within
+that distance of a threshold, and by one code. 0.5 mV is also the OTA offset sigma of the residual
+budget (0.1 nA at tt), its smallest term, and two thirds of the comparator noise that the model
+adds at each decision (0.74 mV rms at tt), so within it the model predicts the residual's spread
+about as well as its own noise lets it. decision_codes holds the codes after every decision at 1,
+30 and 60 nA equal.
+
 Logic flow
 ----------
 

@@ -33,9 +33,10 @@ simulates its C-only extraction. The steering switches, the bias, the OTA and th
 simulated as schematics with estimated wire loads.
 
 A real-number SystemVerilog model of the channel, `model/segnull_channel.sv`, holds the pore, the
-TIA as one pole with its offset and output swing, the 127 unit currents and the half unit, and
-the comparator with its threshold and noise, around the unchanged `rtl/segnull_sar.sv`. Its
-parameters come from the lane and cmp_offset testbenches at the same corner or mismatch sample.
+TIA as one pole with its offset and the OTA's linear output range, the 127 unit currents and the
+half unit, and the comparator with its threshold and noise, around the unchanged
+`rtl/segnull_sar.sv`. Its parameters come from the lane, cmp_offset and swing testbenches at the
+same corner or mismatch sample.
 The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ![DAC unit array](doc/layout_dac_array.png)
@@ -104,6 +105,16 @@ every corner. `make sweep` (commit 75386fc, doc/model_sweep.csv) runs the model 
 samples), and its first eight samples match the transistor channel on the same seeds
 (doc/crossings.rst).
 
+The model testbench also sets the model against its channel run decision by decision, with the
+model's comparator noise off (doc/model_decisions.rst; `signoff sim` runs of the model testbench at
+commit 354385d for tt and on the tree of ed2e9fa for the other corners, not yet through CI). No
+decision at 1, 30 or 60 nA ends on another code at any corner (decision_codes), and VOUT - VCMF
+before the last four decisions differs by at most 0.27, 0.30 and 0.08 mV at tt, slow_cold and
+fast_hot (decision_vout, at most 0.5 mV). Two baselines 0.03 LSB from a decision threshold and a
+reset held on the output's floor agree on every code at the three corners. The model clips VOUT
+at the OTA's linear range (0.235 to 0.948 V at tt, from the swing testbench) in place of the
+rails.
+
 All four planted faults were caught: the swapped OTA inputs by phase_margin, the swapped DONE on
 the half unit by half_lsb, the OTA input pair at minimum size by residual_sigma, and the step table
 that repeats 16 by logic_failures. The MSB unit wired to bit 5 was caught by the DAC
@@ -136,6 +147,8 @@ make logic-bench       # the logic testbench and the reset test around the model
 make flow              # the search logic through the OpenROAD flow into build/flow
 make sweep             # outside CI: the model every 0.25 nA from 0 to 60 nA at the three
                        # corners, recorded in doc/model_sweep.csv
+make model-cases       # outside CI: the model testbench's near-threshold and clipped-reset
+                       # cases at the three corners (doc/model_decisions.rst)
 make plots             # the datasheet plots from a signoff run (PLOT_RUN) into PLOT_OUT
 make crossings         # outside CI: block testbenches and the channel at the corner crossings,
                        # and the pore-range cases at the three corners (doc/crossings.rst)
@@ -189,5 +202,5 @@ that adds 1 or holds, and raises DONE. DONE comes at most 11 periods after RST_N
 | `benches/` | ngspice testbenches, the command testbenches and their measurement scripts |
 | `tests/` | tests of the scripts, the logic testbenches, planted faults, pore cases and typical model parameters |
 | `signoff/` | the channel's configuration, the locked limits copy, the DAC array's configuration and the pending list |
-| `runs/` | configurations for runs outside CI: corner crossings, the mismatch channel and the model sweep |
-| `doc/` | datasheet, design review, design notes, crossing and mismatch records, the records of the attempts on an unmet row, the model sweep, plots |
+| `runs/` | configurations for runs outside CI: corner crossings, the mismatch channel, the model sweep and the model's cases |
+| `doc/` | datasheet, design review, design notes, crossing and mismatch records, the model's decision record, the records of the attempts on an unmet row, the model sweep, plots |
