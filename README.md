@@ -99,9 +99,11 @@ The project's own rows, from the same run:
 | cmp_offset_sigma (mV), 40 samples at tt | at most 2 | 1.06 | | | met |
 
 The model agrees with its own transistor run of the channel within 0.007 nA at 1, 30 and 60 nA at
-every corner. `make sweep` (commit 75386fc, doc/model_sweep.csv) runs the model every 0.25 nA from
-0 to 60 nA: the worst residual is 0.67, 0.55 and 1.13 nA at tt, slow_cold and fast_hot, none over
-2 nA and no case failed. Over mismatch the model's residual at 30 nA has a sigma of 0.39 nA (40
+every corner. `make sweep` (run at commit c9496c9 one corner at a time, doc/model_sweep.csv) runs
+the model every 0.25 nA from 0 to 60 nA: the worst residual is 0.67, 0.55 and 1.13 nA at tt,
+slow_cold and fast_hot, none over 2 nA and no case failed. Against the sweep of 75386fc, which
+clipped at the rails and took an older comparator threshold, five of the 723 baselines end one
+code apart. Over mismatch the model's residual at 30 nA has a sigma of 0.39 nA (40
 samples), and its first eight samples match the transistor channel on the same seeds
 (doc/crossings.rst).
 
