@@ -269,10 +269,11 @@ Building the model, its testbenches, the logic testbench and the flow found the 
      - The row takes the mismatch testbench's cmp_thr_mv, and each sample runs once for both rows.
      - ``mismatch`` (residual_30, cmp_thr_mv).
 
-Landed design over the pore range
----------------------------------
+Reading of the landed design
+----------------------------
 
-A reading of the landed TIA against the pores that a reader can present found the case below.
+A reading of the landed design (netlists, testbenches and model), with single testbenches run
+beside it, found the cases below.
 
 .. list-table::
    :header-rows: 1
@@ -294,6 +295,20 @@ A reading of the landed TIA against the pores that a reader can present found th
        1.5 pF first planned missed the 40 pA noise stretch at fast_hot (40.24 pA).
      - ``tia`` (phase_margin_pore, bandwidth_pore, overshoot_pct) at the three corners on commit
        81c77df, and ``noise`` at fast_hot (39.77 pA).
+   * - Model agreement nearly circular
+     - The model took its bits, Rf and offset from the lane testbench on the same transistors, and
+       the model testbench divided both residuals by that Rf, so they could differ only when the
+       final code did. The 0.003 to 0.007 nA of agreement tested none of the model's settling,
+       clipping or comparator threshold. The lane also gave the model the output's rails (0.011 to
+       1.088 V at tt) where the OTA's linear range is 0.235 to 0.948 V.
+     - model_agreement and residual_sigma rest on an untested model
+     - The model testbench compares the code after every decision and VOUT - VCMF just before it,
+       model without its comparator noise against the channel on transistors, at 1, 30 and 60 nA.
+       At tt it adds two baselines 0.03 LSB from a decision threshold and a reset held on the
+       output's floor, printed only. The model clips VOUT at the OTA's linear range from
+       ``swing.sp``, the OTA of the same die with its loop open.
+     - ``model`` (decision_codes, decision_vout), ``make model-cases`` at the three corners
+       (doc/model_decisions.rst), ``tests/test_model.py``.
 
 DAC reference and its gate-line driver, plan
 --------------------------------------------
