@@ -158,7 +158,7 @@ CROSS := signoff sim runs/crossings.toml --samples 0 -j 8
 
 build/crossings/%.sp: tests/cases/%.param benches/channel.sp
 	@mkdir -p build/crossings
-	awk -v case=$< '/^\.param (base0|cpore0|rs0|dvcm0|release|tblk)=/ { if (!done) { while ((getline line < case) > 0) print line; done = 1 } next } { print }' benches/channel.sp > $@
+	awk -v case=$< '/^\.param (base0|cpore0|rs0|dvcm0|release|evtna|tblk)=/ { if (!done) { while ((getline line < case) > 0) print line; done = 1 } next } { print }' benches/channel.sp > $@
 
 crossings: netlist logic layout $(PORE_CASES:%=build/crossings/%.sp)
 	$(CROSS) --out build/crossings/blocks --corner $(CROSSINGS) tia ota comparator comparator_reads dac noise startup 2>&1 | tee build/crossings/blocks.log

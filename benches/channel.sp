@@ -11,13 +11,15 @@ Segnull channel: calibration at 1, 30 and 60 nA and a 6 nA blockade step
 .option method=gear reltol=1e-4 klu
 
 * LANES AND RESET
-* Baseline, membrane capacitance, series resistance and VCM offset of each lane, then the reset
-* waveform and the blockade. The crossing runs write their own cases over this block.
+* Baseline, membrane capacitance, series resistance and VCM offset of each lane, the reset
+* waveform, an event on every lane (evtna from tevt to tevtend, none by default) and the blockade.
+* The crossing runs write their own cases over this block.
 .param base0=1n base1=30n base2=60n
 .param cpore0=10p cpore1=10p cpore2=10p
 .param rs0=5k rs1=5k rs2=5k
 .param dvcm0=0 dvcm1=0 dvcm2=0
 .param release=22u reassert=400u rerelease=410u
+.param evtna=0 tevt=1 tevtend=2
 .param tblk=162u tstop=193u
 
 .csparam tstop={tstop}
@@ -100,6 +102,12 @@ xbuf2_6 b2_6 b2_6_d vdig 0 sg13g2_buf_1
 xbuf2_done done2 done2_d vdig 0 sg13g2_buf_1
 
 Gblk iin2 0 blk 0 1n
+
+* EVENT ON EVERY LANE, 1 nA per volt of evt
+Vevt evt 0 pwl(0 0 {tevt} 0 {tevt+0.1u} {evtna} {tevtend} {evtna} {tevtend+0.1u} 0)
+Gevt0 iin0 0 evt 0 1n
+Gevt1 iin1 0 evt 0 1n
+Gevt2 iin2 0 evt 0 1n
 
 * SEARCH LOGIC IN ICARUS
 * One threshold, so that a slow edge never passes through an unknown level: the logic would see
