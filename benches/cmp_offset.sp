@@ -31,7 +31,9 @@ xcmp vout vcmf clk cmp vdd 0 comparator
 xload load cmp vdd 0 sg13g2_buf_1
 cext vout 0 1p
 
-.option method=gear reltol=1e-4
+* abstol at 0.5 pA in place of 1 pA: with 1 pA one trial of sample 35 with a minimum-size OTA
+* input pair stopped on 'timestep too small' 14 ns after a clock edge, with the trouble at VOUT.
+.option method=gear reltol=1e-4 abstol=5e-13
 
 * The operating point left the SR latch balanced, and at two samples its resolution at the first
 * clock edge stopped the transient on 'timestep too small'. The latch now starts in one state.

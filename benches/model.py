@@ -20,7 +20,7 @@ PORE_BIAS_V = 0.1
 # The reference is the channel testbench cut short after the search, with no blockade step. It
 # runs beside the lane and cmp_offset testbenches.
 STOP_LINE = ".param tblk=162u tstop=193u"
-SHORTEN = {STOP_LINE: ".param tblk=1 tstop=165u"}
+SHORTEN = {STOP_LINE: ".param tblk=1 tstop=153u"}
 
 # CASES AT TT
 # Two baselines 0.03 LSB from a decision threshold and one that holds VOUT on the output's floor
@@ -138,7 +138,7 @@ def residuals(waves, rf):
     result = {}
     for lane, name in channel.CHANNELS.items():
         drop = channel.window_mean(waves["time"], waves[f"iin{lane}"] - waves[f"vout{lane}"], settled,
-                                   settled + 2 * period)
+                                   settled + period)
         result[name] = drop / rf
     return result
 

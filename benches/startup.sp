@@ -66,7 +66,7 @@ alter vlive dc = 0
 foreach ramp 10e-6 1e-3
   if $ok = 1
     alter vtramp dc = $ramp
-    let stop = $ramp + 400e-6
+    let stop = $ramp + 300e-6
     set stop = "$&stop"
     tran 0.1u $stop 0 0.5u
 
@@ -108,7 +108,7 @@ end
 * zero, so every other node starts consistent with the dead core and no step kicks it alive.
 if $ok = 1
   alter vlive dc = 1
-  tran 0.1u 400u 0 0.5u
+  tran 0.1u 300u 0 0.5u
 
   let err_nbias = abs(v(nbias_dead) / $nbias_op - 1)
   let err_ncas = abs(v(ncas_dead) / $ncas_op - 1)
@@ -118,21 +118,21 @@ if $ok = 1
   let outside = (err_nbias gt 0.01) + (err_ncas gt 0.01) + (err_iota gt 0.01) + (err_fs gt 0.01)
   let last_out = vecmax((outside gt 0) * time)
   let settled = time gt last_out
-  let ready = vecmin(settled * time + (1 - settled) * 400e-6) * 1e6
+  let ready = vecmin(settled * time + (1 - settled) * 300e-6) * 1e6
   let first_ng = v(xbias_dead.ng)[0]
   let first_pg = v(xbias_dead.pg)[0]
   let first_fs = sink[0] * 1e9
   let last = length(time) - 1
   echo "dead start: ng $&first_ng V, pg $&first_pg V, full scale $&first_fs nA at time zero"
   if outside[last] gt 0
-    echo "dead start: not within 1% of the live operating point after 400 us"
-    let ready = 400
+    echo "dead start: not within 1% of the live operating point after 300 us"
+    let ready = 300
   end
-  let late = time gt 300e-6
+  let late = time gt 200e-6
   let creep_fs = (vecmax(late * sink) - vecmin(late * sink + (1 - late))) / $fs_op
   if creep_fs gt 0.002
     echo "dead start: still creeping"
-    let ready = 400
+    let ready = 300
   end
   echo "dead start: ready after $&ready us"
   set dead_ready = "$&ready"

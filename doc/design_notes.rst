@@ -502,8 +502,26 @@ Sparse solver on the large transients
 
 Comparator ramps longer than the threshold needed
    Both ramps ran 20 cycles, and at tt the coarse one flipped at cycle 10 and the fine one at cycle
-   9 or 10. The coarse ramp now starts 0.9 nA (6 mV on the static comparator) above the threshold
-   and runs 12 cycles, and flips at cycle 6 at the three corners. A fine ramp of 16 cycles flipped
+   9 or 10. The coarse ramp now starts 0.75 nA (5 mV on the static comparator) above the threshold
+   and runs 10 cycles, and flips at cycle 5 at the three corners. A fine ramp of 16 cycles flipped
    at cycle 7 to 12 over the three corners, which left three cycles at slow_cold, so it runs 18.
-   The thresholds at tt moved by under 0.00002 mV, and the testbench takes about 4.5 minutes in
-   place of 5.9.
+   The in-place thresholds at tt moved by 0.0013 mV and the kickback by 0.0002 nA, and the
+   testbench takes about 4.3 minutes in place of 5.9.
+
+Model testbench's channel past its figures
+   The model testbench's own channel run stopped at 165 us to read the transistor residual over
+   two periods after DONE. It now reads it over one period, which averages the clock spur just as
+   well, and stops at 153 us. model_agreement at tt stayed at 0.0027 nA.
+
+Start-up observed for 400 us
+   Each case of the startup testbench ran 400 us past the end of its ramp, while the slowest case
+   settles in under 8 us and the creep check reads the last 100 us. Each now runs 300 us, which still
+   covers the 200 us row with the creep check after it, and ready_us is unchanged at slow_cold
+   (7.69 us) and fast_hot (5.59 us).
+
+Input-pair fault stopped on 'timestep too small'
+   With the OTA input pair at minimum size, one threshold trial of cmp_offset for sample 35 stopped on
+   'timestep too small' 14 ns after a clock edge, with the trouble at VOUT, so the fault gave no
+   figure and was not caught. With abstol at 0.5 pA in place of 1 pA the trial runs and the sample's
+   threshold is 1.19 mV. Samples 1, 35 and 36 without the fault moved by under 0.00001 mV, and a
+   trial takes about 13% longer. chgtol at 1e-16 C also cured it, at twice the time.
