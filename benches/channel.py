@@ -110,13 +110,13 @@ def figures(waves, names=CHANNELS, first_decisions=FIRST_DECISION_CHANNELS):
         raise WaveformError("the blockade step is missing")
     step = steps[0]
     settled = max(done.values()) + period
-    if settled + 2 * period > step:
+    if settled + period > step:
         raise WaveformError("the blockade step comes before the code has settled")
 
-    before = window_mean(time, waves["vout2"], step - 2 * period, step)
+    before = window_mean(time, waves["vout2"], step - period, step)
     after = window_mean(time, waves["vout2"], step + 2 * period, step + 3 * period)
     blockade = (window_mean(time, waves["blk"], step + 2 * period, step + 3 * period)
-                - window_mean(time, waves["blk"], step - 2 * period, step)) * BLOCKADE_NA_PER_V * 1e-9
+                - window_mean(time, waves["blk"], step - period, step)) * BLOCKADE_NA_PER_V * 1e-9
     if blockade <= 0:
         raise WaveformError("the blockade step has no size")
     gain = (after - before) / blockade
@@ -125,13 +125,13 @@ def figures(waves, names=CHANNELS, first_decisions=FIRST_DECISION_CHANNELS):
         raise WaveformError("the output moves against the blockade")
 
     for channel, name in names.items():
-        drop = window_mean(time, waves[f"iin{channel}"] - waves[f"vout{channel}"], settled, settled + 2 * period)
+        drop = window_mean(time, waves[f"iin{channel}"] - waves[f"vout{channel}"], settled, settled + period)
         result[f"residual_{name}"] = drop / gain * 1e9
 
     # CLOCK SPUR AFTER DONE
-    # The comparator keeps its clock while events are measured. VOUT is read over the same two
-    # periods as the residual, and referred to IIN through the gain, as the reader would read it.
-    spurs = [clock_spur(time, waves[f"vout{channel}"], settled, period) for channel in names]
+    # The comparator keeps its clock while events are measured. VOUT is read over the same period
+    # as the residual, and referred to IIN through the gain, as the reader would read it.
+    spurs = [clock_spur(time, waves[f"vout{channel}"], settled, period, cycles=1) for channel in names]
     peak, rms, fundamental = (max(spur[index] for spur in spurs) for index in range(3))
     result["spur_vout_pp_mv"] = peak * 1e3
     result["spur_vout_rms_mv"] = rms * 1e3
@@ -140,7 +140,7 @@ def figures(waves, names=CHANNELS, first_decisions=FIRST_DECISION_CHANNELS):
     result["spur_iin_pp_pa"] = peak / gain * 1e12
 
     result["idd_ua"] = max(
-        -window_mean(time, waves[f"vdd{channel}"], settled, settled + 2 * period) * 1e6 for channel in names)
+        -window_mean(time, waves[f"vdd{channel}"], settled, settled + period) * 1e6 for channel in names)
 
     for channel in first_decisions:
         codes_after = [code_at(waves, channel, moment + 0.25 * period, half) for moment in edges

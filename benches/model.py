@@ -19,7 +19,7 @@ PORE_BIAS_V = 0.1
 
 # The reference is the channel testbench cut short after the search, with no blockade step. It
 # runs beside the lane and cmp_offset testbenches.
-STOP_LINE = ".param tblk=162u tstop=193u"
+STOP_LINE = ".param tblk=152u tstop=183u"
 SHORTEN = {STOP_LINE: ".param tblk=1 tstop=153u"}
 
 # CASES AT TT

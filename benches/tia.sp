@@ -97,7 +97,7 @@ foreach rs_value 1m 5k 20k 50k 100k
       alter itest ac = 1
       alter vprobe ac = 1
       alter iprobe ac = 0
-      ac dec 20 100 1g
+      ac dec 20 1k 1g
       set voltage_plot = $curplot
       let vx1 = v(x)
       let ix1 = i(vprobe)
@@ -125,7 +125,7 @@ foreach rs_value 1m 5k 20k 50k 100k
       alter itest ac = 0
       alter vprobe ac = 0
       alter iprobe ac = 1
-      ac dec 20 100 1g
+      ac dec 20 1k 1g
       let vx2 = v(x)
       let ix2 = i(vprobe)
       let t = -1 / (1 - 1 / (2 * ({$voltage_plot}.ix1 * vx2 - {$voltage_plot}.vx1 * ix2) + {$voltage_plot}.vx1 + ix2))
@@ -136,7 +136,7 @@ foreach rs_value 1m 5k 20k 50k 100k
         let t_phase = t_phase - 360
       end
       if t_db[0] < 0
-        echo "error: loop gain below 1 at 100 Hz"
+        echo "error: loop gain below 1 at 1 kHz"
         quit 1
       end
 

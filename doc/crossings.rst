@@ -236,14 +236,31 @@ blockade in every case.
      - -20, +20, +20
      - released on a rising edge, asserted again in the fifth decision and released 11.6 us later
    * - c
-     - 12.17, 32.09, 52.75
+     - 11.84, 31.14, 51.14 (12.17, 32.09, 52.75 in the runs below)
      - 12, 8, 10
      - 10, 3, 15
      - +10, 0, -10
      - released in the middle of the high phase
+   * - d
+     - 10.3, 30.3, 50.3, and a 3 nA event on every lane from 110 to 133 us
+     - 10, 10, 10
+     - 5, 5, 5
+     - 0, 0, 0
+     - as the channel testbench
 
-Case c was chosen on decision thresholds for an LSB of 0.738 nA. The bias change for noise moved
-the LSB at tt to 0.711 nA, so these baselines now lie 0.3 to 0.4 LSB from a threshold.
+Case c was first chosen on decision thresholds for an LSB of 0.738 nA, and the bias change for
+noise left those baselines 0.3 to 0.4 LSB from a threshold. It now sits on the static thresholds
+at tt between codes 16 and 17, 43 and 44, and 71 and 72, worked out from the model parameters of
+the lane, cmp_offset and swing testbenches at commit 354385d. Case d puts an event over the
+eighth and ninth decisions.
+
+Case d at tt alone (``signoff sim runs/crossings.toml pore_range_d --corner tt --samples 0`` on
+the tree of commit 9f85015) ended on codes 12, 40 and 68, about two codes below the 14, 42 and 70
+that these baselines give at 0.711 nA an LSB without the event (not simulated), with residuals of 1.76, 1.74 and 1.73 nA and DONE in 11 clocks.
+The event was taken for part of the baseline, which the redundancy of the early steps cannot
+absorb, so a calibration that an event crosses is repeated. The runs of cases a to c below, and
+the crossings above, are from before the TIA's input capacitor and the model's mends, and the new
+case c and case d have not run at every corner yet (``signoff/pending``, records).
 
 The third step of `make crossings` (``signoff sim runs/crossings.toml --samples 0 -j 8 --out
 build/crossings/pores --corner tt,slow_cold,fast_hot pore_range_a pore_range_b pore_range_c``) ran

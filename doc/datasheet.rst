@@ -154,7 +154,24 @@ Integration notes
   corner) and the pore's membrane capacitance has charged. A reset asserted in the middle of a
   search restarts it from code 64.
 - The residual left after the search is at most a few tenths of a nanoampere at the three corners
-  on transistors. The model's sweep shows where in the 0 to 60 nA range it is largest.
+  on transistors, where the devices are silent. With the comparator's decision noise (VOUT's noise
+  at the comparator over the TIA's bandwidth, 0.74 mV rms at tt) a last decision near a threshold
+  is random, and the model's sweep over 0 to 60 nA reaches SWEEP_TT, SWEEP_SC and SWEEP_FH nA at tt,
+  slow_cold and fast_hot (``make sweep`` at commit 9f85015), about 1.2 LSB at fast_hot.
+- After DONE the comparator keeps its clock, and its kickback leaves a 100 kHz spur on VOUT while
+  events are measured: at most SPUR_PP mV peak to peak and SPUR_RMS mV rms (SPUR_FCLK mV at the clock
+  frequency) over the three corners, which is SPUR_IIN pA rms referred to IIN through the gain. The
+  spur lies above the 50 kHz event band, and a reader that samples VOUT filters it or samples in
+  step with CLK.
+- VCM and the electrode's source sit on both sides of the pore's capacitance, so noise on their
+  difference reaches IIN. Over 100 Hz to 50 kHz, 1 nV/rtHz of white noise there gives VCM_GAIN pA
+  rms at IIN. What the 50 pA row leaves is VCM_TT, VCM_SC and VCM_FH nV/rtHz at tt, slow_cold and
+  fast_hot, and under the 40 pA stretch only VCM_ST nV/rtHz is left at fast_hot.
+- A blockade event that falls on the last decisions of a search is taken for part of the
+  baseline, which the redundancy of the early steps cannot absorb. Pore case d of ``make
+  crossings`` puts a 3 nA event on the eighth and ninth decisions: at tt every lane ends two codes
+  low, with a residual of 1.73 to 1.76 nA once the event has passed. A calibration that an event
+  crosses is repeated by asserting RST_N again.
 
 Electrical characteristics
 --------------------------

@@ -488,10 +488,12 @@ Run time
 
 Channel testbench ran past its last figure
    The blockade came at 170 us and the gain was read 20 to 40 us after it, so the run went on for
-   28 us that no figure used. The blockade now comes at 162 us, two periods after the residual's
-   window, and the gain is read over one period 20 us after it. The run stops at 193 us instead of
-   220 us. A first cut stopped at 192 us and the post script refused the window that ended 50 ns
-   past the run, so the stop carries one microsecond of margin.
+   28 us that no figure used. The residual, the supply current and the clock spur are now read over
+   the one clock period that follows DONE by a period (140 to 150 us), which averages the spur as
+   well as two periods did. The blockade comes at 152 us, the gain is read over one period before
+   it and one period 20 us after it, and the run stops at 183 us instead of 220 us. A first cut
+   stopped exactly where the last window ended, 50 ns past the run, and the post script refused it,
+   so the stop carries one microsecond of margin.
 
 Sparse solver on the large transients
    The channel, comparator and OTA testbenches hold one to three DAC arrays with their 267

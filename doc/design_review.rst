@@ -309,6 +309,47 @@ beside it, found the cases below.
        ``swing.sp``, the OTA of the same die with its loop open.
      - ``model`` (decision_codes, decision_vout), ``make model-cases`` at the three corners
        (doc/model_decisions.rst), ``tests/test_model.py``.
+   * - Clock spur while events are measured
+     - After DONE the comparator keeps its clock and kicks VOUT every period, but no testbench
+       looked at VOUT then, and the noise figure holds CLK still.
+     - unstated disturbance at the reader's input
+     - No change to the circuit (the planned tracking mode gates the clock in one-shot measurement).
+       The channel testbench reads VOUT over the period after DONE: peak to peak, rms, the clock
+       frequency's amplitude, and rms referred to IIN through the gain. The datasheet states it.
+     - ``channel`` (spur_vout_pp_mv, spur_vout_rms_mv, spur_vout_fclk_mv, spur_iin_rms_pa), printed.
+   * - Noise of VCM against the electrode
+     - VCM and the electrode's source sit on both sides of the pore's capacitance, and the noise
+       testbench held both ideal. The allowance for the reader was worked out at tt, while the 50 pA
+       row is tightest at fast_hot.
+     - unstated integration limit
+     - The noise testbench runs .noise with VCM as the input and prints the current that 1 nV/rtHz
+       on the difference drives into IIN and the white density that the 50 pA row and the 40 pA
+       stretch leave, at every corner. The datasheet states the worst.
+     - ``noise`` (vcm_pa_per_nv, vcm_allow_nv, vcm_allow_stretch_nv), printed.
+   * - Residual without decision noise
+     - The datasheet gave only the transistor residual, where the devices are silent, while the
+       model's sweep with the comparator's decision noise reaches 1.13 nA (1.2 LSB) at fast_hot.
+     - unstated figure
+     - The datasheet gives the sweep's worst residual at each corner beside the transistor one.
+     - ``make sweep`` (doc/model_sweep.csv).
+   * - Event over the last decisions
+     - A 3 nA event over the last decisions of a search is taken for part of the baseline. The
+       redundancy lies in the early steps and cannot absorb it, so the code ends low.
+     - behaviour to state, not a fault
+     - No change. The datasheet says that a calibration that an event crosses is repeated. Pore case
+       d puts a 3 nA event on the eighth and ninth decisions (two codes low at tt).
+     - ``make crossings`` (pore_range_d), doc/crossings.rst.
+   * - CI past its budget
+     - CI took 30 min 43 s and 163 core-minutes on 8 cores at 975d4d2, past its 150, with the pore
+       sweep, the model's decision cases and the drawn leaves still to come.
+     - CI can miss its two hours on 2 cores
+     - Idle simulated time cut and no check, corner or sample dropped: the channel runs to 183 us in
+       place of 220 us, the channel, comparator and OTA testbenches solve with KLU, the
+       comparator's ramps run 28 cycles in place of 40, the model's channel copy stops at 153 us,
+       each start-up case runs 300 us after its ramp in place of 400 us, cmp_offset's trials stop
+       just after their read, and the loop gain starts at 1 kHz. doc/design_notes.rst keeps the
+       time of each testbench.
+     - The CI time of each landing (README).
 
 DAC reference and its gate-line driver, plan
 --------------------------------------------
