@@ -94,10 +94,10 @@ if bad > 0
 end
 set vddvalue = "$&vddv"
 
-* The ramps start 0.75 nA above the residual that the pore and the DAC leave at this corner.
-let start0 = (v(el0) - v(pore0)) / 5k - i(vdac0) - 0.75n
-let start1 = (v(el1) - v(pore1)) / 5k - i(vdac1) - 0.75n
-let residual_na = (start0 + 0.75n) * 1e9
+* The ramps start 0.6 nA above the residual that the pore and the DAC leave at this corner.
+let start0 = (v(el0) - v(pore0)) / 5k - i(vdac0) - 0.6n
+let start1 = (v(el1) - v(pore1)) / 5k - i(vdac1) - 0.6n
+let residual_na = (start0 + 0.6n) * 1e9
 echo "cmp_residual_na = $&residual_na"
 set start0 = "$&start0"
 set start1 = "$&start1"
@@ -109,10 +109,10 @@ save v(clk) v(out) v(inp) v(inn) v(cmp0) v(vout0) v(vcmf0) v(cmp1) v(vout1) v(vc
 * mean of the settled input differences 50 ns before the last low and the first high decision.
 * The fine current ramp starts 0.3 nA below the coarse flip, because the in-place threshold seen on
 * the coarse ramp sits up to 0.15 nA higher than on the fine one.
-set sbase = -5m
+set sbase = -4m
 set srate = 100
 set irate = 15u
-set ncycles = 10
+set ncycles = 8
 foreach pass 1 2
   alterparam base = $sbase
   alterparam rate = $srate

@@ -89,15 +89,15 @@ echo "ota_gain_db = $&ota_gain_db"
 echo "ota_gbw_mhz = $&ota_gbw_mhz"
 
 * OUTPUT FLOOR
-* Mid-range gain is taken with OUT at vdd/2, then OUT is walked down in 10 mV steps. The floor
-* printed is the last level that still held, so the reset margin is low by up to 10 mV.
+* Mid-range gain is taken with OUT at vdd/2, then OUT is walked down from VCM in 10 mV steps. The
+* floor printed is the last level that still held, so the reset margin is low by up to 10 mV.
 let shift = $supply_text / 2 - 0.35
 alter vshift dc = $&shift
 ac lin 1 10 10
 let mid_gain = db(v(out) / v(inp))
 set mid_db = "$&mid_gain"
 set floor = -1
-let level = 0.4
+let level = 0.35
 while level > 0.049
   set level_text = "$&level"
   let shift = level - 0.35
@@ -116,7 +116,7 @@ while level > 0.049
   let level = $level_text - 0.01
 end
 if $floor < 0
-  echo "error: gain already 6 dB down at 0.4 V"
+  echo "error: gain already 6 dB down at 0.35 V"
   quit 1
 end
 echo "mid_gain_db = $mid_db"

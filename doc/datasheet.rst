@@ -178,24 +178,23 @@ Electrical characteristics
 
 Minimum and maximum are taken over the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C,
 res and cap at wcs) and fast_hot (ff, 1.32 V, 70 C, res and cap at bcs), and typical is tt. Unless
-a row says otherwise the figures come from the CI run of commit cb2ccce on a clean clone, and the
+a row says otherwise the figures come from the CI run of commit COMMIT on a clean clone, and the
 source column names the testbench and the netlist:
 
 - E: schematic with the extracted (C-only) DAC unit array.
-- S: every block as a schematic, ``signoff sim signoff/segnull.toml dac tia noise --schematic``
-  on commit f2f400e, only where it differs from E. Its tia and noise testbenches are those of
-  cb2ccce. Its dac testbench took each bit from an operating point of its own, where cb2ccce's
-  reads every bit from two; at tt on E the two give the same figures, and at fast_hot E's DNL
-  moved from 0.0325 to 0.0323 LSB.
+- S: every block as a schematic, outside CI, only where it differs from E. The dac rows come
+  from ``signoff sim signoff/segnull.toml dac --schematic`` on commit f2f400e, whose dac testbench
+  took each bit from an operating point of its own where today's reads every bit from two; at tt
+  on E the two give the same figures, and at fast_hot E's DNL moved from 0.0325 to 0.0323 LSB. The
+  tia and noise rows come from ``signoff sim signoff/segnull.toml tia noise --schematic`` at each
+  corner on commit 81c77df, which has the TIA's input capacitor.
 - C: a testbench of the same CI run that holds no DAC, so every block in it is a schematic.
-- M: the real-number model, fed by the lane testbench (E) and the cmp_offset testbench (C) at the
-  same corner or sample. The sweep is ``make sweep`` at commit 75386fc.
+- M: the real-number model, fed by the lane testbench (E) and the cmp_offset and swing testbenches
+  (C) at the same corner or sample. The sweep is ``make sweep`` at commit 9f85015.
 
-The tia and noise rows that name commit 81c77df come from ``signoff sim signoff/segnull.toml tia``
-and ``noise`` at each corner on that commit (with ``--schematic`` for S), outside CI. The pore
-range is every combination of Rs of 0, 5, 20, 50 and 100 kohm, 5, 10 and 15 pF and 0 and 1 pF on
-VOUT. Its phase margin is the worst at any crossing of 0 dB, and its worst case is 100 kohm, 15 pF
-and no load at every corner. The step overshoot is printed and not held by a row.
+The pore range is every combination of Rs of 0, 5, 20, 50 and 100 kohm, 5, 10 and 15 pF and 0 and
+1 pF on VOUT. Its phase margin is the worst at any crossing of 0 dB, and its worst case is 100
+kohm, 15 pF and no load at every corner. The step overshoot is printed and not held by a row.
 
 ngspice has no periodic noise analysis, so every noise figure is a static .noise estimate with the
 comparator held in its reset phase.
@@ -339,7 +338,7 @@ comparator held in its reset phase.
      - 126.2
      - 207.9
      - kHz
-     - tia, E, 81c77df
+     - tia, E
    * - 
      - 
      - 
@@ -355,7 +354,7 @@ comparator held in its reset phase.
      - 94.6
      - 148.5
      - kHz
-     - tia, E, 81c77df
+     - tia, E
    * - 
      - 
      - 
@@ -371,7 +370,7 @@ comparator held in its reset phase.
      - 90.4
      - 91.8
      - deg
-     - tia, E, 81c77df
+     - tia, E
    * - 
      - 
      - 
@@ -387,7 +386,7 @@ comparator held in its reset phase.
      - 68.9
      - 74.0
      - deg
-     - tia, E, 81c77df
+     - tia, E
    * - 
      - 
      - 
@@ -403,7 +402,7 @@ comparator held in its reset phase.
      - 0.042
      - 0.042
      - %
-     - tia, E, 81c77df
+     - tia, E
    * - Input-referred noise
      - 100 Hz to 50 kHz, 60 nA cancelled, static .noise
      - at most 50 (stretch 40)
@@ -411,7 +410,7 @@ comparator held in its reset phase.
      - 37.8
      - 39.8
      - pA rms
-     - noise, E, 81c77df
+     - noise, E
    * - 
      - 
      - 
@@ -564,10 +563,14 @@ These stand in ``signoff/pending`` with their reasons:
 
 - The OTA's output floor is 0.20 to 0.29 V against the 0.15 V it was sized for. The headroom that
   it protects is held by the reset margin row above.
-- The LSB is 0.711 nA at tt against the 0.75 nA of the specification's text. No row holds the LSB.
+- The LSB is 0.711 nA at tt against the 0.75 nA of the specification's text, and it is a ratio of
+  unlike geometries. A reference of unit rows with an active gate-line driver is planned
+  (doc/dac_reference_plan.md) and not built.
 - At two corner crossings outside the locked corners (tt with res and cap at wcs, and ss at
   1.32 V and 0 C) the reset margin is -1 and 16 mV, and the channel still calibrates there.
 - One pore case at slow_cold stopped once on 'timestep too small' and calibrated when run again.
+- The corner crossings, the pore cases and the mismatch channel in doc/crossings.rst are from
+  before the TIA's input capacitor, and are rerun once the DAC reference is built.
 
 Typical curves
 --------------

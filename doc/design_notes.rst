@@ -504,16 +504,22 @@ Sparse solver on the large transients
 
 Comparator ramps longer than the threshold needed
    Both ramps ran 20 cycles, and at tt the coarse one flipped at cycle 10 and the fine one at cycle
-   9 or 10. The coarse ramp now starts 0.75 nA (5 mV on the static comparator) above the threshold
-   and runs 10 cycles, and flips at cycle 5 at the three corners. A fine ramp of 16 cycles flipped
-   at cycle 7 to 12 over the three corners, which left three cycles at slow_cold, so it runs 18.
+   9 or 10. The coarse ramp now starts 0.6 nA (4 mV on the static comparator) above the threshold
+   and runs 8 cycles. Started 0.75 nA above, it flipped at cycle 5 at the three corners, so it now
+   leaves three cycles either side of the flip. A fine ramp of 16 cycles flipped at cycle 7 to 12
+   over the three corners, which left three cycles at slow_cold, so it runs 18.
    The in-place thresholds at tt moved by 0.0013 mV and the kickback by 0.0002 nA, and the
-   testbench takes about 4.3 minutes in place of 5.9.
+   testbench takes about 4 minutes in place of 5.9.
 
 Model testbench's channel past its figures
    The model testbench's own channel run stopped at 165 us to read the transistor residual over
    two periods after DONE. It now reads it over one period, which averages the clock spur just as
    well, and stops at 153 us. model_agreement at tt stayed at 0.0027 nA.
+
+Output floor walked from 0.4 V
+   The OTA testbench walked its output down from 0.4 V in 10 mV steps, and each operating point of
+   the walk falls back to gmin stepping. The floors lie at 0.20 to 0.29 V, and the walk now starts
+   at VCM (0.35 V) on the same 10 mV grid, five operating points fewer, with the same floor.
 
 Start-up observed for 400 us
    Each case of the startup testbench ran 400 us past the end of its ramp, while the slowest case
