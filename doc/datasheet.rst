@@ -141,44 +141,45 @@ Integration notes
 -----------------
 
 - The TIA is stable for a pore with 0 to 100 kohm of series resistance and 5 to 15 pF of membrane
-  and electrode capacitance, with 0 to 1 pF on VOUT. Over that range the phase margin is at least
-  67 degrees, the bandwidth at least 65.9 kHz, and a 1 nA step overshoots by less than 0.05%. A
-  series resistance cuts the pore's capacitance off from IIN near the loop's crossover, so IIN
-  carries 0.5 pF of cmim to VSS inside the IP. A pore outside that range has not been simulated.
-- VOUT drives at most 1 pF outside the IP. The comparator and the VCMF network are inside, and
-  the VCMF capacitor equals the VOUT load that the kickback cancellation assumes.
-- VCM must source the dumped DAC current (at most 0.12 uA at fast_hot) and about 0.4 nA that
-  returns from VCMF. Its source impedance should stay below a few kohm, because the OTA's
-  positive input and the VCMF reference both sit on it.
-- RST_N must stay low until the bias has started (under 8 us after the supply ramp at every
-  corner) and the pore's membrane capacitance has charged. A reset asserted in the middle of a
-  search restarts it from code 64.
-- The residual left after the search is at most a few tenths of a nanoampere at the three corners
-  on transistors, where the devices are silent. With the comparator's decision noise (VOUT's noise
-  at the comparator over the TIA's bandwidth, 0.74 mV rms at tt) a last decision near a threshold
-  is random, and the model's sweep over 0 to 60 nA reaches SWEEP_TT, SWEEP_SC and SWEEP_FH nA at tt,
-  slow_cold and fast_hot (``make sweep`` at commit 9f85015), about 1.2 LSB at fast_hot.
+  and electrode capacitance, with 0 to 1 pF on VOUT. Over that range the phase margin is at least 67
+  degrees, the bandwidth at least 65.9 kHz, and a 1 nA step overshoots by less than 0.05%. A series
+  resistance cuts the pore's capacitance off from IIN near the loop's crossover, so IIN carries 0.5
+  pF of cmim to VSS inside the IP. A pore outside that range has not been simulated.
+- VOUT drives at most 1 pF outside the IP. The comparator and the VCMF network are inside, and the
+  VCMF capacitor equals the VOUT load that the kickback cancellation assumes.
+- VCM must source the dumped DAC current (at most 0.12 uA at fast_hot) and about 0.4 nA that returns
+  from VCMF. Its source impedance should stay below a few kohm, because the OTA's positive input and
+  the VCMF reference both sit on it.
+- RST_N must stay low until the bias has started (under 8 us after the supply ramp at every corner)
+  and the pore's membrane capacitance has charged. A reset asserted in the middle of a search
+  restarts it from code 64.
+- The residual left after the search is at most a few tenths of a nanoampere at the three corners on
+  transistors, where the devices are silent. With the comparator's decision noise (VOUT's noise at
+  the comparator over the TIA's bandwidth, 0.74 mV rms at tt) a last decision near a threshold is
+  random, and the model's sweep over 0 to 60 nA reaches 0.67, 0.55 and 1.13 nA at tt, slow_cold and
+  fast_hot (``make sweep`` at commit 9f85015), about 1.2 LSB at fast_hot.
 - After DONE the comparator keeps its clock, and its kickback leaves a 100 kHz spur on VOUT while
-  events are measured: at most SPUR_PP mV peak to peak and SPUR_RMS mV rms (SPUR_FCLK mV at the clock
-  frequency) over the three corners, which is SPUR_IIN pA rms referred to IIN through the gain. The
-  spur lies above the 50 kHz event band, and a reader that samples VOUT filters it or samples in
-  step with CLK.
+  events are measured: at most 11.1 mV peak to peak and 0.56 mV rms (0.38 mV at the clock frequency)
+  over the three corners, which is 168 pA rms referred to IIN through the gain (channel testbench of
+  the CI run, E). The spur lies above the 50 kHz event band, and a reader that samples VOUT filters
+  it or samples in step with CLK.
 - VCM and the electrode's source sit on both sides of the pore's capacitance, so noise on their
-  difference reaches IIN. Over 100 Hz to 50 kHz, 1 nV/rtHz of white noise there gives VCM_GAIN pA
-  rms at IIN. What the 50 pA row leaves is VCM_TT, VCM_SC and VCM_FH nV/rtHz at tt, slow_cold and
-  fast_hot, and under the 40 pA stretch only VCM_ST nV/rtHz is left at fast_hot.
-- A blockade event that falls on the last decisions of a search is taken for part of the
-  baseline, which the redundancy of the early steps cannot absorb. Pore case d of ``make
-  crossings`` puts a 3 nA event on the eighth and ninth decisions: at tt every lane ends two codes
-  low, with a residual of 1.73 to 1.76 nA once the event has passed. A calibration that an event
-  crosses is repeated by asserting RST_N again.
+  difference reaches IIN. Over 100 Hz to 50 kHz, 1 nV/rtHz of white noise there gives 0.45 to 0.46
+  pA rms at IIN. What the 50 pA row leaves is 72, 75 and 66 nV/rtHz at tt, slow_cold and fast_hot,
+  and under the 40 pA stretch only 9.4 nV/rtHz is left at fast_hot (noise testbench of the CI run,
+  E, with VCM as the noise input).
+- A blockade event that falls on the last decisions of a search is taken for part of the baseline,
+  which the redundancy of the early steps cannot absorb. Pore case d of ``make crossings`` puts a 3
+  nA event on the eighth and ninth decisions: at tt every lane ends two codes low, with a residual
+  of 1.73 to 1.76 nA once the event has passed (E, ``signoff sim`` on the tree of commit 9f85015). A
+  calibration that an event crosses is repeated by asserting RST_N again.
 
 Electrical characteristics
 --------------------------
 
 Minimum and maximum are taken over the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C,
 res and cap at wcs) and fast_hot (ff, 1.32 V, 70 C, res and cap at bcs), and typical is tt. Unless
-a row says otherwise the figures come from the CI run of commit COMMIT on a clean clone, and the
+a row says otherwise the figures come from the CI run of commit 5a3e2d6 on a clean clone, and the
 source column names the testbench and the netlist:
 
 - E: schematic with the extracted (C-only) DAC unit array.
@@ -216,7 +217,7 @@ comparator held in its reset phase.
      - -4 to 4 (stretch -2 to 2)
      - 0.14
      - 0.31
-     - 0.37
+     - 0.36
      - nA
      - channel, E
    * - 
@@ -247,7 +248,7 @@ comparator held in its reset phase.
      - 30 nA, 40 samples at tt
      - at most 1.2
      - 
-     - 0.39
+     - 0.36
      - 
      - nA
      - mismatch, M fed by E
@@ -263,7 +264,7 @@ comparator held in its reset phase.
      - 6 nA step at 60 nA
      - 3.0 to 7.5 (tt 4.5 to 5.5)
      - 3.36
-     - 4.93
+     - 4.94
      - 6.53
      - Mohm
      - channel, E
@@ -271,7 +272,7 @@ comparator held in its reset phase.
      - after calibration, tt
      - at most 80
      - 
-     - 45.5
+     - 45.6
      - 
      - uA
      - channel, E
@@ -478,9 +479,9 @@ comparator held in its reset phase.
    * - Comparator kickback
      - in place against static, referred to IIN
      - at most 0.2
-     - 0.008
      - 0.009
-     - 0.032
+     - 0.009
+     - 0.012
      - nA
      - comparator, E
    * - Comparator threshold sigma
@@ -515,6 +516,46 @@ comparator held in its reset phase.
      - 0.007
      - nA
      - model, M against E
+   * - Model decisions
+     - codes after each decision that differ, 1, 30, 60 nA
+     - 0
+     - 0
+     - 0
+     - 0
+     - 
+     - model, M against E
+   * - 
+     - VOUT - VCMF before the last four decisions, worst difference
+     - at most 0.5
+     - 0.08
+     - 0.31
+     - 0.31
+     - mV
+     - model, M against E
+   * - Clock spur after DONE
+     - on VOUT, peak to peak
+     - 
+     - 4.13
+     - 6.06
+     - 11.14
+     - mV
+     - channel, E
+   * - 
+     - referred to IIN, rms
+     - 
+     - 63
+     - 83
+     - 168
+     - pA
+     - channel, E
+   * - VCM noise allowance
+     - white, on VCM against the electrode, left under 50 pA
+     - 
+     - 66
+     - 72
+     - 75
+     - nV/rtHz
+     - noise, E
    * - Logic testbench failures
      - 1601 cases
      - 0
@@ -576,13 +617,13 @@ Typical curves
 --------------
 
 The curves are drawn by ``doc/plots.py`` (``make plots``) from the testbenches' own outputs of the
-CI run of commit cb2ccce, and the sweep from ``doc/model_sweep.csv``. Each plot names its source
+CI run of commit 5a3e2d6, and the sweep from ``doc/model_sweep.csv``. Each plot names its source
 in its title.
 
 .. figure:: residual_sweep.png
 
    Residual after calibration against baseline, every 0.25 nA from 0 to 60 nA at the three
-   corners (model, ``make sweep`` at commit 75386fc). The model's comparator carries 0.75 mV rms
+   corners (model, ``make sweep`` at commit 9f85015). The model's comparator carries 0.75 mV rms
    of noise, so a baseline whose last comparison lies within the noise can end one code off.
 
 .. figure:: transimpedance.png

@@ -486,6 +486,69 @@ Falling-edge registers
 Run time
 --------
 
+The times below are each run's wall time inside the CI run of commit 5a3e2d6 on a clean clone (8
+cores, up to eight runs sharing them, with nothing else on the machine), read from the run
+folders. The first column is the CI run of 975d4d2. A run on a lightly loaded machine takes 20 to
+35% less (the channel at tt 8.1 minutes against 11.1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - 975d4d2
+     - 5a3e2d6
+     - Budget
+   * - channel, one corner, three lanes
+     - 14 min
+     - 10.6 to 11.1 min
+     - 10 min
+   * - model, one corner (channel copy, lane, cmp_offset, swing; at tt also the case deck)
+     - 9 min
+     - 7.8 to 8.7 min
+     - 6 min
+   * - comparator, one corner
+     - 7 min
+     - 4.5 to 4.9 min
+     - 4 min
+   * - mismatch, 40 samples (and again in the residual_sigma fault)
+     - about 27 min
+     - 20.2 min
+     - 20 min
+   * - dac, 3 corners and 40 samples
+     - 7 min
+     - 6.9 min
+     - 7 min
+   * - ota, startup, noise, tia, comparator_reads, one corner
+     - 2, 1.7, 0.5, 0.2, 0.3 min
+     - 0.8 to 2.5, 1.9 to 2.1, 0.5 to 0.7, 1.6, 0.4 min
+     - tia with the pore sweep about 4 min
+   * - DRC, LVS and extraction of the DAC array, with its row
+     - about 3 min
+     - 3.1 min
+     - 3 min
+   * - flow
+     - 3 min
+     - 3.1 min
+     - 5 min
+   * - faults of segnull.toml
+     - 7 min
+     - 5.5 min
+     - 
+   * - whole CI on 8 cores
+     - 30 min 43 s, 163 CPU-min
+     - 22 min 20 s, 146.5 CPU-min
+     - 30 min, 150 CPU-min
+
+Three earlier CI runs of this change, between the cuts below, took 149.0, 150.2 and 151.2
+CPU-minutes, and the same testbenches took up to 10% more or less wall time from one run to the
+next, as they overlapped differently. The channel, model and comparator still sit above their
+budgets; the channel and model are most of the time of a corner, and the next cuts there would
+shorten what a figure reads.
+
+The tia testbench's loop gain now starts at 1 kHz in place of 100 Hz. On the same 20 points a
+decade the grid above 1 kHz is unchanged, and every figure at tt stayed within 0.01 kHz and
+0.001 degree.
+
 Channel testbench ran past its last figure
    The blockade came at 170 us and the gain was read 20 to 40 us after it, so the run went on for
    28 us that no figure used. The residual, the supply current and the clock spur are now read over

@@ -43,34 +43,33 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit cb2ccce (2026-12-21), with an empty HOME. The
-DAC unit array is its C-only extraction from the drawn layout in every testbench that holds the
-DAC (marked extracted); the bias, OTA, comparator and steering switches are schematics. The tia
-testbench holds the DAC too, but bandwidth and phase margin are the specification's schematic
-rows. Noise is a static estimate from .noise with the comparator held in its reset phase, since
-ngspice has no periodic noise analysis. Model rows come from the real-number model fed by
-transistor testbenches at the same corner or sample.
+Figures from `.ci/run` on a clean clone of commit 5a3e2d6 (2026-12-21), with an empty HOME. Every
+testbench that holds the DAC simulates the C-only extraction of its drawn unit array (marked
+extracted DAC); the bias, OTA, comparator, steering switches and the TIA's passives are schematics
+with estimated wire loads. Noise is a static estimate from .noise with the comparator held in its
+reset phase, since ngspice has no periodic noise analysis. Model rows come from the real-number
+model fed by transistor testbenches at the same corner or sample.
 
 | Row | Limit | tt | slow_cold | fast_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
-| residual_1 (nA) | -4 to 4 | 0.31 | 0.37 | 0.14 | extracted | met |
-| residual_30 (nA) | -4 to 4 | 0.01 | 0.26 | 0.07 | extracted | met |
-| residual_60 (nA) | -4 to 4 | -0.001 | -0.14 | 0.07 | extracted | met |
-| cal_clocks | at most 12 | 11 | 11 | 11 | extracted | met |
-| residual stretch rows (nA) | -2 to 2 | 0.31 worst | 0.37 worst | 0.14 worst | extracted | met |
-| residual_sigma (nA), 40 samples at tt | at most 1.2 | 0.39 | | | model | met |
-| event_gain_typ (Mohm) | 4.5 to 5.5, tt only | 4.93 | | | extracted | met |
-| event_gain (Mohm) | 3.0 to 7.5 | 4.93 | 6.53 | 3.36 | extracted | met |
-| supply_current (uA) | at most 80, tt only | 45.5 | | | extracted | met |
-| dac_dnl (LSB) | at most 0.5 | 0.004 | 0.000 | 0.032 | extracted | met |
-| dac_dnl_mismatch (LSB), 40 samples at tt | at most 0.5 | 0.35 worst | | | extracted | met |
-| dac_full_scale (nA) | at least 60 | 90.3 | 81.8 | 118.4 | extracted | met |
-| bandwidth (kHz) | at least 50 | 126.1 | 85.0 | 208.5 | schematic, extracted DAC | met |
-| phase_margin (deg) | at least 55 | 91.7 | 93.0 | 86.3 | schematic, extracted DAC | met |
-| noise (pA rms), static .noise estimate | at most 50 | 37.6 | 36.6 | 39.5 | schematic, extracted DAC | met |
-| noise_stretch (pA rms) | at most 40 | 37.6 | 36.6 | 39.5 | schematic, extracted DAC | met (stretch) |
-| startup (us) | at most 200 | 7.0 | 7.7 | 5.6 | extracted | met |
-| model_agreement (nA) | at most 0.75 | 0.003 | 0.004 | 0.007 | model against extracted | met |
+| residual_1 (nA) | -4 to 4 | 0.31 | 0.36 | 0.14 | schematic, extracted DAC | met |
+| residual_30 (nA) | -4 to 4 | 0.01 | 0.26 | 0.07 | schematic, extracted DAC | met |
+| residual_60 (nA) | -4 to 4 | -0.001 | -0.136 | 0.066 | schematic, extracted DAC | met |
+| cal_clocks | at most 12 | 11 | 11 | 11 | schematic, extracted DAC | met |
+| residual stretch rows (nA) | -2 to 2 | 0.31 worst | 0.36 worst | 0.14 worst | schematic, extracted DAC | met |
+| residual_sigma (nA), 40 samples at tt | at most 1.2 | 0.36 | | | model fed by the schematic, extracted DAC | met |
+| event_gain_typ (Mohm) | 4.5 to 5.5, tt only | 4.94 |  |  | schematic, extracted DAC | met |
+| event_gain (Mohm) | 3.0 to 7.5 | 4.94 | 6.53 | 3.36 | schematic, extracted DAC | met |
+| supply_current (uA) | at most 80, tt only | 45.6 |  |  | schematic, extracted DAC | met |
+| dac_dnl (LSB) | at most 0.5 | 0.004 | 0.000 | 0.032 | schematic, extracted DAC | met |
+| dac_dnl_mismatch (LSB), 40 samples at tt | at most 0.5 | 0.35 worst | | | schematic, extracted DAC | met |
+| dac_full_scale (nA) | at least 60 | 90.3 | 81.8 | 118.4 | schematic, extracted DAC | met |
+| bandwidth (kHz) | at least 50 | 126.2 | 85.0 | 207.9 | schematic, extracted DAC | met |
+| phase_margin (deg) | at least 55 | 90.4 | 91.8 | 85.1 | schematic, extracted DAC | met |
+| noise (pA rms), static .noise estimate | at most 50 | 37.8 | 36.9 | 39.8 | schematic, extracted DAC | met |
+| noise_stretch (pA rms) | at most 40 | 37.8 | 36.9 | 39.8 | schematic, extracted DAC | met (stretch) |
+| startup (us) | at most 200 | 7.0 | 7.7 | 5.6 | schematic, extracted DAC | met |
+| model_agreement (nA) | at most 0.75 | 0.0027 | 0.0035 | 0.0067 | model against schematic, extracted DAC | met |
 | logic_failures | 0 | 0 | | | Icarus | met |
 | logic_unknowns | 0 | 0 | | | Icarus | met |
 | flow_setup_slow, flow_setup_fast (ns) | at least 0 | 99.134, 99.524 | | | routed | met |
@@ -84,59 +83,62 @@ logic routes on a 102 by 102 um die with 222 cells ahead of the fillers.
 
 The project's own rows, from the same run:
 
-| Row | Limit | tt | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|
-| comparator_read_errors | 0 | 0 | 0 | 0 | met |
-| comparator_decision (ns) | at most 200 | 14 | 17 | 13 | met |
-| comparator_kickback (nA) | at most 0.2 | 0.009 | 0.008 | 0.032 | met |
-| reset_margin_60 (mV) | at least 20 | 43 | 33 | 62 | met |
-| ota_output_floor (V) | at most 0.15 | 0.24 | 0.20 | 0.29 | missed, three attempts recorded (pending) |
-| half_lsb (LSB) | 0.4 to 0.6 | 0.496 | 0.498 | 0.488 | met |
-| rf_noise_ratio | 0.9 to 1.1 | 0.979 | 0.979 | 0.978 | met |
-| first_code_30 | 32 | 32 | 32 | 32 | met |
-| first_code_60 | 96, tt and slow_cold | 96 | 96 | | met |
-| ota_offset_sigma (mV), 40 samples at tt | at most 1 | 0.58 | | | met |
-| cmp_offset_sigma (mV), 40 samples at tt | at most 2 | 1.06 | | | met |
+| Row | Limit | tt | slow_cold | fast_hot | Netlist | Status |
+|---|---|---|---|---|---|---|
+| comparator_read_errors | 0 | 0 | 0 | 0 | schematic | met |
+| comparator_decision (ns) | at most 200 | 14 | 17 | 13 | schematic | met |
+| comparator_kickback (nA) | at most 0.2 | 0.009 | 0.011 | 0.012 | schematic, extracted DAC | met |
+| reset_margin_60 (mV) | at least 20 | 43 | 33 | 62 | schematic, extracted DAC | met |
+| ota_output_floor (V) | at most 0.15 | 0.24 | 0.20 | 0.29 | schematic | missed, three attempts recorded (pending) |
+| half_lsb (LSB) | 0.4 to 0.6 | 0.496 | 0.498 | 0.488 | schematic, extracted DAC | met |
+| rf_noise_ratio | 0.9 to 1.1 | 0.979 | 0.979 | 0.978 | schematic | met |
+| first_code_30 | 32 | 32 | 32 | 32 | schematic, extracted DAC | met |
+| first_code_60 | 96, tt and slow_cold | 96 | 96 |  | schematic, extracted DAC | met |
+| phase_margin_pore (deg) | at least 55 | 68.9 | 74.0 | 68.4 | schematic, extracted DAC | met |
+| bandwidth_pore (kHz) | at least 50 | 94.6 | 65.9 | 148.5 | schematic, extracted DAC | met |
+| decision_codes | 0 | 0 | 0 | 0 | model against schematic, extracted DAC | met |
+| decision_vout (mV) | at most 0.5 | 0.31 | 0.31 | 0.08 | model against schematic, extracted DAC | met |
+| ota_offset_sigma (mV), 40 samples at tt | at most 1 | 0.58 | | | schematic | met |
+| cmp_offset_sigma (mV), 40 samples at tt | at most 2 | 1.06 | | | schematic | met |
 
-The model agrees with its own transistor run of the channel within 0.007 nA at 1, 30 and 60 nA at
-every corner. `make sweep` (run at commit c9496c9 one corner at a time, doc/model_sweep.csv) runs
-the model every 0.25 nA from 0 to 60 nA: the worst residual is 0.67, 0.55 and 1.13 nA at tt,
-slow_cold and fast_hot, none over 2 nA and no case failed. Against the sweep of 75386fc, which
-clipped at the rails and took an older comparator threshold, five of the 723 baselines end one
-code apart. Over mismatch the model's residual at 30 nA has a sigma of 0.39 nA (40
-samples), and its first eight samples match the transistor channel on the same seeds
-(doc/crossings.rst).
+Figures that the same run prints and no row holds:
 
-The model testbench also sets the model against its channel run decision by decision, with the
-model's comparator noise off (doc/model_decisions.rst; `signoff sim` runs of the model testbench at
-commit 354385d for tt and on the tree of ed2e9fa for the other corners, not yet through CI). No
-decision at 1, 30 or 60 nA ends on another code at any corner (decision_codes), and VOUT - VCMF
-before the last four decisions differs by at most 0.27, 0.30 and 0.08 mV at tt, slow_cold and
-fast_hot (decision_vout, at most 0.5 mV). Two baselines 0.03 LSB from a decision threshold and a
-reset held on the output's floor agree on every code at the three corners. The model clips VOUT
-at the OTA's linear range (0.235 to 0.948 V at tt, from the swing testbench) in place of the
-rails.
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| clock spur on VOUT after DONE, peak to peak (mV) | 6.06 | 4.13 | 11.14 |
+| clock spur, rms (mV) | 0.410 | 0.410 | 0.564 |
+| clock spur at 100 kHz (mV) | 0.244 | 0.377 | 0.136 |
+| clock spur referred to IIN, rms (pA) | 83 | 63 | 168 |
+| IIN noise per nV/rtHz on VCM against the electrode (pA rms) | 0.454 | 0.452 | 0.459 |
+| VCM noise that the 50 pA row leaves (nV/rtHz) | 72.1 | 74.6 | 66.1 |
+| VCM noise that the 40 pA stretch leaves (nV/rtHz) | 28.7 | 34.2 | 9.4 |
+| 1 nA step overshoot at the worst pore (%) | 0.042 | 0.026 | 0.003 |
+| DAC reference share of the noise (pA rms) | 7.7 | 8.5 | 6.5 |
 
-All four planted faults were caught: the swapped OTA inputs by phase_margin, the swapped DONE on
-the half unit by half_lsb, the OTA input pair at minimum size by residual_sigma, and the step table
-that repeats 16 by logic_failures. The MSB unit wired to bit 5 was caught by the DAC
-configuration's LVS. `make test` took 24 min 16 s of wall time and 142.2 CPU-minutes of user time
-on 8 cores, with nothing else running, and the two configurations ran side by side. The run of
-commit 813102b before it took 34 min 24 s and 201.6 CPU-minutes. Since then the DAC testbench takes
-its bits from two operating points in place of eight, the comparator's read test runs in its own
-testbench without the two in-place DAC arrays, and cmp_offset_sigma takes the threshold that the
-mismatch testbench already simulates for each sample. The figures are the same, but for the DNL
-(0.0325 to 0.0323 LSB at fast_hot, and 0.3518 to 0.3520 LSB at the worst mismatch sample, since
-each bit is now read with every bit on rather than alone; the sum meets codes 63 and 127, simulated
-as they are, within 0.0005 LSB) and the comparator's decision time and kickback, which moved by
-under 0.002 ns and 0.00002 nA. The channel, comparator and model testbenches (three corners each)
-take about half of the CPU time.
+The pore range of phase_margin_pore and bandwidth_pore is every combination of Rs of 0, 5, 20, 50
+and 100 kohm, 5, 10 and 15 pF and 0 and 1 pF on VOUT; IIN carries 0.5 pF of cmim inside the IP for
+it. decision_codes and decision_vout set the model against its own channel run decision by decision,
+with the model's comparator noise off. At tt the model testbench also runs two baselines 0.03 LSB
+from a decision threshold and a reset held on the output's floor: all three end on the same code in
+the model and on transistors (64, 31 and 107), none missed. `make sweep` (commit 9f85015,
+doc/model_sweep.csv) runs the model with its comparator's decision noise every 0.25 nA from 0 to 60
+nA: the worst residual is 0.67, 0.55 and 1.13 nA at tt, slow_cold and fast_hot, none over 2 nA and
+no case failed.
 
-The corner crossings, the pore-range cases and the channel over 8 mismatch samples are in
-[doc/crossings.rst](doc/crossings.rst).
+All four planted faults were caught: the swapped OTA inputs by phase_margin, the swapped DONE on the
+half unit by half_lsb, the OTA input pair at minimum size by residual_sigma, and the step table that
+repeats 16 by logic_failures. The MSB unit wired to bit 5 was caught by the DAC configuration's LVS.
+`make test` took 22 min 20 s of wall time and 146.5 CPU-minutes of user time on 8 cores, with
+nothing else running, and the two configurations ran side by side. doc/design_notes.rst keeps the
+time of each testbench.
 
 Only `SIGNOFF PASS` is signed off. The channel is at `SIGNOFF OPEN`: every binding row that is not
-met stands in `signoff/pending` with its reason, and CI prints that list.
+met stands in `signoff/pending` with its reason, and CI prints that list. It holds the OTA's
+output floor (recorded out of reach), the LSB of 0.711 nA against the specification's 0.75 nA with
+the DAC reference that is planned for it (doc/dac_reference_plan.md, not built), two findings at
+corner crossings, and the records of the corner crossings, the pore cases and the mismatch channel,
+which are still to be rerun on this design. Those records are in
+[doc/crossings.rst](doc/crossings.rst).
 
 ## Commands
 
