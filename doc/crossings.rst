@@ -328,9 +328,10 @@ Channel over mismatch
 `make mismatch-channel` runs the channel testbench on transistors for 8 mismatch samples at tt
 through ``runs/mismatch_channel.toml``. Sample N takes seed N, as every 40-sample row does (read
 from each run's deck). Lane 1 (30 nA) opens the deck, so its devices draw the same mismatch as
-the lane, cmp_offset and ota_offset testbenches at the same seed. This record was made on the tree
-of commit 29f6669, with the extracted array, by ``make mismatch-channel`` (-j 8). It replaces the
-record of commit daad392, whose lanes stood in another order and so were other dies.
+the lane, cmp_offset and ota_offset testbenches at the same seed. This record was made on commit
+9f1dc76, with the extracted array, by ``make mismatch-channel`` (-j 8), beside other runs. The
+TIA's input capacitor takes a mismatch draw ahead of the comparator, so the comparators are other
+dies than in the record of commit 29f6669 that it replaces; the OTAs are the same.
 
 .. list-table::
    :header-rows: 1
@@ -340,48 +341,47 @@ record of commit daad392, whose lanes stood in another order and so were other d
      - Final codes at 1, 30, 60 nA
      - Clocks to DONE
    * - 1
-     - 0.31, 0.05, 0.04
-     - 1, 42, 84
+     - 0.30, -0.05, -0.05
+     - 1, 42, 85
      - 11
    * - 2
-     - 0.29, -0.38, 0.13
-     - 1, 43, 84
+     - -0.40, 0.34, 0.10
+     - 2, 42, 84
      - 11
    * - 3
-     - -0.39, 0.20, 0.10
-     - 2, 42, 83
+     - 0.32, 0.14, 0.14
+     - 1, 42, 84
      - 11
    * - 4
-     - -0.43, -0.18, 0.15
-     - 2, 43, 84
+     - -0.43, 0.34, 0.43
+     - 2, 42, 83
      - 11
    * - 5
-     - 0.30, -0.46, 0.46
-     - 1, 42, 83
+     - -0.42, 0.26, 0.27
+     - 2, 41, 84
      - 11
    * - 6
-     - 0.30, -0.35, 0.14
-     - 1, 43, 83
+     - -0.41, 0.22, 0.04
+     - 2, 42, 84
      - 11
    * - 7
-     - 0.31, 0.60, -0.02
-     - 1, 41, 84
+     - -0.44, -0.15, -0.20
+     - 2, 42, 84
      - 11
    * - 8
-     - 0.31, 0.50, -0.27
+     - 0.30, 0.56, -0.22
      - 1, 41, 85
      - 11
 
-Over these samples the residual at 30 nA has a mean of 0.00 nA and a sigma of 0.41 nA (0.33 nA
-at 1 nA, 0.20 nA at 60 nA). Every first code was 32 at 30 nA and 96 at 60 nA.
+Over these samples the residual at 30 nA has a mean of 0.21 nA and a sigma of 0.23 nA (0.38 nA
+at 1 nA, 0.22 nA at 60 nA). Every first code was 32 at 30 nA and 96 at 60 nA.
 
 Model against transistors, sample by sample
 -------------------------------------------
 
-The ``mismatch`` testbench runs the lane and cmp_offset testbenches at each sample and the model
-at 30 nA with the comparator noise seeded by the sample's seed. Its first eight samples from the
-CI run of commit 813102b are set beside the transistor runs above, seed by seed. The CI run of
-commit cb2ccce gave the same eight residuals.
+The ``mismatch`` testbench runs the lane, cmp_offset and swing testbenches at each sample and the
+model at 30 nA with the comparator noise seeded by the sample's seed. Its first eight samples from
+the CI run of commit 5a3e2d6 are set beside the transistor runs above, seed by seed.
 
 .. list-table::
    :header-rows: 1
@@ -394,57 +394,58 @@ commit cb2ccce gave the same eight residuals.
      - Difference (nA)
    * - 1
      - 0.425
-     - 1.155
-     - 0.049, 42
-     - 0.052, 42
-     - -0.003
+     - -0.721
+     - 0.674, 41
+     - -0.055, 42
+     - 0.729
    * - 2
      - -0.642
-     - -0.253
-     - -0.380, 43
-     - -0.380, 43
-     - -0.001
+     - -0.727
+     - -0.376, 43
+     - 0.337, 42
+     - -0.712
    * - 3
      - 0.041
-     - -1.188
-     - 0.193, 42
-     - 0.197, 42
+     - 0.529
+     - 0.132, 42
+     - 0.136, 42
      - -0.004
    * - 4
      - -0.549
-     - -0.094
-     - -0.178, 43
-     - -0.177, 43
-     - -0.001
+     - -1.965
+     - 0.337, 42
+     - 0.342, 42
+     - -0.004
    * - 5
      - 1.262
-     - 2.088
-     - -0.466, 42
-     - -0.465, 42
-     - -0.001
+     - -0.408
+     - 0.260, 41
+     - 0.265, 41
+     - -0.005
    * - 6
      - 0.242
-     - 1.470
-     - -0.355, 43
-     - -0.354, 43
-     - -0.002
+     - -1.185
+     - 0.220, 42
+     - 0.223, 42
+     - -0.004
    * - 7
      - 0.788
-     - -0.720
-     - 0.595, 41
-     - 0.602, 41
-     - -0.007
+     - 0.058
+     - 0.569, 41
+     - -0.154, 42
+     - 0.722
    * - 8
      - 1.005
-     - 0.222
-     - -0.232, 42
-     - 0.498, 41
-     - -0.730
+     - -1.500
+     - 0.551, 41
+     - 0.560, 41
+     - -0.009
 
-Seven of the eight samples agree within 0.007 nA and end on the same code. Sample 8 differs by
-0.73 nA, one code, which is inside the 0.75 nA allowed and so no listed miss. At code 41 with the
-half unit the transistor lane's residual was 0.15 nA, which puts VOUT - VCMF at about 0.24 mV at
-the last decision, within about 0.02 mV of the comparator's threshold in place (0.22 mV). At that
-margin the last step is decided by the model's comparator noise, 0.75 mV rms from the static
-.noise estimate of VOUT - VCMF, or by a few microvolts of difference between model and
-transistors. ngspice's devices are silent in a transient, so the transistor run has no such noise.
+Five of the eight samples agree within 0.009 nA and end on the same code. Samples 1, 2 and 7 end
+one code apart, 0.71 to 0.73 nA, inside the 0.75 nA allowed, so none is a listed miss. The model
+draws its comparator noise (0.74 mV rms at VOUT - VCMF, from the static .noise estimate) from the
+sample's seed, while ngspice's devices are silent in a transient, so a last decision that lies
+within that noise of the threshold can go either way. Whether that is the cause at these three
+samples was not checked with the noise off. The model's decision check with its noise off
+(decision_codes) agrees on every decision at 1, 30 and 60 nA at the three corners, without
+mismatch.
