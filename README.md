@@ -136,9 +136,9 @@ Only `SIGNOFF PASS` is signed off. The channel is at `SIGNOFF OPEN`: every bindi
 met stands in `signoff/pending` with its reason, and CI prints that list. It holds the OTA's
 output floor (recorded out of reach), the LSB of 0.711 nA against the specification's 0.75 nA with
 the DAC reference that is planned for it (doc/dac_reference_plan.md, not built), two findings at
-corner crossings, and the records of the corner crossings, the pore cases and the mismatch channel,
-which are still to be rerun on this design. Those records are in
-[doc/crossings.rst](doc/crossings.rst).
+corner crossings, and the records of the corner crossings and the pore cases, which are still to be
+rerun on this design. Those records, and the channel over 8 mismatch samples rerun at 9f1dc76, are
+in [doc/crossings.rst](doc/crossings.rst).
 
 ## Commands
 
