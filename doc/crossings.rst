@@ -258,9 +258,9 @@ Case d at tt alone (``signoff sim runs/crossings.toml pore_range_d --corner tt -
 the tree of commit 9f85015) ended on codes 12, 40 and 68, about two codes below the 14, 42 and 70
 that these baselines give at 0.711 nA an LSB without the event (not simulated), with residuals of 1.76, 1.74 and 1.73 nA and DONE in 11 clocks.
 The event was taken for part of the baseline, which the redundancy of the early steps cannot
-absorb, so a calibration that an event crosses is repeated. The runs of cases a to c below, and
-the crossings above, are from before the TIA's input capacitor and the model's mends, and the new
-case c and case d have not run at every corner yet (``signoff/pending``, records).
+absorb, so a calibration that an event crosses is repeated. The first table below and the
+crossings above are from before the TIA's input capacitor and the model's mends; the second table
+has every case at the three corners on commit 9f1dc76.
 
 The third step of `make crossings` (``signoff sim runs/crossings.toml --samples 0 -j 8 --out
 build/crossings/pores --corner tt,slow_cold,fast_hot pore_range_a pore_range_b pore_range_c``) ran
@@ -321,6 +321,77 @@ The failed case was run once more on its own (``signoff sim runs/crossings.toml 
 extracted array, and calibrated. The time-step failure did not recur there, and its cause was not
 found. Every other run of the channel testbench so far, at the three corners and the four
 crossings, has finished, but a channel run can still stop this way.
+
+Pore range on commit 9f1dc76
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pore step of `make crossings` (``signoff sim runs/crossings.toml --samples 0 -j 8 --out
+build/crossings/pores --corner tt,slow_cold,fast_hot pore_range_a pore_range_b pore_range_c
+pore_range_d``) ran again on commit 9f1dc76, which has the TIA's input capacitor, the extracted
+array and the new cases c and d, beside the mismatch channel runs on a loaded machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case, corner
+     - Residuals by lane (nA)
+     - Final codes
+     - Clocks from the last release
+   * - a, tt
+     - -0.06, 0.13, -0.06
+     - 6, 33, 66
+     - 11
+   * - a, slow_cold
+     - -0.32, -0.23, -0.13
+     - 7, 37, 73
+     - 11
+   * - a, fast_hot
+     - 0.52, 0.34, 0.29
+     - 4, 25, 50
+     - 11
+   * - b, tt
+     - 0.31, 0.05, 0.03
+     - 1, 54, 84
+     - 11
+   * - b, slow_cold
+     - 0.36, -0.18, -0.11
+     - 1, 60, 93
+     - 11
+   * - b, fast_hot
+     - 0.14, 0.26, 0.09
+     - 1, 41, 64
+     - 11
+   * - c, tt
+     - -0.28, 0.43, 0.42
+     - 17, 43, 71
+     - 11
+   * - c, slow_cold
+     - 0.21, 0.10, 0.05
+     - 18, 48, 79
+     - 11
+   * - c, fast_hot
+     - -0.26, 0.27, -0.34
+     - 13, 33, 55
+     - 11
+   * - d, tt
+     - 1.76, 1.74, 1.73
+     - 12, 40, 68
+     - 11
+   * - d, slow_cold
+     - 1.26, 0.56, 1.15
+     - 14, 46, 76
+     - 11
+   * - d, fast_hot
+     - 1.01, 2.26, 1.62
+     - 10, 30, 52
+     - 11
+
+Every run finished, and every lane calibrated in 11 clocks from the last release. Cases a to c
+stay within 0.53 nA at every corner. Case b at slow_cold, which once stopped on 'timestep too
+small', ran through. Case d shows what an event over the eighth and ninth decisions does: its
+lanes end with residuals of 0.56 to 2.26 nA, inside the 4 nA row but over the 2 nA stretch in
+fast_hot's 30 nA lane, where cases a to c stay within 0.53 nA. A calibration that an event crosses
+is repeated.
 
 Channel over mismatch
 ---------------------

@@ -170,9 +170,9 @@ Integration notes
   E, with VCM as the noise input).
 - A blockade event that falls on the last decisions of a search is taken for part of the baseline,
   which the redundancy of the early steps cannot absorb. Pore case d of ``make crossings`` puts a 3
-  nA event on the eighth and ninth decisions: at tt every lane ends two codes low, with a residual
-  of 1.73 to 1.76 nA once the event has passed (E, ``signoff sim`` on the tree of commit 9f85015). A
-  calibration that an event crosses is repeated by asserting RST_N again.
+  nA event on the eighth and ninth decisions: at tt every lane ends about two codes low, and over
+  the three corners the residuals are 0.56 to 2.26 nA once the event has passed (E, commit
+  9f1dc76). A calibration that an event crosses is repeated by asserting RST_N again.
 
 Electrical characteristics
 --------------------------
@@ -609,9 +609,9 @@ These stand in ``signoff/pending`` with their reasons:
   (doc/dac_reference_plan.md) and not built.
 - At two corner crossings outside the locked corners (tt with res and cap at wcs, and ss at
   1.32 V and 0 C) the reset margin is -1 and 16 mV, and the channel still calibrates there.
-- One pore case at slow_cold stopped once on 'timestep too small' and calibrated when run again.
-- The corner crossings, the pore cases and the mismatch channel in doc/crossings.rst are from
-  before the TIA's input capacitor, and are rerun once the DAC reference is built.
+- The corner crossings in doc/crossings.rst are from before the TIA's input capacitor, and are
+  rerun once the DAC reference is built. The pore cases and the mismatch channel there were rerun
+  on commit 9f1dc76.
 
 Typical curves
 --------------

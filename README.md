@@ -135,10 +135,10 @@ time of each testbench.
 Only `SIGNOFF PASS` is signed off. The channel is at `SIGNOFF OPEN`: every binding row that is not
 met stands in `signoff/pending` with its reason, and CI prints that list. It holds the OTA's
 output floor (recorded out of reach), the LSB of 0.711 nA against the specification's 0.75 nA with
-the DAC reference that is planned for it (doc/dac_reference_plan.md, not built), two findings at
-corner crossings, and the records of the corner crossings and the pore cases, which are still to be
-rerun on this design. Those records, and the channel over 8 mismatch samples rerun at 9f1dc76, are
-in [doc/crossings.rst](doc/crossings.rst).
+the DAC reference that is planned for it (doc/dac_reference_plan.md, not built), the reset margin
+at two corner crossings, and the record of the corner crossings, which is still to be rerun on this
+design. That record, and the pore cases and the channel over 8 mismatch samples rerun at 9f1dc76,
+are in [doc/crossings.rst](doc/crossings.rst).
 
 ## Commands
 
