@@ -161,7 +161,7 @@ build/crossings/%.sp: tests/cases/%.param benches/channel.sp
 	awk -v case=$< '/^\.param (base0|cpore0|rs0|dvcm0|release|evtna|tblk)=/ { if (!done) { while ((getline line < case) > 0) print line; done = 1 } next } { print }' benches/channel.sp > $@
 
 crossings: netlist logic layout $(PORE_CASES:%=build/crossings/%.sp)
-	$(CROSS) --out build/crossings/blocks --corner $(CROSSINGS) tia ota comparator comparator_reads dac noise startup 2>&1 | tee build/crossings/blocks.log
+	$(CROSS) --out build/crossings/blocks --corner $(CROSSINGS) tia ota comparator comparator_reads dac dac_ref noise startup 2>&1 | tee build/crossings/blocks.log
 	$(CROSS) --out build/crossings/channel --corner $(CROSSINGS) channel 2>&1 | tee build/crossings/channel.log
 	$(CROSS) --out build/crossings/pores --corner tt,slow_cold,fast_hot $(PORE_CASES) 2>&1 | tee build/crossings/pores.log
 

@@ -24,7 +24,9 @@ cpore pore iin 10p
 * BIAS, TIA AND COMPARATOR
 * The DAC is left out. It touches only IIN, where it adds 0.08 pF at code 40 and 0.13 pF at code 127
 * to the pore's 10 pF, and VCM, which its dumped current moves by microvolts. Neither is measured here.
-xbias iota nbias ncas vdd 0 bias
+* The DAC is not in this testbench, so the bias cell's gate-line loop is open and its driver
+* rests at a rail. IOTA does not depend on it.
+xbias iota nbias ncas refd vcm vdd 0 bias
 xtia iin vout vcm iota vdd 0 tia
 xvcmf vcm vcmf 0 vcmf
 xcmp vout vcmf clk cmp vdd 0 comparator

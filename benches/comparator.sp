@@ -42,9 +42,9 @@ RP0 pore0 iin0 {rpore}
 CP0 pore0 iin0 10p
 * The ramp is the stimulus of the threshold search, on top of the residual that the DAC leaves.
 BSINK0 iin0 0 I = {start0} + {rate0} * time
-XBIAS0 iota0 nbias0 ncas0 vdda 0 bias
+XBIAS0 iota0 nbias0 ncas0 refd0 vcm0 vdda 0 bias
 VDAC0 iin0 dac0 0
-XDAC0 dac0 vcm0 nbias0 ncas0 code_lo code_lo code_lo code_hi code_lo code_hi code_lo code_hi vdda 0 dac
+XDAC0 dac0 vcm0 nbias0 ncas0 refd0 code_lo code_lo code_lo code_hi code_lo code_hi code_lo code_hi vdda 0 dac
 XTIA0 iin0 vout0 vcm0 iota0 vdda 0 tia
 XREF0 vcm0 vcmf0 0 vcmf
 XCMP0 vout0 vcmf0 clk cmp0 vdda 0 comparator
@@ -58,9 +58,9 @@ RS1 el1 pore1 5k
 RP1 pore1 iin1 {rpore}
 CP1 pore1 iin1 10p
 BSINK1 iin1 0 I = {start1} + {rate1} * time
-XBIAS1 iota1 nbias1 ncas1 vdda 0 bias
+XBIAS1 iota1 nbias1 ncas1 refd1 vcm1 vdda 0 bias
 VDAC1 iin1 dac1 0
-XDAC1 dac1 vcm1 nbias1 ncas1 code_lo code_lo code_lo code_hi code_lo code_hi code_lo code_hi vdda 0 dac
+XDAC1 dac1 vcm1 nbias1 ncas1 refd1 code_lo code_lo code_lo code_hi code_lo code_hi code_lo code_hi vdda 0 dac
 XTIA1 iin1 vout1 vcm1 iota1 vdda 0 tia
 XREF1 vcm1 vcmf1 0 vcmf
 XCMP1 vout1 vcmf1 clk cmp1 vdda 0 comparator

@@ -4,8 +4,8 @@ Segnull DAC transfer over every code, on-chip bias
 .include $ROOT/spice/dac.spice
 
 * BIAS AND DAC
-xbias iota nbias ncas vdd 0 bias
-xdac iin dump nbias ncas b0 b1 b2 b3 b4 b5 b6 done vdddac 0 dac
+xbias iota nbias ncas refd vcm vdd 0 bias
+xdac iin dump nbias ncas refd b0 b1 b2 b3 b4 b5 b6 done vdddac 0 dac
 
 * The TIA loads IOTA, its summing node left to the feedback alone.
 xtia sum out vcm iota vdd 0 tia

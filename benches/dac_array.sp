@@ -3,8 +3,10 @@ Segnull DAC unit array: bit currents from the on-chip bias, summed over every co
 * BIAS AND ARRAY
 * The bias cell is not drawn yet, so its schematic netlist is included here.
 .include $ROOT/build/netlist/bias.spice
-xbias iota nbias ncas vdd 0 bias
-xarray nbias ncas y0 y1 y2 y3 y4 y5 y6 yh 0 dac_array
+xbias iota nbias ncas refd vcm vdd 0 bias
+xarray nbias ncas y0 y1 y2 y3 y4 y5 y6 yh refd 0 dac_array
+vcm vcm_src 0 0.35
+rcm vcm_src vcm 100
 
 * OTA ON IOTA
 * The OTA is not drawn either. It loads IOTA with its bias diode, and runs as a follower of the

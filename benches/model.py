@@ -219,10 +219,15 @@ def main(arguments):
 
     try:
         if not cases_only:
-            model = {}
+            noisy = {}
             for name, row in zip(BASELINES, rows):
                 if row["status"] != "ok":
                     raise TraceError(f"the model never finished at {name} nA ({row['status']})")
+                noisy[name] = row["residual_a"]
+            model = {}
+            for name, row in zip(BASELINES, quiet_rows):
+                if row["status"] != "ok":
+                    raise TraceError(f"the quiet model never finished at {name} nA ({row['status']})")
                 model[name] = row["residual_a"]
             compared = {}
             for name, row in zip(BASELINES, quiet_rows):
@@ -237,10 +242,14 @@ def main(arguments):
     if cases_only:
         return 0
 
+    # The transistors are silent in a transient, so they are set against the model with its comparator
+    # noise off. One code is 0.75 nA or more, so a decision flipped by the noise draw would fill the
+    # whole agreement limit by itself. The residual with the decision noise is printed beside it.
     for name in BASELINES:
         print(f"model_residual_{name} = {model[name] * 1e9:.4f}")
+        print(f"noisy_residual_{name} = {noisy[name] * 1e9:.4f}")
         print(f"transistor_residual_{name} = {transistors[name] * 1e9:.4f}")
-    print(f"residual_30 = {model['30'] * 1e9:.4f}")
+    print(f"residual_30 = {noisy['30'] * 1e9:.4f}")
     error = max(abs(model[name] - transistors[name]) for name in BASELINES)
     print(f"error = {error * 1e9:.4f}")
     for name, (codes, _, _) in compared.items():

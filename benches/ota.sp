@@ -7,7 +7,9 @@ OTA open loop in the TIA's output load, and the TIA at reset with 60 nA
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 vss vss 0 0
-xbias iota nbias ncas vdd vss bias
+* The DAC is not in this testbench, so the bias cell's gate-line loop is open and its driver
+* rests at a rail. IOTA does not depend on it.
+xbias iota nbias ncas refd ref vdd vss bias
 
 * INPUTS
 * INN closes on OUT through a large inductor, so DC is a follower and AC is open loop.
@@ -42,8 +44,8 @@ rpore_r pore_r iin_r 1.6667meg
 cpore_r pore_r iin_r 10p
 rcode_hi vdd code_hi 100
 rcode_lo code_lo vss 100
-xbias_r iota_r nbias_r ncas_r vdd vss bias
-xdac_r iin_r ref nbias_r ncas_r code_lo code_lo code_lo code_lo code_lo code_lo code_hi code_lo vdd vss dac
+xbias_r iota_r nbias_r ncas_r refd_r ref vdd vss bias
+xdac_r iin_r ref nbias_r ncas_r refd_r code_lo code_lo code_lo code_lo code_lo code_lo code_hi code_lo vdd vss dac
 xtia_r iin_r vout_r ref iota_r vdd vss tia
 xvcmf_r ref vcmf_r vss vcmf
 xcmp_r vout_r vcmf_r vss cmp_r vdd vss comparator

@@ -14,7 +14,9 @@ rclk clk_src clk 100
 
 * BIAS AND TIA
 * IIN carries Rf and Cf only, so no input current flows and the loop is a follower for the offset.
-xbias iota nbias ncas vdd 0 bias
+* The DAC is not in this testbench, so the bias cell's gate-line loop is open and its driver
+* rests at a rail. IOTA does not depend on it.
+xbias iota nbias ncas refd vcm vdd 0 bias
 xtia iin vout vcm iota vdd 0 tia
 
 * NEXT STAGE ON VOUT

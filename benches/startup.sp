@@ -2,8 +2,8 @@ Segnull bias and DAC start-up after a supply ramp and from a dead core
 
 .include $ROOT/spice/dac.spice
 * BIAS AND DAC AT FULL SCALE
-xbias iota nbias ncas vdd 0 bias
-xdac iin dump nbias ncas bits bits bits bits bits bits bits bits vdd 0 dac
+xbias iota nbias ncas refd vcm vdd 0 bias
+xdac iin dump nbias ncas refd bits bits bits bits bits bits bits bits vdd 0 dac
 rbits vdd bits 100
 viin iin 0 0.35
 vdump dump 0 0.35
@@ -24,8 +24,8 @@ rsup vsup vdd 1
 * DEAD-STATE COPY
 * A second copy on a supply held at vdd starts with its beta multiplier at zero current and
 * SX low, so the start-up has to charge SX through its weak pull-up before it can act.
-xbias_dead iota_dead nbias_dead ncas_dead vdd_dead 0 bias
-xdac_dead iin_dead dump_dead nbias_dead ncas_dead bits_dead bits_dead bits_dead bits_dead
+xbias_dead iota_dead nbias_dead ncas_dead refd_dead vcm vdd_dead 0 bias
+xdac_dead iin_dead dump_dead nbias_dead ncas_dead refd_dead bits_dead bits_dead bits_dead bits_dead
 + bits_dead bits_dead bits_dead bits_dead vdd_dead 0 dac
 rbits_dead vdd_dead bits_dead 100
 viin_dead iin_dead 0 0.35
@@ -37,7 +37,7 @@ vsup_dead vsup_dead 0 {vdd}
 rsup_dead vsup_dead vdd_dead 1
 
 .ic v(xbias_dead.pg)={vdd} v(xbias_dead.ps1)={vdd} v(xbias_dead.ps2)={vdd}
-+ v(xbias_dead.ps3)={vdd} v(xbias_dead.ps4)={vdd} v(xbias_dead.ng)=0 v(xbias_dead.nr0)=0
++ v(xbias_dead.ps4)={vdd} v(xbias_dead.ng)=0 v(xbias_dead.nr0)=0
 + v(xbias_dead.nr1)=0 v(xbias_dead.nr2)=0 v(xbias_dead.sx)=0 v(nbias_dead)=0 v(ncas_dead)=0
 
 .option method=gear reltol=1e-4

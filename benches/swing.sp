@@ -15,7 +15,9 @@ rcm vcm_src vcm 1k
 * 30 nA die for the same seed. The TIA's loop is open: its inverting input follows OUT less
 * vshift, and the far end of Rf sits on OUT, so Rf carries vshift/Rf around that loop and none
 * of it from the OTA. The comparator's clock is held low, in its reset phase.
-xbias iota nbias ncas vdd 0 bias
+* The DAC is not in this testbench, so the bias cell's gate-line loop is open and its driver
+* rests at a rail. IOTA does not depend on it.
+xbias iota nbias ncas refd vcm vdd 0 bias
 xtia inn out out vcm iota vdd 0 tia_open
 xvcmf vcm vcmf 0 vcmf
 xcmp out vcmf 0 cmp vdd 0 comparator

@@ -22,8 +22,8 @@ rs el pore 5k
 rpore pore iin 100meg
 cpore pore iin 10p
 itest iin 0 dc 0 ac 1 pulse(0 1n 2u 10n 10n 1 2) $ 1 nA step for the overshoot
-xbias iota nbias ncas vdd vss bias
-xdac iin vcm nbias ncas code_hi code_lo code_lo code_lo code_lo code_lo code_lo code_hi vdd vss dac
+xbias iota nbias ncas refd vcm vdd vss bias
+xdac iin vcm nbias ncas refd code_hi code_lo code_lo code_lo code_lo code_lo code_lo code_hi vdd vss dac
 xtia iin vout vcm iota vdd vss tia
 * 1 pF external load and the comparator, held in its reset phase
 cext vout 0 1p
@@ -36,10 +36,10 @@ rvcm_l vcm_src vcm_l 1k
 rs_l el pore_l 5k
 rpore_l pore_l iin_l 100meg
 cpore_l pore_l iin_l 10p
-xbias_l iota_l nbias_l ncas_l vdd vss bias
+xbias_l iota_l nbias_l ncas_l refd_l vcm_l vdd vss bias
 rcode_hi_l vdd code_hi_l 100
 rcode_lo_l code_lo_l vss 100
-xdac_l iin_l vcm_l nbias_l ncas_l code_hi_l code_lo_l code_lo_l code_lo_l code_lo_l code_lo_l code_lo_l code_hi_l vdd vss dac
+xdac_l iin_l vcm_l nbias_l ncas_l refd_l code_hi_l code_lo_l code_lo_l code_lo_l code_lo_l code_lo_l code_lo_l code_hi_l vdd vss dac
 xloop iin_l x fb vcm_l iota_l vdd vss tia_open
 vprobe x fb dc 0 ac 0
 iprobe 0 x dc 0 ac 0
@@ -59,7 +59,8 @@ xcmp_l x vcmf_l vss cmp_l vdd vss comparator
 .nodeset v(xdac.y0)=0.35 v(xdac.y1)=0.35 v(xdac.y2)=0.35 v(xdac.y3)=0.35 v(xdac.y4)=0.35 v(xdac.y5)=0.35 v(xdac.y6)=0.35 v(xdac.yh)=0.35
 .nodeset v(xdac_l.y0)=0.35 v(xdac_l.y1)=0.35 v(xdac_l.y2)=0.35 v(xdac_l.y3)=0.35 v(xdac_l.y4)=0.35 v(xdac_l.y5)=0.35 v(xdac_l.y6)=0.35 v(xdac_l.yh)=0.35
 
-.option method=gear reltol=1e-4
+* KLU serves the operating point, AC and the step; it breaks .noise, which this testbench does not run.
+.option method=gear reltol=1e-4 klu
 .control
 set num_threads=1
 save v(vout) v(iin) v(x) v(iin_l) i(vprobe)
@@ -82,9 +83,13 @@ set wr_vecnames
 set pm_deg = 1000
 set pm_pore_deg = 1000
 set bw_pore_khz = 1e9
-foreach rs_value 1m 5k 20k 50k 100k
-  foreach cpore_value 5 10 15
+* The specification's own case, 5 kohm and 10 pF, runs first. A loop with no margin fails its rows
+* whatever follows, so the sweep stops at the first negative margin.
+set unstable = 0
+foreach rs_value 5k 1m 20k 50k 100k
+  foreach cpore_value 10 5 15
     foreach load 0 1
+     if $unstable eq 0
       alter rs r = $rs_value
       alter rs_l r = $rs_value
       let cap = $cpore_value * 1e-12
@@ -174,8 +179,12 @@ foreach rs_value 1m 5k 20k 50k 100k
       if $bw lt $bw_pore_khz
         set bw_pore_khz = $bw
       end
+      if $&margin lt 0
+        set unstable = 1
+      end
       destroy $voltage_plot
       destroy $curplot
+     end
     end
   end
 end

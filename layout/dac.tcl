@@ -1,21 +1,29 @@
 # PLACEMENT RULE
-# Each row holds one unit sink (0.5/160 um) followed by its own cascode (0.5/10 um). The 129 active
-# rows, 127 units and the two halves of the half-LSB unit, are numbered from the top and stacked
-# about row 64:
-#   row 64                  bit 0
-#   rows 63 and 65          half unit, MHB above and MHT below
-#   pair slot s = 0 .. 62   rows 64 - (s + 2) and 64 + (s + 2), both for bit 6 minus the number
-#                           of trailing zeros of s + 1
+# Each row holds one unit sink (0.5/160 um) followed by its own cascode (0.5/10 um). The active
+# rows, 127 units, the two halves of the half-LSB unit and the N reference rows, are numbered from
+# the top and stacked about the centre row c = N / 2 + 64 (row 192 for N = 256):
+#   row c                   bit 0
+#   rows c - 1 and c + 1    half unit, MHB above and MHT below
+#   pair p = 0 .. N/2 + 62  rows c - (p + 2) and c + (p + 2), both for the same unit or reference
+# 63 pairs hold units and N / 2 pairs reference rows. Unit slot s = 0 .. 62 takes the pair where
+# round((p + 1) * 63 / (N / 2 + 63)) reaches s + 1, so the units fall evenly among the reference
+# rows, outwards in the order of s, and the reference's mean sees the same linear and quadratic
+# gradient as the units' mean. Slot s is for bit 6 minus the number of trailing zeros of s + 1.
 # Bit 6 gets the even slots, bit 5 every fourth slot, and so on down to bit 1 at slot 31, so every
-# bit is spread over the whole height. A gradient from top to bottom cancels because each bit is
-# symmetric about row 64, and one from left to right because every unit spans the full width.
-# Tap rows sit every 16 rows, symmetric as well, to meet the 20 um latch-up rule (LU.b). Two dummy
-# rows close the array at the top and the bottom, and a dummy device as tall as the array runs down
-# each side. Every row is bridged on first metal to the left side dummy, which carries VSS.
+# bit is spread over the whole height. A gradient from top to bottom cancels because each bit and
+# the reference are symmetric about row c, and one from left to right because every row spans the
+# full width. Tap rows sit every 16 rows, symmetric as well, to meet the 20 um latch-up rule (LU.b).
+# Two dummy rows close the array at the top and the bottom, and a dummy device as tall as the array
+# runs down each side. Every row is bridged on first metal to the left side dummy, which carries VSS.
 
-set centre 64
-set active_rows 129
-set tap_after {8.5 24.5 40.5 56.5}     ;# tap rows, in rows from the centre
+set refs 256                        ;# reference rows N, an even number
+set pairs [expr {63 + $refs / 2}]
+set centre [expr {$pairs + 1}]
+set active_rows [expr {2 * $centre + 1}]
+set tap_after {}                    ;# tap rows, in rows from the centre
+for {set offset 8.5} {$offset < $centre} {set offset [expr {$offset + 16}]} {
+    lappend tap_after $offset
+}
 
 proc bit_of_slot {slot} {
     set n [expr {$slot + 1}]
@@ -27,13 +35,25 @@ proc bit_of_slot {slot} {
     return [expr {6 - $zeros}]
 }
 
+# content of each pair, outwards: a bit, or ref
+set pair_content {}
+set units 0
+for {set pair 0} {$pair < $pairs} {incr pair} {
+    if {(2 * ($pair + 1) * 63 + $pairs) / (2 * $pairs) > $units} {
+        lappend pair_content [bit_of_slot $units]
+        incr units
+    } else {
+        lappend pair_content ref
+    }
+}
+
 proc row_content {row} {
-    global centre
+    global centre pair_content
     set distance [expr {abs($row - $centre)}]
     if {$distance == 0} { return 0 }
     if {$row == $centre - 1} { return hb }
     if {$row == $centre + 1} { return ht }
-    return [bit_of_slot [expr {$distance - 2}]]
+    return [lindex $pair_content [expr {$distance - 2}]]
 }
 
 # slots from the top: tap, dummies, active rows with tap rows between them, dummies, tap
@@ -61,7 +81,7 @@ set right_column_x [expr {$cascode_x + $short_half + $gap + $column_half}]
 set right_edge [expr {$right_column_x + $column_half}]
 set bus_x0 [expr {$right_edge + 1.6}]
 set bus_pitch 1.0
-set buses {Y0 Y1 Y2 Y3 Y4 Y5 Y6 YH}
+set buses {Y0 Y1 Y2 Y3 Y4 Y5 Y6 YH REFD}
 set slot_count [llength $slots]
 proc slot_y {index} {
     global slot_count pitch
@@ -172,6 +192,7 @@ tie_column $right_column_x $column_y $column_width
 
 # ROWS
 set count [dict create 0 0 1 0 2 0 3 0 4 0 5 0 6 0]
+set references 0                    ;# reference rows so far
 set dummies 0                       ;# dummy rows so far
 set first_y {}
 set last_y {}
@@ -235,6 +256,14 @@ for {set index 0} {$index < $slot_count} {incr index} {
             rect metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$xhm_y + 0.15}]
             drain_stub $y YH
         }
+        ref {
+            place $unit_cell $unit_half MR$references $unit_x $y
+            place $short_cell $short_half MCR$references $cascode_x $y
+            incr references
+            bridge $left_column_x $column_half $unit_x $unit_half $y
+            bridge $unit_x $unit_half $cascode_x $short_half $y
+            drain_stub $y REFD
+        }
         default {
             set bit $content
             set number [dict get $count $bit]
@@ -254,6 +283,10 @@ foreach bit {0 1 2 3 4 5 6} {
         puts stderr "bit $bit has [dict get $count $bit] units"
         exit 1
     }
+}
+if {$references != $refs} {
+    puts stderr "$references reference rows drawn"
+    exit 1
 }
 
 # STRAPS AND BUSES

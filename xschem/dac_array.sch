@@ -14,7 +14,8 @@ C {iopin.sym} -600 -680 0 0 {name=p7 lab=Y4}
 C {iopin.sym} -600 -660 0 0 {name=p8 lab=Y5}
 C {iopin.sym} -600 -640 0 0 {name=p9 lab=Y6}
 C {iopin.sym} -600 -620 0 0 {name=p10 lab=YH}
-C {iopin.sym} -600 -600 0 0 {name=p11 lab=VSS}
+C {iopin.sym} -600 -600 0 0 {name=p11 lab=REFD}
+C {iopin.sym} -600 -580 0 0 {name=p12 lab=VSS}
 T {unit sinks and their cascodes, one instance per unit as drawn} -600 -900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MU0 l=160u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=X0}
@@ -115,6 +116,18 @@ C {lab_pin.sym} 2820 -220 0 0 {name=l66 lab=XH}
 C {lab_pin.sym} 2780 -250 0 0 {name=l67 lab=NCAS}
 C {lab_pin.sym} 2820 -250 0 0 {name=l68 lab=VSS}
 T {cascode as one unit copy} 2840 -295 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 0 0 0 {name=MR[255:0] l=160u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 -30 0 0 {name=l81 lab=XR[255:0]}
+C {lab_pin.sym} 3220 30 0 0 {name=l82 lab=VSS}
+C {lab_pin.sym} 3180 0 0 0 {name=l83 lab=NBIAS}
+C {lab_pin.sym} 3220 0 0 0 {name=l84 lab=VSS}
+T {reference rows, unit copies in the same column,
+so the LSB is REFD's current over their count} 3240 -45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -250 0 0 {name=MCR[255:0] l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 -280 0 0 {name=l85 lab=REFD}
+C {lab_pin.sym} 3220 -220 0 0 {name=l86 lab=XR[255:0]}
+C {lab_pin.sym} 3180 -250 0 0 {name=l87 lab=NCAS}
+C {lab_pin.sym} 3220 -250 0 0 {name=l88 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 0 0 0 {name=MDU[3:0] l=160u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 -30 0 0 {name=l69 lab=VSS}
 C {lab_pin.sym} -280 30 0 0 {name=l70 lab=VSS}
@@ -127,7 +140,7 @@ C {lab_pin.sym} -280 -220 0 0 {name=l74 lab=VSS}
 C {lab_pin.sym} -320 -250 0 0 {name=l75 lab=VSS}
 C {lab_pin.sym} -280 -250 0 0 {name=l76 lab=VSS}
 T {cascode places of the dummy rows} -260 -295 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 -500 0 0 {name=MDC[1:0] l=1u w=210.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 -500 0 0 {name=MDC[1:0] l=1u w=618.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 -530 0 0 {name=l77 lab=VSS}
 C {lab_pin.sym} -280 -470 0 0 {name=l78 lab=VSS}
 C {lab_pin.sym} -320 -500 0 0 {name=l79 lab=VSS}
