@@ -12,7 +12,9 @@ rcm vcm_src vcm 100
 * feed, return resistor and driver inputs (refd). The units' drains sit at VCM, where the
 * steering pairs hold them, at full scale with DONE high. The OTA loads IOTA. Copy b is the
 * same loop with 26 cmim squares of 30 um, 35.1 pF, more on the gate line. The copies share
-* only ideal sources, so both probes are driven in the same analysis.
+* only ideal sources, so both probes are driven in the same analysis. Under mismatch the copies
+* are two dies and the line's capacitance taken from them means nothing, so the row is judged
+* without samples.
 xbias iota nbias ncas refd vcm vdd 0 bias
 xdac iin dump nbias ncas refd_rows bits bits bits bits bits bits bits bits vdd 0 dac
 viota ibias iota 0

@@ -168,6 +168,63 @@ Zero state does not hold without the start-up device
    pull PG down and start the loop. No fault was planted for the start-up, because its removal is
    not caught by any row.
 
+DAC reference loop
+------------------
+
+The reference rows, their feed and the gate-line driver were sized in decks outside the repository
+on the schematic bias cell and the extracted array, at tt, slow_cold and fast_hot. The entries keep
+the failures met on the way.
+
+Driver in a relay oscillation
+   A first driver whose output grows exponentially with REFD - VCM, with up to 0.7 to 1.2 uA of
+   slew and 8 Mohm from REFD to VCM, never settled from a 10 us ramp: NBIAS and REFD swung between
+   the rails for the whole 300 us at every corner, though the small-signal margin was over 70
+   degrees. REFD follows the rows only after the pole of the return resistor and REFD's own
+   capacitance, about 3 us at 8 Mohm, and in that time the full slew current carries the line
+   further than the few millivolts over which the driver is linear. The return resistor is now
+   4 Mohm and the slew is held to what the followers' current gives through the 4 : 1 mirrors, so
+   the overshoot stays inside the driver's linear range.
+
+Feed fingers stacked on the diode drains
+   With the five diode fingers connected as plain diodes, MB had 2 mV across it at slow_cold and the
+   LSB fell to 0.709 nA. The finger gates now sit about 0.2 V below the diode drains, through the
+   follower MLS, and the degeneration was cut from 0.35 to 0.28 V at tt, so MB keeps 0.14 V at
+   slow_cold and the diode fingers 0.11 V at fast_hot. The LSB is 0.734 nA at slow_cold.
+
+Wide follower fingers
+   The PMOS follower MRD in 12.5 um fingers balanced the driver 28 mV above VCM, and with 25 um
+   fingers its source rose instead of falling. In 5 um or 1 um fingers its voltage falls
+   monotonically with width. Both followers are now drawn in 1 um fingers, and the driver balances
+   within 0.5 mV of VCM at tt.
+
+Wide sink leaking at fast_hot
+   A 16/2 um NMOS sink on the gate line leaked about 50 nA at zero gate voltage at fast_hot, many
+   times the driver's quiescent current, and REFD settled 195 mV above VCM. The sink is now 1/8 um,
+   whose leakage stays under 2 nA.
+
+Slow tail at fast_hot
+   While the rows are off at start-up, REFD sits near the supply and pulls the rows' cascode
+   sources above NCAS, so when NBIAS reaches its final value the rows conduct only once those nodes
+   have discharged, and the driver carries NBIAS on. At fast_hot with a 2.9 kHz crossover NBIAS
+   overshot by 20 mV and the full scale came within 1% only 141 us after the ramp. A crossover of
+   4.3 kHz at fast_hot, with the down side's output four times stronger (0.5/2 um), brings that
+   case to 49 us, and the worst case of every corner is now slow_cold's dead start, which is set by
+   the slew.
+
+Model agreement within one code
+   With the LSB at 0.754 nA one code is more than the 0.75 nA of model_agreement. At tt the 30 nA
+   lane's eighth decision sits 0.18 mV from the comparator's threshold, and the model's comparator
+   noise (0.73 mV rms) took the other branch, so the model ended one code below the transistors,
+   0.756 nA apart, though its run without noise ends on their code. The transistors are silent in
+   a transient, so the agreement is now taken against the model with its noise off, like the
+   decision rows, and the residual with noise is printed beside it.
+
+Tia testbench six minutes a corner
+   With two DACs of 779 devices the pore sweep's 60 AC analyses took about 8 minutes at tt, against
+   43 s before. KLU brings it under 6 minutes with every margin the same to 0.001 degree. The sweep
+   now starts with the specification's own case (5 kohm, 10 pF) and stops at the first negative
+   margin, so the swapped-input fault no longer runs the whole sweep at every corner.
+
 Testbench control language
 --------------------------
 

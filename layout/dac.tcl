@@ -81,7 +81,15 @@ set right_column_x [expr {$cascode_x + $short_half + $gap + $column_half}]
 set right_edge [expr {$right_column_x + $column_half}]
 set bus_x0 [expr {$right_edge + 1.6}]
 set bus_pitch 1.0
-set buses {Y0 Y1 Y2 Y3 Y4 Y5 Y6 YH REFD}
+set buses {REFD Y0 Y1 Y2 Y3 Y4 Y5 Y6 YH}
+# REFD carries the reference rows' noise across 4 Mohm, so it runs nearest the rows, where no
+# reference stub crosses a Y bus, and 4 um from Y0 to keep the coupling into the steered drains small.
+set refd_gap 3.0
+proc bus_x {bus} {
+    global bus_x0 bus_pitch buses refd_gap
+    set index [lsearch $buses $bus]
+    return [expr {$bus_x0 + $index * $bus_pitch + ($index > 0 ? $refd_gap : 0)}]
+}
 set slot_count [llength $slots]
 proc slot_y {index} {
     global slot_count pitch
@@ -156,9 +164,9 @@ proc bridge {x_left half_left x_right half_right y} {
 
 # Drain stub on the third metal from the cascode to its bus on the fourth.
 proc drain_stub {y bus} {
-    global cascode_x short_half bus_x0 bus_pitch buses
+    global cascode_x short_half
     set from [pad_x $cascode_x $short_half 1]
-    set to [expr {$bus_x0 + [lsearch $buses $bus] * $bus_pitch}]
+    set to [bus_x $bus]
     via via2 $from $y
     rect metal3 [expr {$from - 0.15}] [expr {$y - 0.15}] [expr {$to + 0.15}] [expr {$y + 0.15}]
     via via3 $to $y
@@ -301,7 +309,7 @@ foreach offset {-60 -30 0 30 60} {
 rect metal2 [expr {$cascode_x - 0.18}] [expr {$last_y - 0.615}] [expr {$cascode_x + 0.18}] [expr {$first_y + 0.615}]
 
 foreach bus $buses {
-    set x [expr {$bus_x0 + [lsearch $buses $bus] * $bus_pitch}]
+    set x [bus_x $bus]
     rect metal4 [expr {$x - 0.15}] $bottom [expr {$x + 0.15}] $top
 }
 
@@ -314,7 +322,7 @@ proc port_label {name layer x y} {
 port_label NBIAS metal2 $unit_x [expr {$first_y + 0.47}]
 port_label NCAS metal2 $cascode_x [expr {$first_y + 0.47}]
 foreach bus $buses {
-    port_label $bus metal4 [expr {$bus_x0 + [lsearch $buses $bus] * $bus_pitch}] [expr {$top - 0.5}]
+    port_label $bus metal4 [bus_x $bus] [expr {$top - 0.5}]
 }
 # VSS needs a shape of the top cell under its label, so a piece of the left dummy's strip is drawn again.
 rect metal2 [expr {$left_column_x + 0.59}] [expr {$column_y - 0.5}] [expr {$left_column_x + 0.79}] [expr {$column_y + 0.5}]

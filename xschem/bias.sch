@@ -129,24 +129,24 @@ T {core finger into MA} 40 555 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 20 500 0 0 {name=RD5 w=0.5u l=147u model=rhigh body=VDD spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 470 0 0 {name=l205 lab=VDD}
 C {lab_pin.sym} 20 530 0 0 {name=l206 lab=PS5}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 850 0 0 {name=MA l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 850 0 0 {name=MA l=20u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 820 0 0 {name=l207 lab=FY}
 C {lab_pin.sym} 20 880 0 0 {name=l208 lab=VSS}
 C {lab_pin.sym} -20 850 0 0 {name=l209 lab=FX}
 C {lab_pin.sym} 20 850 0 0 {name=l210 lab=VSS}
 T {VGS across RC
 long, so its VGS rises at slow_cold
-and cancels the wcs rppd} 40 805 0 0 0.2 0.2 {}
+and cancels the wcs rppd, large for its flicker} 40 805 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 750 0 0 {name=MB l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 720 0 0 {name=l211 lab=FW}
 C {lab_pin.sym} 220 780 0 0 {name=l212 lab=FX}
 C {lab_pin.sym} 180 750 0 0 {name=l213 lab=FY}
 C {lab_pin.sym} 220 750 0 0 {name=l214 lab=VSS}
 T {wide, keeps its drain clear of FX} 240 705 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 950 0 0 {name=RC w=0.5u l=1327u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 950 0 0 {name=RC w=0.5u l=1263u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 920 0 0 {name=l215 lab=FX}
 C {lab_pin.sym} 400 980 0 0 {name=l216 lab=VSS}
-T {rppd, 690 kohm
+T {rppd, 660 kohm
 feed of 480 nA, about 10% over the corners} 420 905 0 0 0.2 0.2 {}
 T {feed mirror, five fingers to two} 700 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 600 0 0 {name=MF0 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -240,66 +240,66 @@ C {lab_pin.sym} 2620 730 0 0 {name=l274 lab=VCM}
 T {GATE LINE DRIVER} 2900 450 0 0 0.2 0.2 {}
 T {class-AB: each output device sits on a follower of VCM and is gated by REFD
 quiescent a few nA a side, slew current set by the followers} 2900 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2900 700 0 0 {name=MRU l=1u w=100u ng=100 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 700 0 0 {name=MRU l=1u w=76u ng=76 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2920 670 0 0 {name=l275 lab=VDD}
 C {lab_pin.sym} 2920 730 0 0 {name=l276 lab=SU}
 C {lab_pin.sym} 2880 700 0 0 {name=l277 lab=VCM}
 C {lab_pin.sym} 2920 700 0 0 {name=l278 lab=VSS}
-T {follower of VCM, 400 times the W/L of MNU,
+T {follower of VCM, 300 times the W/L of MNU,
 so MNU idles at a few nA} 2940 655 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 850 0 0 {name=MSK l=2u w=25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 850 0 0 {name=MSK l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3120 820 0 0 {name=l279 lab=SU}
 C {lab_pin.sym} 3120 880 0 0 {name=l280 lab=VSS}
 C {lab_pin.sym} 3080 850 0 0 {name=l281 lab=NG}
 C {lab_pin.sym} 3120 850 0 0 {name=l282 lab=VSS}
-T {2.5 core fingers, the slew limit} 3140 805 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 650 0 0 {name=MNU l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1.6 core fingers, the slew limit} 3140 805 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 650 0 0 {name=MNU l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3120 620 0 0 {name=l283 lab=U}
 C {lab_pin.sym} 3120 680 0 0 {name=l284 lab=SU}
 C {lab_pin.sym} 3080 650 0 0 {name=l285 lab=REFD}
 C {lab_pin.sym} 3120 650 0 0 {name=l286 lab=VSS}
-T {up output} 3140 605 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3300 450 0 0 {name=MPU l=8u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {up output, large for its flicker} 3140 605 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 450 0 0 {name=MPU l=16u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3320 480 0 0 {name=l287 lab=U}
 C {lab_pin.sym} 3320 420 0 0 {name=l288 lab=VDD}
 C {lab_pin.sym} 3280 450 0 0 {name=l289 lab=U}
 C {lab_pin.sym} 3320 450 0 0 {name=l290 lab=VDD}
 T {mirror 4 : 1 into the line
 long, for flicker} 3340 405 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3500 450 0 0 {name=MPO l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 450 0 0 {name=MPO l=16u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3520 480 0 0 {name=l291 lab=NBIAS}
 C {lab_pin.sym} 3520 420 0 0 {name=l292 lab=VDD}
 C {lab_pin.sym} 3480 450 0 0 {name=l293 lab=U}
 C {lab_pin.sym} 3520 450 0 0 {name=l294 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3900 850 0 0 {name=MSK2 l=2u w=25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 850 0 0 {name=MSK2 l=2u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3920 820 0 0 {name=l295 lab=PD}
 C {lab_pin.sym} 3920 880 0 0 {name=l296 lab=VSS}
 C {lab_pin.sym} 3880 850 0 0 {name=l297 lab=NG}
 C {lab_pin.sym} 3920 850 0 0 {name=l298 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3900 450 0 0 {name=MPD0 l=2u w=28u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3900 450 0 0 {name=MPD0 l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3920 480 0 0 {name=l299 lab=PD}
 C {lab_pin.sym} 3920 420 0 0 {name=l300 lab=VDD}
 C {lab_pin.sym} 3880 450 0 0 {name=l301 lab=PD}
 C {lab_pin.sym} 3920 450 0 0 {name=l302 lab=VDD}
 T {mirror of MSK2 into SP} 3940 405 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4100 450 0 0 {name=MPD1 l=2u w=28u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4100 450 0 0 {name=MPD1 l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4120 480 0 0 {name=l303 lab=SP}
 C {lab_pin.sym} 4120 420 0 0 {name=l304 lab=VDD}
 C {lab_pin.sym} 4080 450 0 0 {name=l305 lab=PD}
 C {lab_pin.sym} 4120 450 0 0 {name=l306 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4300 700 0 0 {name=MRD l=1u w=125u ng=125 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4300 700 0 0 {name=MRD l=1u w=190u ng=190 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4320 730 0 0 {name=l307 lab=VSS}
 C {lab_pin.sym} 4320 670 0 0 {name=l308 lab=SP}
 C {lab_pin.sym} 4280 700 0 0 {name=l309 lab=VCM}
 C {lab_pin.sym} 4320 700 0 0 {name=l310 lab=VDD}
-T {follower of VCM, 500 times the W/L of MPDS} 4340 655 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4500 650 0 0 {name=MPDS l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {follower of VCM, 380 times the W/L of MPDS} 4340 655 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 650 0 0 {name=MPDS l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4520 680 0 0 {name=l311 lab=V}
 C {lab_pin.sym} 4520 620 0 0 {name=l312 lab=SP}
 C {lab_pin.sym} 4480 650 0 0 {name=l313 lab=REFD}
 C {lab_pin.sym} 4520 650 0 0 {name=l314 lab=VDD}
-T {down output} 4540 605 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4700 850 0 0 {name=MNV l=8u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {down output, large for its flicker} 4540 605 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4700 850 0 0 {name=MNV l=16u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4720 820 0 0 {name=l315 lab=V}
 C {lab_pin.sym} 4720 880 0 0 {name=l316 lab=VSS}
 C {lab_pin.sym} 4680 850 0 0 {name=l317 lab=V}
@@ -307,7 +307,7 @@ C {lab_pin.sym} 4720 850 0 0 {name=l318 lab=VSS}
 T {mirror 4 : 1 out of the line
 narrow, so that its leakage at fast_hot
 stays under the quiescent current} 4740 805 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4900 850 0 0 {name=MNO l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 850 0 0 {name=MNO l=16u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4920 820 0 0 {name=l319 lab=NBIAS}
 C {lab_pin.sym} 4920 880 0 0 {name=l320 lab=VSS}
 C {lab_pin.sym} 4880 850 0 0 {name=l321 lab=V}
@@ -342,3 +342,25 @@ C {lab_pin.sym} 3200 1230 0 0 {name=l340 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 3300 1200 0 0 {name=CW12 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 3300 1170 0 0 {name=l341 lab=PD}
 C {lab_pin.sym} 3300 1230 0 0 {name=l342 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1100 0 0 {name=MCL1 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 1070 0 0 {name=l501 lab=REFD}
+C {lab_pin.sym} 2320 1130 0 0 {name=l502 lab=VCM}
+C {lab_pin.sym} 2280 1100 0 0 {name=l503 lab=REFD}
+C {lab_pin.sym} 2320 1100 0 0 {name=l504 lab=VSS}
+T {clamp, REFD within about 0.4 V of VCM
+so that REFD does not pull the rows' cascode
+sources up while the rows are off at start-up
+long and narrow, so it leaks little at balance} 2340 1055 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1300 0 0 {name=MCL2 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 1270 0 0 {name=l505 lab=VCM}
+C {lab_pin.sym} 2320 1330 0 0 {name=l506 lab=REFD}
+C {lab_pin.sym} 2280 1300 0 0 {name=l507 lab=VCM}
+C {lab_pin.sym} 2320 1300 0 0 {name=l508 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 600 1100 0 0 {name=CFY model=cap_cmim w=28.3e-6 l=28.3e-6 spiceprefix=X m=1}
+C {lab_pin.sym} 600 1070 0 0 {name=l509 lab=FY}
+C {lab_pin.sym} 600 1130 0 0 {name=l510 lab=VSS}
+T {1.2 pF, margin of the VGS/RC loop} 620 1055 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 1100 0 0 {name=CFW model=cap_cmim w=25.8e-6 l=25.8e-6 spiceprefix=X m=1}
+C {lab_pin.sym} 800 1070 0 0 {name=l511 lab=FW}
+C {lab_pin.sym} 800 1130 0 0 {name=l512 lab=VSS}
+T {1 pF, margin of the level-shift loop} 820 1055 0 0 0.2 0.2 {}
