@@ -18,9 +18,9 @@ Segnull channel: calibration at 1, 30 and 60 nA and a 6 nA blockade step
 .param cpore0=10p cpore1=10p cpore2=10p
 .param rs0=5k rs1=5k rs2=5k
 .param dvcm0=0 dvcm1=0 dvcm2=0
-.param release=22u reassert=400u rerelease=410u
+.param release=12u reassert=400u rerelease=410u
 .param evtna=0 tevt=1 tevtend=2
-.param tblk=152u tstop=183u
+.param tblk=142u tstop=173u
 
 .csparam tstop={tstop}
 

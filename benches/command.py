@@ -112,15 +112,14 @@ def figures(text):
 # moved by VCMF - VCM.
 
 def block_parameters(folder):
-    """The model's parameters from the lane, cmp_offset and swing testbenches, run side by side."""
-    runs = [start(os.path.join(ROOT, "benches", f"{name}.sp"), folder, name)
-            for name in ("lane", "cmp_offset", "swing")]
-    try:
-        lane, comparator, _ = (finish(started) for started in runs)
-    finally:
-        for started in runs:
-            if started[2].poll() is None:
-                started[2].kill()
+    """The model's parameters from the lane, cmp_offset and swing testbenches, run one after another.
+
+    signoff already runs as many benches side by side as the machine has cores, so each bench
+    keeps to one ngspice at a time here: three at once put up to 18 runs on 8 cores in CI and
+    slowed every run on the machine, the channel's among them, by about half.
+    """
+    lane, comparator, _ = (run(os.path.join(ROOT, "benches", f"{name}.sp"), folder, name)
+                           for name in ("lane", "cmp_offset", "swing"))
     comparator = figures(comparator)
     lane_figures = figures(lane)
     for name in ("lane_vcm_v", "lane_vcmf_v"):

@@ -38,6 +38,23 @@ rb5 b5s b5 100
 rb6 b6s b6 100
 rdone dones done 100
 
+* OPERATING-POINT GUESSES
+* The bias cell's nodes as the tt, slow_cold and fast_hot operating points put them, linear in
+* cx, which places the corner by its supply: -1 at slow_cold, 0 at tt, +1 at fast_hot.
+.param cx={(vdd-1.2)/0.12}
+.nodeset v(xbias.ng)={0.1701-0.0549*cx} v(xbias.pg)={0.3680+0.1697*cx} v(xbias.sx)={0.0016+0.0003*cx}
++ v(xbias.fg)={0.5258+0.2771*cx} v(xbias.fw)={0.7475+0.2543*cx} v(xbias.fy)={0.5057-0.0881*cx}
++ v(xbias.fx)={0.3066-0.0125*cx} v(xbias.u)={0.9338+0.1858*cx} v(xbias.v)={0.0857-0.0609*cx}
++ v(xbias.su)={0.1875+0.0683*cx} v(xbias.sp)={0.7063-0.0440*cx} v(xbias.pd)={0.8002+0.1689*cx}
++ v(nbias)={0.1467-0.0564*cx} v(ncas)={0.3120-0.0406*cx} v(refd)={0.3476+0.0141*cx}
+* The steered drains at VCM and the OTA's inner nodes as in the tia testbench. With the bias
+* cell's guesses they let Newton start near the answer, with no gmin stepping.
+.nodeset v(xdac.y0)=0.35 v(xdac.y1)=0.35 v(xdac.y2)=0.35 v(xdac.y3)=0.35 v(xdac.y4)=0.35 v(xdac.y5)=0.35
++ v(xdac.y6)=0.35 v(xdac.yh)=0.35 v(xtia.xcore.xota.tail)=0.74 v(xtia.xcore.xota.foldl)=0.12
++ v(xtia.xcore.xota.foldr)=0.12 v(xtia.xcore.xota.mira)={vdd-0.51} v(xtia.xcore.xota.mirb)={vdd-0.65}
++ v(xtia.xcore.xota.psl)={vdd-0.21} v(xtia.xcore.xota.psr)={vdd-0.21} v(out)=0.35 v(sum)=0.35
++ v(iota)={vdd-0.49}
+
 .option method=gear reltol=1e-4
 
 .control

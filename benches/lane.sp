@@ -62,6 +62,26 @@ rdone dones done1_d 100
 * TEST CURRENT FOR AC AND NOISE
 Itest 0 iin1 dc 0 ac 1
 
+* OPERATING-POINT GUESSES
+* The bias cell's nodes as the tt, slow_cold and fast_hot operating points put them, linear in
+* cx, which places the corner by its supply: -1 at slow_cold, 0 at tt, +1 at fast_hot; the
+* steered drains at VCM, the OTA's inner nodes as in the tia testbench, and the comparator's
+* latch in one state. At tt they spare two of the four operating points a gmin stepping over the
+* whole lane, with the same figures.
+.param cx={(vdd-1.2)/0.12}
+.nodeset v(xch1.xbias.ng)={0.1701-0.0549*cx} v(xch1.xbias.pg)={0.3680+0.1697*cx}
++ v(xch1.xbias.sx)={0.0016+0.0003*cx} v(xch1.xbias.fg)={0.5258+0.2771*cx} v(xch1.xbias.fw)={0.7475+0.2543*cx}
++ v(xch1.xbias.fy)={0.5057-0.0881*cx} v(xch1.xbias.fx)={0.3066-0.0125*cx} v(xch1.xbias.u)={0.9338+0.1858*cx}
++ v(xch1.xbias.v)={0.0857-0.0609*cx} v(xch1.xbias.su)={0.1875+0.0683*cx} v(xch1.xbias.sp)={0.7063-0.0440*cx}
++ v(xch1.xbias.pd)={0.8002+0.1689*cx} v(xch1.nbias)={0.1467-0.0564*cx} v(xch1.ncas)={0.3120-0.0406*cx}
++ v(xch1.refd)={0.3476+0.0141*cx}
+.nodeset v(xch1.xdac.y0)=0.35 v(xch1.xdac.y1)=0.35 v(xch1.xdac.y2)=0.35 v(xch1.xdac.y3)=0.35
++ v(xch1.xdac.y4)=0.35 v(xch1.xdac.y5)=0.35 v(xch1.xdac.y6)=0.35 v(xch1.xdac.yh)=0.35
++ v(xch1.xtia.xcore.xota.tail)=0.74 v(xch1.xtia.xcore.xota.foldl)=0.12 v(xch1.xtia.xcore.xota.foldr)=0.12
++ v(xch1.xtia.xcore.xota.mira)={vdd-0.51} v(xch1.xtia.xcore.xota.mirb)={vdd-0.65}
++ v(xch1.xtia.xcore.xota.psl)={vdd-0.21} v(xch1.xtia.xcore.xota.psr)={vdd-0.21} v(xch1.iota)={vdd-0.49}
++ v(xch1.xcmp.q)=0 v(xch1.xcmp.qb)={vdd}
+
 .control
 set num_threads=1
 

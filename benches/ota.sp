@@ -51,8 +51,35 @@ xvcmf_r ref vcmf_r vss vcmf
 xcmp_r vout_r vcmf_r vss cmp_r vdd vss comparator
 cext_r vout_r 0 1p
 
-* KLU serves the operating points and AC; it breaks .noise, which this testbench does not run.
-.option method=gear reltol=1e-4 klu
+* OPERATING-POINT GUESSES
+* The bias cell's nodes as the tt, slow_cold and fast_hot operating points put them, linear in
+* cx, which places the corner by its supply: -1 at slow_cold, 0 at tt, +1 at fast_hot. The first
+* copy's gate-line loop is open, so its driver's guesses are those of its rest at VDD with REFD
+* on the clamp. With the guesses for the DAC's steered drains, the outputs and the OTA's inner
+* nodes (as in the tia testbench), every operating point at fast_hot starts without gmin stepping;
+* at tt and slow_cold most still step.
+.param cx={(vdd-1.2)/0.12}
+.nodeset v(xbias.ng)={0.1701-0.0549*cx} v(xbias.pg)={0.3680+0.1697*cx} v(xbias.sx)={0.0016+0.0003*cx}
++ v(xbias.fg)={0.5258+0.2771*cx} v(xbias.fw)={0.7475+0.2543*cx} v(xbias.fy)={0.5057-0.0881*cx}
++ v(xbias.fx)={0.3066-0.0125*cx} v(xbias.u)={0.6691+0.1781*cx} v(xbias.v)={0.0002-0.0001*cx}
++ v(xbias.su)={0.2827-0.0027*cx} v(xbias.sp)={0.7063-0.0440*cx} v(xbias.pd)={0.8002+0.1689*cx} v(nbias)={vdd}
++ v(ncas)={0.3120-0.0406*cx} v(refd)={0.7277-0.0559*cx}
+.nodeset v(xbias_r.ng)={0.1701-0.0549*cx} v(xbias_r.pg)={0.3680+0.1697*cx} v(xbias_r.sx)={0.0016+0.0003*cx}
++ v(xbias_r.fg)={0.5258+0.2771*cx} v(xbias_r.fw)={0.7475+0.2543*cx} v(xbias_r.fy)={0.5057-0.0881*cx}
++ v(xbias_r.fx)={0.3066-0.0125*cx} v(xbias_r.u)={0.9338+0.1858*cx} v(xbias_r.v)={0.0857-0.0609*cx}
++ v(xbias_r.su)={0.1875+0.0683*cx} v(xbias_r.sp)={0.7063-0.0440*cx} v(xbias_r.pd)={0.8002+0.1689*cx}
++ v(nbias_r)={0.1467-0.0564*cx} v(ncas_r)={0.3120-0.0406*cx} v(refd_r)={0.3476+0.0141*cx}
+.nodeset v(xdac_r.y0)=0.35 v(xdac_r.y1)=0.35 v(xdac_r.y2)=0.35 v(xdac_r.y3)=0.35 v(xdac_r.y4)=0.35
++ v(xdac_r.y5)=0.35 v(xdac_r.y6)=0.35 v(xdac_r.yh)=0.35 v(vout_r)=0.3 v(iin_r)=0.35 v(out)=0.3 v(inn)=0.3
++ v(fb)=0.3
+.nodeset v(xota.tail)=0.74 v(xota.foldl)=0.12 v(xota.foldr)=0.12 v(xota.mira)={vdd-0.51}
++ v(xota.mirb)={vdd-0.65} v(xota.psl)={vdd-0.21} v(xota.psr)={vdd-0.21} v(iota)={vdd-0.49}
+
+* The default sparse solver serves this testbench. Under KLU, operating points of the output walk
+* fell to a rail at slow_cold and at fast_hot, and the first operating point at tt with res and
+* cap at wcs, though each has one solution; with 1 Tohm of rshunt on every node KLU still fell
+* there.
+.option method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(inp) v(inn) v(out) v(vdd) i(vdd_ota) v(vout_r)

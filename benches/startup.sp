@@ -60,13 +60,20 @@ if fs_na lt 60
   set ok = 0
 end
 
-* RAMPS
+* RAMPS, AND THE DEAD STATE AT FULL SUPPLY
+* The dead copy's supply is held at vdd and its .ic nodes are released at time zero of every
+* transient, so the 10 us ramp's run also gives the dead start. Without uic the .ic nodes are held
+* through the initial operating point, so every other node starts consistent with the dead core
+* and no step kicks it alive.
+* Each run lasts 500 us past the ramp. The gate-line loop settles its last percent with a time
+* constant of up to about 60 us (fast_hot), so the drift check over the last 100 us reads a
+* settled bias and not the loop's linear tail.
 set worst = 0
 alter vlive dc = 0
 foreach ramp 10e-6 1e-3
   if $ok = 1
     alter vtramp dc = $ramp
-    let stop = $ramp + 300e-6
+    let stop = $ramp + 500e-6
     set stop = "$&stop"
     tran 0.1u $stop 0 0.5u
 
@@ -100,45 +107,37 @@ foreach ramp 10e-6 1e-3
     if ready gt $worst
       set worst = "$&ready"
     end
-  end
-end
 
-* DEAD STATE AT FULL SUPPLY
-* Without uic the .ic nodes are held through the initial operating point and released at time
-* zero, so every other node starts consistent with the dead core and no step kicks it alive.
-if $ok = 1
-  alter vlive dc = 1
-  tran 0.1u 300u 0 0.5u
-
-  let err_nbias = abs(v(nbias_dead) / $nbias_op - 1)
-  let err_ncas = abs(v(ncas_dead) / $ncas_op - 1)
-  let err_iota = abs(i(viota_dead) / $iota_op - 1)
-  let sink = -i(viin_dead)
-  let err_fs = abs(sink / $fs_op - 1)
-  let outside = (err_nbias gt 0.01) + (err_ncas gt 0.01) + (err_iota gt 0.01) + (err_fs gt 0.01)
-  let last_out = vecmax((outside gt 0) * time)
-  let settled = time gt last_out
-  let ready = vecmin(settled * time + (1 - settled) * 300e-6) * 1e6
-  let first_ng = v(xbias_dead.ng)[0]
-  let first_pg = v(xbias_dead.pg)[0]
-  let first_fs = sink[0] * 1e9
-  let last = length(time) - 1
-  echo "dead start: ng $&first_ng V, pg $&first_pg V, full scale $&first_fs nA at time zero"
-  if outside[last] gt 0
-    echo "dead start: not within 1% of the live operating point after 300 us"
-    let ready = 300
-  end
-  let late = time gt 200e-6
-  let creep_fs = (vecmax(late * sink) - vecmin(late * sink + (1 - late))) / $fs_op
-  if creep_fs gt 0.002
-    echo "dead start: still creeping"
-    let ready = 300
-  end
-  echo "dead start: ready after $&ready us"
-  set dead_ready = "$&ready"
-  echo "dead_ready_us = $dead_ready"
-  if $dead_ready gt $worst
-    set worst = $dead_ready
+    if $ramp eq 10e-6
+      let err_nbias = abs(v(nbias_dead) / $nbias_op - 1)
+      let err_ncas = abs(v(ncas_dead) / $ncas_op - 1)
+      let err_iota = abs(i(viota_dead) / $iota_op - 1)
+      let sink = -i(viin_dead)
+      let err_fs = abs(sink / $fs_op - 1)
+      let outside = (err_nbias gt 0.01) + (err_ncas gt 0.01) + (err_iota gt 0.01) + (err_fs gt 0.01)
+      let last_out = vecmax((outside gt 0) * time)
+      let settled = time gt last_out
+      let ready = vecmin(settled * time + (1 - settled) * $stop) * 1e6
+      let first_ng = v(xbias_dead.ng)[0]
+      let first_pg = v(xbias_dead.pg)[0]
+      let first_fs = sink[0] * 1e9
+      echo "dead start: ng $&first_ng V, pg $&first_pg V, full scale $&first_fs nA at time zero"
+      if outside[last] gt 0
+        echo "dead start: not within 1% of the live operating point at the end"
+        let ready = $stop * 1e6
+      end
+      let creep_fs = (vecmax(late * sink) - vecmin(late * sink + (1 - late))) / $fs_op
+      if creep_fs gt 0.002
+        echo "dead start: still creeping"
+        let ready = $stop * 1e6
+      end
+      echo "dead start: ready after $&ready us"
+      set dead_ready = "$&ready"
+      echo "dead_ready_us = $dead_ready"
+      if $dead_ready gt $worst
+        set worst = $dead_ready
+      end
+    end
   end
 end
 

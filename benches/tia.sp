@@ -55,9 +55,25 @@ xcmp_l x vcmf_l vss cmp_l vdd vss comparator
 
 * The bias lines and the DAC's cascode drains are set too, because without them the solver falls
 * back to gmin stepping and lands a loop with the wrong sign on a rail.
-.nodeset v(iota)={vdd-0.49} v(nbias)=0.145 v(iota_l)={vdd-0.49} v(nbias_l)=0.145
+.nodeset v(iota)={vdd-0.49} v(iota_l)={vdd-0.49}
 .nodeset v(xdac.y0)=0.35 v(xdac.y1)=0.35 v(xdac.y2)=0.35 v(xdac.y3)=0.35 v(xdac.y4)=0.35 v(xdac.y5)=0.35 v(xdac.y6)=0.35 v(xdac.yh)=0.35
 .nodeset v(xdac_l.y0)=0.35 v(xdac_l.y1)=0.35 v(xdac_l.y2)=0.35 v(xdac_l.y3)=0.35 v(xdac_l.y4)=0.35 v(xdac_l.y5)=0.35 v(xdac_l.y6)=0.35 v(xdac_l.yh)=0.35
+
+* OPERATING-POINT GUESSES
+* The bias cell's nodes as the tt, slow_cold and fast_hot operating points put them, linear in
+* cx, which places the corner by its supply: -1 at slow_cold, 0 at tt, +1 at fast_hot. They spare
+* each operating point a gmin stepping over the whole netlist.
+.param cx={(vdd-1.2)/0.12}
+.nodeset v(xbias.ng)={0.1701-0.0549*cx} v(xbias.pg)={0.3680+0.1697*cx} v(xbias.sx)={0.0016+0.0003*cx}
++ v(xbias.fg)={0.5258+0.2771*cx} v(xbias.fw)={0.7475+0.2543*cx} v(xbias.fy)={0.5057-0.0881*cx}
++ v(xbias.fx)={0.3066-0.0125*cx} v(xbias.u)={0.9338+0.1858*cx} v(xbias.v)={0.0857-0.0609*cx}
++ v(xbias.su)={0.1875+0.0683*cx} v(xbias.sp)={0.7063-0.0440*cx} v(xbias.pd)={0.8002+0.1689*cx}
++ v(nbias)={0.1467-0.0564*cx} v(ncas)={0.3120-0.0406*cx} v(refd)={0.3476+0.0141*cx}
+.nodeset v(xbias_l.ng)={0.1701-0.0549*cx} v(xbias_l.pg)={0.3680+0.1697*cx} v(xbias_l.sx)={0.0016+0.0003*cx}
++ v(xbias_l.fg)={0.5258+0.2771*cx} v(xbias_l.fw)={0.7475+0.2543*cx} v(xbias_l.fy)={0.5057-0.0881*cx}
++ v(xbias_l.fx)={0.3066-0.0125*cx} v(xbias_l.u)={0.9338+0.1858*cx} v(xbias_l.v)={0.0857-0.0609*cx}
++ v(xbias_l.su)={0.1875+0.0683*cx} v(xbias_l.sp)={0.7063-0.0440*cx} v(xbias_l.pd)={0.8002+0.1689*cx}
++ v(nbias_l)={0.1467-0.0564*cx} v(ncas_l)={0.3120-0.0406*cx} v(refd_l)={0.3476+0.0141*cx}
 
 * KLU serves the operating point, AC and the step; it breaks .noise, which this testbench does not run.
 .option method=gear reltol=1e-4 klu

@@ -18,7 +18,8 @@ Features
 - Stable with at least 67 degrees of phase margin for pores with 0 to 100 kohm of series
   resistance and 5 to 15 pF, with up to 1 pF on VOUT.
 - 7-bit DAC of 127 unit sinks in weak inversion and a half-LSB unit, steered between IIN and VCM
-  and never switched off, in a drawn common-centroid array.
+  and never switched off, in a drawn common-centroid array. Its LSB is a ratio of counts: 256
+  reference rows of the same unit in the same column, held by a loop in the bias cell.
 - Search steps of 32, 16, 8, 4, 4, 2, 1, 1 with 5 LSB of redundancy, so a decision taken on an
   unsettled TIA is corrected later.
 - StrongARM comparator whose reference input sees the same impedance as VOUT, so the kickback of
@@ -48,7 +49,9 @@ Block diagram
    (VCM, 92 k, cmim) +--------+           v            |
                          ^ CLK      [ segnull_sar ]----+
                                       ^ CLK, RST_N
-   bias: beta multiplier on rppd with start-up, degenerated PMOS mirrors -> OTA, NBIAS, NCAS
+   bias: beta multiplier on rppd with start-up -> OTA reference, NCAS
+         VGS/rppd feed -> REFD (256 reference rows' drains), REFD to VCM through 4 Mohm
+         class-AB driver, REFD against VCM -> NBIAS (the units' and rows' gate line)
 
 Ports
 -----
@@ -604,9 +607,6 @@ These stand in ``signoff/pending`` with their reasons:
 
 - The OTA's output floor is 0.20 to 0.29 V against the 0.15 V it was sized for. The headroom that
   it protects is held by the reset margin row above.
-- The LSB is 0.711 nA at tt against the 0.75 nA of the specification's text, and it is a ratio of
-  unlike geometries. A reference of unit rows with an active gate-line driver is planned
-  (doc/dac_reference_plan.md) and not built.
 - At two corner crossings outside the locked corners (tt with res and cap at wcs, and ss at
   1.32 V and 0 C) the reset margin is -1 and 16 mV, and the channel still calibrates there.
 - The corner crossings in doc/crossings.rst are from before the TIA's input capacitor, and are

@@ -172,44 +172,60 @@ DAC reference loop
 ------------------
 
 The reference rows, their feed and the gate-line driver were sized in decks outside the repository
-on the schematic bias cell and the extracted array, at tt, slow_cold and fast_hot. The entries keep
-the failures met on the way.
+on the schematic bias cell and the extracted array, at tt, slow_cold and fast_hot and at the four
+corner crossings. The entries keep the failures met on the way.
 
 Driver in a relay oscillation
-   A first driver whose output grows exponentially with REFD - VCM, with up to 0.7 to 1.2 uA of
-   slew and 8 Mohm from REFD to VCM, never settled from a 10 us ramp: NBIAS and REFD swung between
-   the rails for the whole 300 us at every corner, though the small-signal margin was over 70
-   degrees. REFD follows the rows only after the pole of the return resistor and REFD's own
-   capacitance, about 3 us at 8 Mohm, and in that time the full slew current carries the line
-   further than the few millivolts over which the driver is linear. The return resistor is now
-   4 Mohm and the slew is held to what the followers' current gives through the 4 : 1 mirrors, so
-   the overshoot stays inside the driver's linear range.
+   A first driver whose output grows exponentially with REFD - VCM, with 0.7 to 1.2 uA of slew and
+   8 Mohm from REFD to VCM, never settled from a 10 us ramp: NBIAS and REFD swung between the rails
+   for the whole 300 us at every corner, though the small-signal margin was over 70 degrees. REFD
+   follows the rows only after the pole of the return resistor and REFD's own capacitance, about
+   3 us at 8 Mohm, and in that time the full slew current carries the line further than the few
+   millivolts over which the driver is linear. The return resistor is 4 Mohm.
+
+Overshoot at start-up
+   With 4 Mohm the loop settled at the three corners, but a reading of the built loop found NBIAS
+   carried 1.4 to 2 times past its final full scale at every corner, and a relay oscillation of
+   about 35 us at ss, 1.32 V, 0 C that never settled. While the rows are off, the feed lifts REFD to
+   about 1.09 V, and through the cascodes REFD pulls the rows' cascode sources above NCAS. When
+   NBIAS reaches its final value the rows conduct only once those nodes have come down and REFD
+   has slewed back across its own capacitance, and meanwhile the driver keeps its full slew. Two
+   long NMOS diodes (MCL1, MCL2, 0.3/10 um) now clamp REFD within about 0.4 V of VCM, and the
+   followers' tails were cut from about 3 to 2 uA. The start-up testbench's worst case is now the
+   10 us ramp at fast_hot, at about 140 us, where the loop's crossover is lowest.
 
 Feed fingers stacked on the diode drains
    With the five diode fingers connected as plain diodes, MB had 2 mV across it at slow_cold and the
    LSB fell to 0.709 nA. The finger gates now sit about 0.2 V below the diode drains, through the
    follower MLS, and the degeneration was cut from 0.35 to 0.28 V at tt, so MB keeps 0.14 V at
-   slow_cold and the diode fingers 0.11 V at fast_hot. The LSB is 0.734 nA at slow_cold.
+   slow_cold and the diode fingers 0.11 V at fast_hot.
+
+Feed's inner loops
+   The VGS/RC loop (MA, MB) had 22 to 29 degrees of margin at 11 to 14 MHz with only the estimated
+   wire loads on its nodes, and a 20 nA step into FY rang with 42 to 56% overshoot. 1.2 pF of cmim
+   on FY and 1 pF on FW bring the VGS/RC loop and the level-shift loop (FW, MLS, FG) to 63 to 78
+   degrees at the three corners and the crossings, from a Tian probe at MB's and MLS's gates in a
+   deck outside CI.
 
 Wide follower fingers
    The PMOS follower MRD in 12.5 um fingers balanced the driver 28 mV above VCM, and with 25 um
    fingers its source rose instead of falling. In 5 um or 1 um fingers its voltage falls
-   monotonically with width. Both followers are now drawn in 1 um fingers, and the driver balances
-   within 0.5 mV of VCM at tt.
+   monotonically with width. Both followers are drawn in 1 um fingers.
 
 Wide sink leaking at fast_hot
    A 16/2 um NMOS sink on the gate line leaked about 50 nA at zero gate voltage at fast_hot, many
-   times the driver's quiescent current, and REFD settled 195 mV above VCM. The sink is now 1/8 um,
-   whose leakage stays under 2 nA.
+   times the driver's quiescent current, and REFD settled 195 mV above VCM. The sink is 2/16 um,
+   whose leakage stays well under the quiescent current.
 
-Slow tail at fast_hot
-   While the rows are off at start-up, REFD sits near the supply and pulls the rows' cascode
-   sources above NCAS, so when NBIAS reaches its final value the rows conduct only once those nodes
-   have discharged, and the driver carries NBIAS on. At fast_hot with a 2.9 kHz crossover NBIAS
-   overshot by 20 mV and the full scale came within 1% only 141 us after the ramp. A crossover of
-   4.3 kHz at fast_hot, with the down side's output four times stronger (0.5/2 um), brings that
-   case to 49 us, and the worst case of every corner is now slow_cold's dead start, which is set by
-   the slew.
+Noise stretch missed at fast_hot
+   With the first sizes the noise testbench gave 40.31 pA at fast_hot, over the 40 pA stretch.
+   REFD carries the rows' and the feed's noise across 4 Mohm, and the first array routed each
+   reference row's drain stub across all eight Y buses, so REFD coupled 201 fF into the steered
+   drains and from there into IIN. REFD now runs nearest the rows, where no reference stub crosses
+   a Y bus, and 4 um from Y0, which leaves 55 fF, most of it where the Y6 stubs cross REFD. The
+   driver's output devices and MA were made four times larger for their flicker, and the loop's
+   crossover at fast_hot lowered from 4.3 to 2.8 kHz. On a deck at 59 nA the DAC's output noise at
+   fast_hot fell from 29.92 to 29.16 pA.
 
 Model agreement within one code
    With the LSB at 0.754 nA one code is more than the 0.75 nA of model_agreement. At tt the 30 nA
@@ -221,7 +237,8 @@ Model agreement within one code
 
 Tia testbench six minutes a corner
    With two DACs of 779 devices the pore sweep's 60 AC analyses took about 8 minutes at tt, against
-   43 s before. KLU brings it under 6 minutes with every margin the same to 0.001 degree. The sweep
+   43 s before. KLU brings it under 6 minutes with every margin the same to 0.001 degree (and the
+   guesses below to under 2.5 minutes). The sweep
    now starts with the specification's own case (5 kohm, 10 pF) and stops at the first negative
    margin, so the swapped-input fault no longer runs the whole sweep at every corner.
 
@@ -290,6 +307,56 @@ Comparator testbench twelve minutes a corner
    805 us of transient cost 12 CPU-minutes at tt. The coarse ramp now starts 1.5 nA above the
    residual that the operating point shows, so both ramps need only 20 cycles. The bench takes
    6.7 minutes, and the thresholds moved by less than 0.003 mV.
+
+Every operating point in gmin stepping
+   Once the gate-line driver joined the bias cell, every operating point of every testbench that
+   holds it fell back to gmin stepping over the whole netlist: 62 times in the tia testbench, which
+   took 9 minutes at slow_cold. The same fallback settled the planted swapped-input fault with VOUT
+   at 0.015 V, where the testbench stops on its operating-point check, a crash and no catch (the
+   nodesets of the first bias cell had gone with its nodes). The tia, ota and dac testbenches,
+   which solve tens of operating points a run, now give the bias cell's nodes as guesses, linear in
+   the supply between the slow_cold, tt and fast_hot operating points (guesses at the tt values
+   alone still left slow_cold in gmin stepping), and the dac testbench also its steered drains and
+   its OTA's inner nodes. The tia testbench runs in 1.5 to 2.3 minutes a corner alone, with every
+   margin as before to 0.001 degree, the swapped-input fault reads -69 degrees at tt, and an
+   operating point of the dac testbench takes 3.2 s in place of 10.6 s with the same currents.
+   Testbenches with one to four operating points keep none: in the noise testbench the same
+   guesses left the comparator's latch balanced at slow_cold, and in the comparator testbench they
+   flipped the static comparator's output, and in CI's mismatch run they sent cmp_offset's sample 5
+   into "timestep too small" at the first clock edge.
+
+OTA output walk on a rail
+   In the ota testbench the walk's operating points still started singular, at the PSP noise
+   nodes of the steering switches among others, and under KLU the fallback put OUT on the rail at
+   0.22 V at slow_cold in one CI run and at 0.34 V at fast_hot after the guesses were added. 1 Tohm
+   of rshunt on every node held the walk at the three corners, but the first operating point at tt
+   with res and cap at wcs still went to the rail. Under the default sparse solver, with guesses
+   for the bias cells, the DAC's steered drains, the outputs and the OTA's inner nodes, every
+   level holds at the three corners and at the crossings typical_rc_wcs and slow_cold_high, at
+   about 2.2 minutes a corner and with every figure as before.
+
+Start-up drift read the loop's settling
+   The start-up testbench failed at fast_hot with the 10 us ramp within 1% after 133 us, because
+   its drift check over the last 100 us of a 300 us run read 0.21% against 0.2%. The gate-line
+   loop settles its last percent with a time constant of about 60 us there, so at 200 to 300 us it
+   is still settling, not creeping. Each run now lasts 500 us past the ramp, where the drift over
+   the last 100 us is 0.002%, and the ramp and the dead start are 133 and 140 us at fast_hot. The
+   dead copy has its own supply, so the 10 us ramp's run also gives the dead start, and the bench
+   runs two transients instead of three, in about the same time as before.
+
+Reset held for 22 us
+   The channel testbench released RST_N at 22 us, though the transient starts from the operating
+   point of the reset state and the search logic takes its reset asynchronously. The first 10 us
+   were idle. Release is now at 12 us, at the same phase of the clock, so every decision comes 10 us
+   earlier in a run 10 us shorter, in the channel testbench and in the model's two channel copies.
+
+Eighteen runs on eight cores
+   signoff runs eight benches side by side, and each mismatch sample and each model corner started
+   its lane, cmp_offset and swing decks at once, so CI opened with the three channel runs and five
+   mismatch samples, 18 ngspice runs on 8 cores. Every run slowed, the channel at tt to 27 minutes
+   of wall time, which alone set the spec check's 28 minutes. The three decks now run one after
+   another in the same folder (a sample takes about 2 s longer), and the model's channel copies
+   still run beside them.
 
 Mismatch testbenches
 --------------------

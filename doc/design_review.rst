@@ -362,7 +362,9 @@ with VCM and drives the gate line. An RC branch from REFD (6.7 Mohm of rhigh and
 two-integrator loop stable, and DONE switches it from a wide loop (about 20 kHz, for start-up and
 the search) to a narrow one (about 1 kHz, for the reference's noise). The plan was read against
 scratch simulations with the kit's models, the extracted array and an ideal transconductor, before
-any of it was built. Nothing of it is in the design yet, and dac_lsb stays in ``signoff/pending``.
+any of it was built. The design that was built is the single-mode loop of type 1 that the plan's
+later review chose (256 unit rows, REFD back to VCM through 4 Mohm, no capacitor on REFD, no switch
+on DONE), so most of these cases no longer arise, and the last column names what covers each now.
 
 .. list-table::
    :header-rows: 1
@@ -382,7 +384,9 @@ any of it was built. Nothing of it is in the design yet, and dac_lsb stays in ``
      - Only cap_cmim is leak-free here, and 96 pF of it is about 64,000 um2, so the compensation
        must change (smaller capacitor and larger resistor, or another scheme). Every gate on REFD
        or on the capacitor's node needs the same check.
-     - open: dac_lsb (dac) at tt and full scale at every corner, once built
+     - No capacitor hangs on REFD. The only gates there are the drivers' inputs (1/4 and 2/4 um)
+       and the clamp's, and their leakage is part of the gain error that ``dac_lsb`` (tt) and
+       ``dac_full_scale`` (every corner) hold.
    * - Wide loop settles at its zero
      - The wide mode crosses at 20 kHz but its zero sits at 2.5 kHz, and an error left on the
        capacitor decays with about 64 us at tt. Full scale reached 1% only 386 us (tt) and 222 us
@@ -390,7 +394,7 @@ any of it was built. Nothing of it is in the design yet, and dac_lsb stays in ``
      - blocks startup
      - A wide-mode zero well above 10 kHz, or the capacitor's node held at REFD by a follower while
        DONE is low. Dead start and both ramps at slow_cold before any sizing is final.
-     - open: startup with DONE low, dead state and both ramps
+     - No zero and no second mode. ``startup`` runs the dead state and both ramps at every corner.
    * - Full scale sags after DONE
      - In the narrow mode REFD sits at VCM plus the line's gate leakage over the transconductance,
        16 mV at tt and 67 mV at fast_hot. Moving the capacitor there at DONE is paid by the
@@ -399,14 +403,16 @@ any of it was built. Nothing of it is in the design yet, and dac_lsb stays in ``
      - blocks the residual and event-gain rows if read within about 1 ms of DONE
      - A driver with enough DC gain that REFD sits at one level in both modes. The mode row becomes
        a transient: full scale from 5 us to 2 ms after DONE against its final value.
-     - open: a transient mode row in the dac testbench, once built
+     - DONE does not reach the reference. The residual rows of ``channel`` are read after DONE.
    * - Clamp that conducts
      - The clamp that limits the capacitor's windup goes to VCM, but in the narrow mode its node
        sits near REFD, 10 mV from VCM at fast_hot. 2.25 nA flows through the branch that should
        carry none, and full scale moves 1.7% between modes, about 1 LSB on half_lsb.
      - blocks half_lsb at fast_hot
      - Clamp across the resistor (to REFD), or remove the narrow-mode offset as above.
-     - open: half_lsb (dac) at every corner, once built
+     - No windup clamp. The clamp on REFD (MCL1, MCL2) sits at the loop's balance, within 18 mV of
+       VCM, and its leakage is in ``dac_lsb`` and ``dac_full_scale``; ``half_lsb`` has no mode to
+       differ between.
    * - Driver noise left out
      - The noise estimate counted the driver's output stage but not its input pair, which needs
        about 1.7 nA a device for its transconductance. Recomputed, the reference term is 8.0 to
@@ -414,7 +420,7 @@ any of it was built. Nothing of it is in the design yet, and dac_lsb stays in ``
      - blocks noise_stretch at fast_hot
      - A lower narrow-mode transconductance with a larger resistor, a low-noise input load, and a
        .noise run of the transistor loop at fast_hot before sizing.
-     - open: noise (reference_share_pa) at fast_hot, once built
+     - ``noise`` and ``noise_stretch`` at every corner, with the built driver.
    * - LSB that follows the bias core
      - A reference of unit devices makes the LSB follow the bias core, which falls to 0.75 of its
        tt current at slow_cold: 0.565 nA there against 0.644 nA today. Code 64 with the half unit
@@ -422,4 +428,68 @@ any of it was built. Nothing of it is in the design yet, and dac_lsb stays in ``
      - blocks reset_margin_60 at slow_cold
      - A DAC feed from the bias cell that falls by at most 18% at slow_cold, with another
        temperature and resistor dependence than the core.
-     - open: reset_margin_60 (ota) at slow_cold, once built
+     - The feed is VGS over rppd, at 0.96 of its tt value at slow_cold. ``reset_margin_60`` (ota)
+       at every corner.
+
+DAC reference as built
+----------------------
+
+One reading of the built loop followed, by a reader who had no part in it, with single testbenches
+and decks of its own at the three corners and the four corner crossings. Each case below was shown
+by simulation and mended in the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 10 22 16
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Overshoot and relay at start-up
+     - At ss, 1.32 V, 0 C the startup testbench never came within 1%: NBIAS swung between 0.185
+       and 0.221 V and full scale between 45 and 220 nA with a period of about 35 us. At every
+       corner the first overshoot was 1.4 to 2.1 times full scale. While the rows are off, REFD
+       rises to about 1.09 V, pulls the rows' cascode sources above NCAS and must slew back across
+       its own capacitance, and the driver keeps its full slew in that time.
+     - blocks startup at a crossing
+     - Two long NMOS diodes clamp REFD within about 0.4 V of VCM, and the followers' tails were
+       cut from about 3 to 2 uA.
+     - ``startup`` at every corner, and at the four crossings in ``make crossings``
+   * - Noise stretch at fast_hot
+     - 40.31 pA at fast_hot and 40.59 pA at ff, 1.08 V, 70 C. REFD coupled 201 fF into the Y
+       buses, because every reference row's drain stub crossed them, and REFD carries the rows'
+       and the feed's noise across 4 Mohm. Deleting those capacitors alone gave 39.94 pA.
+     - blocks noise_stretch at fast_hot
+     - REFD runs nearest the rows and 4 um from Y0 (55 fF), the driver's outputs and MA are four
+       times larger for flicker, and the crossover at fast_hot is lower.
+     - ``noise`` and ``noise_stretch`` at every corner, and at the crossings in ``make crossings``
+   * - Supply of the driver
+     - The followers' tails drew 12.3 uA at tt and 16.6 uA at fast_hot, against a budget of
+       10 uA for the whole bias cell, and the down side's 9 uA bought only about 0.11 uA of
+       discharge of the line.
+     - erodes margin
+     - Tails of about 2 uA each. The bias cell and DAC draw 13 uA at tt in place of 19.4.
+     - ``supply_current`` (channel)
+   * - Feed's inner loops
+     - With only wire loads on FY the VGS/RC loop had 22 to 29 degrees at 11 to 14 MHz, and a
+       20 nA step into FY rang with 42 to 56% overshoot.
+     - erodes margin
+     - 1.2 pF of cmim on FY and 1 pF on FW: 63 to 78 degrees for both inner loops at the three
+       corners and the crossings.
+     - a loop-gain deck outside CI with a Tian probe at MB's and MLS's gates (doc/design_notes.rst),
+       and ``startup``
+   * - Line capacitance under mismatch
+     - The dac_ref testbench takes the line's capacitance from two copies, which are two dies under
+       mismatch: 687 and 236 pF on two samples, and the scaled margin read -24.6 and 38.0 degrees.
+     - cosmetic
+     - The row is judged without samples, and the testbench says so.
+     - ``dac_ref`` (nominal)
+   * - Gain error and VCM's current
+     - REFD sits 14 to 18 mV above VCM at fast_hot, so about 1.7% of the feed goes through the
+       return resistor, and at start-up VCM sinks the feed's current through the clamp.
+     - cosmetic
+     - The datasheet states the gain error and VCM's sink current.
+     - ``dac_ref`` prints REFD - VCM; ``dac_lsb`` at tt
+

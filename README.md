@@ -18,19 +18,23 @@ flow through the 5 Mohm feedback resistor.
           |       |        +|----- VCM
           |       +---------+       |
           |                         +----> DAC: 127 steered unit sinks,
-          |       +---------+                0.71 nA LSB at tt, half-LSB unit
-          +-------|+  CMP   |                while searching
- VCMF ------------|-        |--- CMP ---+          ^
- (VCM, 92 k, cmim) +--------+           v          | B[6:0], DONE
-                       ^ CLK      [ segnull_sar ]--+
+          |       +---------+                0.75 nA LSB at tt, half-LSB unit
+          +-------|+  CMP   |                while searching, 256 reference rows
+ VCMF ------------|-        |--- CMP ---+          ^            | REFD
+ (VCM, 92 k, cmim) +--------+           v          | B[6:0],    v
+                       ^ CLK      [ segnull_sar ]--+ DONE    [ bias ] -> NBIAS
                                     ^ CLK, RST_N
- bias: beta multiplier on rppd with start-up, degenerated PMOS mirrors -> OTA reference, NBIAS, NCAS
+ bias: beta multiplier on rppd with start-up -> OTA reference, NCAS; VGS/rppd feed -> REFD;
+       class-AB driver holding REFD at VCM through the gate line NBIAS
 ```
 
-The DAC's unit array (127 units of 0.5/160 um, the half unit, a cascode for each, dummies) is
-drawn in Magic Tcl, common-centroid in one column about the bit 0 row, and every testbench
-simulates its C-only extraction. The steering switches, the bias, the OTA and the comparator are
-simulated as schematics with estimated wire loads.
+The DAC's unit array (127 units of 0.5/160 um, the half unit, a cascode for each, dummies) holds
+256 reference rows of the same unit and cascode in the same common-centroid column, whose drains
+join on REFD. The bias cell feeds REFD with a current of VGS over rppd and returns it to VCM through
+4 Mohm, and a class-AB driver moves the units' gate line until REFD sits at VCM, so the LSB is the
+feed over 256, a ratio of counts. The array is drawn in Magic Tcl and every testbench simulates its
+C-only extraction. The steering switches, the bias, the OTA and the comparator are simulated as
+schematics with estimated wire loads.
 
 A real-number SystemVerilog model of the channel, `model/segnull_channel.sv`, holds the pore, the
 TIA as one pole with its offset and the OTA's linear output range, the 127 unit currents and the
@@ -134,9 +138,7 @@ time of each testbench.
 
 Only `SIGNOFF PASS` is signed off. The channel is at `SIGNOFF OPEN`: every binding row that is not
 met stands in `signoff/pending` with its reason, and CI prints that list. It holds the OTA's
-output floor (recorded out of reach), the LSB of 0.711 nA against the specification's 0.75 nA with
-the DAC reference that is planned for it (doc/dac_reference_plan.md, not built), the reset margin
-at two corner crossings, and the record of the corner crossings, which is still to be rerun on this
+output floor (recorded out of reach), the reset margin at a corner crossing, and the record of the corner crossings, which is still to be rerun on this
 design. That record, and the pore cases and the channel over 8 mismatch samples rerun at 9f1dc76,
 are in [doc/crossings.rst](doc/crossings.rst).
 
