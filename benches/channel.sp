@@ -20,7 +20,7 @@ Segnull channel: calibration at 1, 30 and 60 nA and a 6 nA blockade step
 .param dvcm0=0 dvcm1=0 dvcm2=0
 .param release=12u reassert=400u rerelease=410u
 .param evtna=0 tevt=1 tevtend=2
-.param tblk=142u tstop=173u
+.param tblk=142u tstop=163u
 
 .csparam tstop={tstop}
 

@@ -19,15 +19,16 @@ PORE_BIAS_V = 0.1
 
 # The reference is the channel testbench cut short after the search, with no blockade step. It
 # runs beside the lane and cmp_offset testbenches.
-STOP_LINE = ".param tblk=142u tstop=173u"
+STOP_LINE = ".param tblk=142u tstop=163u"
 SHORTEN = {STOP_LINE: ".param tblk=1 tstop=143u"}
 
 # CASES AT TT
 # Two baselines 0.03 LSB from a decision threshold and one that holds VOUT on the output's floor
-# at reset run as one more copy of the channel testbench. It stops at 142 us, two periods and a
-# little after DONE (120 us), since only the decisions are compared.
+# at reset run as one more copy of the channel testbench. It stops at 130 us, a period after DONE
+# (120 us), since only the decisions are compared: the last code is read 7.5 us after the last
+# rising edge before DONE.
 CASE_LINE = ".param base0=1n base1=30n base2=60n"
-CASE_STOP = {STOP_LINE: ".param tblk=1 tstop=142u", "wrdata channel.dat": "wrdata cases.dat"}
+CASE_STOP = {STOP_LINE: ".param tblk=1 tstop=130u", "wrdata channel.dat": "wrdata cases.dat"}
 CASE_CORNER = "tt"
 THRESHOLD_OFFSET_LSB = 0.03
 CLIP_DEPTH_LSB = 10

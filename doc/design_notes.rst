@@ -350,6 +350,15 @@ Reset held for 22 us
    were idle. Release is now at 12 us, at the same phase of the clock, so every decision comes 10 us
    earlier in a run 10 us shorter, in the channel testbench and in the model's two channel copies.
 
+A period of settling that nothing read
+   The event gain was read over the third period after the blockade step, so the channel ran 30
+   us past it. VOUT over the second period differs from the third by at most 0.005% at the three
+   corners, and the gain is now read over the second, which ends the run at 163 us. The model's
+   case copy at tt stops at 130 us, a period after DONE, since its last code is read 7.5 us after
+   the last rising edge ahead of DONE. The late part of a channel run is its costliest: at tt the
+   95 to 173 us of the run took 9.6 Newton iterations a time point (7.1 without the blockade step)
+   against 3.4 before 95 us, from profiles of the channel testbench with ngspice's acct option.
+
 Eighteen runs on eight cores
    signoff runs eight benches side by side, and each mismatch sample and each model corner started
    its lane, cmp_offset and swing decks at once, so CI opened with the three channel runs and five

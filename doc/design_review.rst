@@ -339,6 +339,20 @@ beside it, found the cases below.
      - No change. The datasheet says that a calibration that an event crosses is repeated. Pore case
        d puts a 3 nA event on the eighth and ninth decisions (two codes low at tt).
      - ``make crossings`` (pore_range_d), doc/crossings.rst.
+   * - LSB a ratio of unlike geometries
+     - The DAC reference was eight 15/4 um fingers in the bias cell, mirrored about 5600 to 1 into
+       0.5/160 um units in weak inversion; the LSB came out 1.74 times the geometric ratio, 0.711
+       nA at tt against the specification's 0.75 nA. The corners move both geometries together,
+       silicon does not: about 10 mV of threshold shift between them loses the 60 nA row at
+       slow_cold. NBIAS also crossed to an array 213 um tall.
+     - blocks the LSB and full scale on silicon
+     - 256 reference rows of the unit's own device and cascode in the array's common-centroid
+       column, fed from the bias cell through counts of identical fingers (5 : 2) with a VGS over
+       rppd cell, REFD back to VCM through 4 Mohm, and a class-AB driver on the gate line: one loop
+       of type 1, read by a reviewer before it was built (below). The LSB is 0.750 nA at tt.
+     - ``dac_lsb`` (dac, tt), ``dac_ref_pm`` (dac_ref, every corner, with 35 pF more and scaled to
+       60 pF), ``startup`` with the dead start, ``dac_full_scale``, and signoff/dac.toml (LVS of
+       the 779-device array, the MSB fault caught).
    * - CI past its budget
      - CI took 30 min 43 s and 163 core-minutes on 8 cores at 975d4d2, past its 150, with the pore
        sweep, the model's decision cases and the drawn leaves still to come.
