@@ -134,8 +134,8 @@ set drop0 = "$&drop0"
 * Rf is the slope of the drop across it over the pore current, at 30 nA with the electrode 50 mV
 * either side of VCM, where the pore carries 15 nA either way and VOUT stays within 75 mV of VCM.
 * The OTA's linear output range comes from swing.sp, which holds the same OTA open loop.
-alterparam base = 30n
-reset
+* The pore resistor is altered in place, with no reset, so the circuit is not read again.
+alter rpore1 = {0.1/30n-5k}
 dc vel1 0.4 0.3 -0.05
 let points = length(v(vout1))
 if points ne 3
@@ -155,8 +155,7 @@ echo "lane_irf0_a = $&irf0"
 
 * BANDWIDTH
 * At code 64 with the half unit and a 45 nA pore, near the middle of the search.
-alterparam base = 45n
-reset
+alter rpore1 = {0.1/45n-5k}
 alter vsearch dc = 1
 ac dec 20 1k 10meg
 let gain_db = db(mag(v(vout1)))

@@ -65,17 +65,25 @@ end
 * transient, so the 10 us ramp's run also gives the dead start. Without uic the .ic nodes are held
 * through the initial operating point, so every other node starts consistent with the dead core
 * and no step kicks it alive.
-* Each run lasts 500 us past the ramp. The gate-line loop settles its last percent with a time
-* constant of up to about 60 us (fast_hot), so the drift check over the last 100 us reads a
-* settled bias and not the loop's linear tail.
+* The 10 us ramp's run lasts 500 us past the ramp. The gate-line loop settles its last percent
+* with a time constant of up to about 60 us (fast_hot), so the drift check over the last 100 us
+* reads a settled bias and not the loop's linear tail.
 set worst = 0
 alter vlive dc = 0
 foreach ramp 10e-6 1e-3
   if $ok = 1
     alter vtramp dc = $ramp
-    let stop = $ramp + 500e-6
-    set stop = "$&stop"
-    tran 0.1u $stop 0 0.5u
+    if $ramp eq 10e-6
+      let stop = $ramp + 500e-6
+      set stop = "$&stop"
+      tran 0.1u $stop 0 0.5u
+    else
+      * The 1 ms ramp moves the supply by 0.6 mV in 0.5 us, and its run is ten times longer, so it
+      * takes steps of up to 2 us and ends 300 us after the ramp, where it has long settled.
+      let stop = $ramp + 300e-6
+      set stop = "$&stop"
+      tran 0.1u $stop 0 2u
+    end
 
     let err_nbias = abs(v(nbias) / $nbias_op - 1)
     let err_ncas = abs(v(ncas) / $ncas_op - 1)
