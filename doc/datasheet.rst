@@ -15,7 +15,7 @@ Features
   periods at 100 kHz after RST_N rises.
 - 5 Mohm transimpedance of rhigh (3.4 to 6.5 Mohm over the corners), closed-loop bandwidth of
   85 kHz and more with the 10 pF pore model.
-- Stable with at least 67 degrees of phase margin for pores with 0 to 100 kohm of series
+- Stable with at least 70 degrees of phase margin for pores with 0 to 100 kohm of series
   resistance and 5 to 15 pF, with up to 1 pF on VOUT.
 - 7-bit DAC of 127 unit sinks in weak inversion and a half-LSB unit, steered between IIN and VCM
   and never switched off, in a drawn common-centroid array. Its LSB is a ratio of counts: 256
@@ -24,7 +24,7 @@ Features
   unsettled TIA is corrected later.
 - StrongARM comparator whose reference input sees the same impedance as VOUT, so the kickback of
   its input pair cancels.
-- About 46 uA from a single 1.08 to 1.32 V supply, and a self-biased bias cell with start-up.
+- About 49 uA from a single 1.08 to 1.32 V supply, and a self-biased bias cell with start-up.
 - Search logic in synthesisable SystemVerilog, routed on sg13g2_stdcell.
 
 Block diagram
@@ -120,9 +120,10 @@ Operating sequence
 Reset
    While RST_N is low the code is held at 64 and the half-LSB unit sinks from IIN beside it. With
    baselines up to 60 nA VOUT stays above the OTA's output floor at every corner, and the TIA
-   settles before the first decision. After power-up the bias cell and the DAC's full scale are within 1%
-   of their final values in under 8 us at every corner, and the reader holds RST_N low for at
-   least 200 us after the supply settles.
+   settles before the first decision. After power-up the bias cell and the DAC's full scale are
+   within 1% of their final values within 140 us at every corner (the gate-line loop's crossover is
+   lowest at fast_hot), and the reader holds RST_N low for at least 200 us after the supply
+   settles.
 
 Search
    The comparator decides on every rising edge of CLK. The logic reads CMP on the falling edge,
@@ -144,32 +145,39 @@ Integration notes
 -----------------
 
 - The TIA is stable for a pore with 0 to 100 kohm of series resistance and 5 to 15 pF of membrane
-  and electrode capacitance, with 0 to 1 pF on VOUT. Over that range the phase margin is at least 67
+  and electrode capacitance, with 0 to 1 pF on VOUT. Over that range the phase margin is at least 70
   degrees, the bandwidth at least 65.9 kHz, and a 1 nA step overshoots by less than 0.05%. A series
   resistance cuts the pore's capacitance off from IIN near the loop's crossover, so IIN carries 0.5
   pF of cmim to VSS inside the IP. A pore outside that range has not been simulated.
 - VOUT drives at most 1 pF outside the IP. The comparator and the VCMF network are inside, and the
   VCMF capacitor equals the VOUT load that the kickback cancellation assumes.
+- The LSB is the bias cell's VGS-over-rppd feed divided by 256 reference rows of the unit's own
+  device, so it follows rppd and the corners: 0.750 nA at tt, 0.723 at slow_cold and 0.780 at
+  fast_hot. The gate-line loop holds REFD -2.3, -10.5 and +17.7 mV from VCM at tt, slow_cold and
+  fast_hot, so up to about 1.7% of the feed returns to VCM through 4 Mohm, a gain error that the
+  search takes out. While the line charges at start-up the feed's current reaches VCM through the
+  clamp on REFD, about 0.2 uA (dac_ref and startup testbenches, E).
 - VCM must source the dumped DAC current (at most 0.12 uA at fast_hot) and about 0.4 nA that returns
   from VCMF. Its source impedance should stay below a few kohm, because the OTA's positive input and
   the VCMF reference both sit on it.
-- RST_N must stay low until the bias has started (under 8 us after the supply ramp at every corner)
+- RST_N must stay low until the bias and the DAC's gate line have settled (within 1% 140 us after a
+  10 us supply ramp or from a dead core at fast_hot, 69 to 79 us at the other corners)
   and the pore's membrane capacitance has charged. A reset asserted in the middle of a search
   restarts it from code 64.
 - The residual left after the search is at most a few tenths of a nanoampere at the three corners on
   transistors, where the devices are silent. With the comparator's decision noise (VOUT's noise at
   the comparator over the TIA's bandwidth, 0.74 mV rms at tt) a last decision near a threshold is
-  random, and the model's sweep over 0 to 60 nA reaches 0.67, 0.55 and 1.13 nA at tt, slow_cold and
-  fast_hot (``make sweep`` at commit 9f85015), about 1.2 LSB at fast_hot.
+  random, and the model's sweep over 0 to 60 nA reaches 0.75, 0.67 and 0.87 nA at tt, slow_cold and
+  fast_hot (``make sweep`` at commit 4baff48), about 1.1 LSB at fast_hot.
 - After DONE the comparator keeps its clock, and its kickback leaves a 100 kHz spur on VOUT while
-  events are measured: at most 11.1 mV peak to peak and 0.56 mV rms (0.38 mV at the clock frequency)
-  over the three corners, which is 168 pA rms referred to IIN through the gain (channel testbench of
+  events are measured: at most 10.6 mV peak to peak and 0.53 mV rms (0.38 mV at the clock frequency)
+  over the three corners, which is 157 pA rms referred to IIN through the gain (channel testbench of
   the CI run, E). The spur lies above the 50 kHz event band, and a reader that samples VOUT filters
   it or samples in step with CLK.
 - VCM and the electrode's source sit on both sides of the pore's capacitance, so noise on their
   difference reaches IIN. Over 100 Hz to 50 kHz, 1 nV/rtHz of white noise there gives 0.45 to 0.46
-  pA rms at IIN. What the 50 pA row leaves is 72, 75 and 66 nV/rtHz at tt, slow_cold and fast_hot,
-  and under the 40 pA stretch only 9.4 nV/rtHz is left at fast_hot (noise testbench of the CI run,
+  pA rms at IIN. What the 50 pA row leaves is 74, 76 and 66 nV/rtHz at tt, slow_cold and fast_hot,
+  and under the 40 pA stretch only 9.0 nV/rtHz is left at fast_hot (noise testbench of the CI run,
   E, with VCM as the noise input).
 - A blockade event that falls on the last decisions of a search is taken for part of the baseline,
   which the redundancy of the early steps cannot absorb. Pore case d of ``make crossings`` puts a 3
@@ -182,19 +190,14 @@ Electrical characteristics
 
 Minimum and maximum are taken over the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C,
 res and cap at wcs) and fast_hot (ff, 1.32 V, 70 C, res and cap at bcs), and typical is tt. Unless
-a row says otherwise the figures come from the CI run of commit 5a3e2d6 on a clean clone, and the
+a row says otherwise the figures come from the CI run of commit 35dcc7e on a clean clone, and the
 source column names the testbench and the netlist:
 
-- E: schematic with the extracted (C-only) DAC unit array.
-- S: every block as a schematic, outside CI, only where it differs from E. The dac rows come
-  from ``signoff sim signoff/segnull.toml dac --schematic`` on commit f2f400e, whose dac testbench
-  took each bit from an operating point of its own where today's reads every bit from two; at tt
-  on E the two give the same figures, and at fast_hot E's DNL moved from 0.0325 to 0.0323 LSB. The
-  tia and noise rows come from ``signoff sim signoff/segnull.toml tia noise --schematic`` at each
-  corner on commit 81c77df, which has the TIA's input capacitor.
+- E: schematic with the extracted (C-only) DAC unit array and its 256 reference rows.
 - C: a testbench of the same CI run that holds no DAC, so every block in it is a schematic.
 - M: the real-number model, fed by the lane testbench (E) and the cmp_offset and swing testbenches
-  (C) at the same corner or sample. The sweep is ``make sweep`` at commit 9f85015.
+  (C) at the same corner or sample. The sweep is ``make sweep`` at commit 4baff48, which has the
+  same circuits.
 
 The pore range is every combination of Rs of 0, 5, 20, 50 and 100 kohm, 5, 10 and 15 pF and 0 and
 1 pF on VOUT. Its phase margin is the worst at any crossing of 0 dB, and its worst case is 100
@@ -218,40 +221,40 @@ comparator held in its reset phase.
    * - Residual after calibration
      - 1 nA baseline
      - -4 to 4 (stretch -2 to 2)
-     - 0.14
-     - 0.31
-     - 0.36
+     - 0.27
+     - 0.27
+     - 0.29
      - nA
      - channel, E
    * - 
      - 30 nA baseline
      - -4 to 4 (stretch -2 to 2)
-     - 0.01
-     - 0.01
-     - 0.26
+     - -0.13
+     - -0.13
+     - 0.28
      - nA
      - channel, E
    * - 
      - 60 nA baseline
      - -4 to 4 (stretch -2 to 2)
-     - -0.14
-     - 0.00
-     - 0.07
+     - -0.28
+     - -0.28
+     - 0.46
      - nA
      - channel, E
    * - 
-     - 0 to 60 nA every 0.25 nA, worst
+     - 0 to 60 nA every 0.25 nA, worst, with decision noise
      - -4 to 4
-     - 
      - 0.67
-     - 1.13
+     - 0.75
+     - 0.87
      - nA
-     - sweep, M
+     - sweep, M (make sweep, 4baff48)
    * - Residual sigma
      - 30 nA, 40 samples at tt
      - at most 1.2
      - 
-     - 0.36
+     - 0.34
      - 
      - nA
      - mismatch, M fed by E
@@ -275,66 +278,66 @@ comparator held in its reset phase.
      - after calibration, tt
      - at most 80
      - 
-     - 45.6
+     - 48.8
      - 
      - uA
      - channel, E
    * - DAC DNL
      - 128 codes
      - at most 0.5
-     - 0.0002
-     - 0.004
-     - 0.032
+     - 0.0003
+     - 0.0034
+     - 0.0388
      - LSB
      - dac, E
-   * - 
-     - 
-     - 
-     - 0.0002
-     - 0.004
-     - 0.032
-     - LSB
-     - dac, S
    * - 
      - 128 codes, 40 samples at tt, worst
      - at most 0.5
      - 
-     - 0.35
+     - 0.31
      - 
      - LSB
      - dac, E
-   * - 
-     - unit array alone, drains held
-     - at most 0.5
-     - 0.0000
-     - 0.0001
-     - 0.0001
-     - LSB
-     - dac_array, E (signoff/dac.toml)
    * - DAC full scale
      - code 127
      - at least 60
-     - 81.8
-     - 90.3
-     - 118.4
+     - 91.8
+     - 95.3
+     - 99.0
      - nA
-     - dac, E and S alike
+     - dac, E
    * - DAC LSB
      - end points
-     - 
-     - 0.644
-     - 0.711
-     - 0.932
+     - 0.735 to 0.765 at tt
+     - 0.7226
+     - 0.7503
+     - 0.7799
      - nA
-     - dac, E and S alike
+     - dac, E
    * - Half unit
      - code 64, DONE low
      - 0.4 to 0.6
-     - 0.488
+     - 0.486
      - 0.496
-     - 0.498
+     - 0.499
      - LSB
-     - dac, E and S alike
+     - dac, E
+   * - Gate-line loop phase margin
+     - worst of the line as drawn, 35 pF more and scaled to 60 pF
+     - at least 55
+     - 61.2
+     - 67.9
+     - 74.9
+     - deg
+     - dac_ref, E
+   * - Gate-line loop crossover
+     - line as drawn (109 to 136 pF)
+     - 
+     - 2.8
+     - 4.2
+     - 5.7
+     - kHz
+     - dac_ref, E
    * - Bandwidth
      - 10 pF pore model
      - at least 50
@@ -344,85 +347,45 @@ comparator held in its reset phase.
      - kHz
      - tia, E
    * - 
-     - 
-     - 
-     - 85.0
-     - 126.2
-     - 207.9
-     - kHz
-     - tia, S, 81c77df
-   * - 
      - pore range, worst
      - at least 50
      - 65.9
      - 94.6
-     - 148.5
+     - 148.6
      - kHz
      - tia, E
-   * - 
-     - 
-     - 
-     - 65.9
-     - 94.6
-     - 148.5
-     - kHz
-     - tia, S, 81c77df
    * - Phase margin
      - 10 pF pore model, 0 and 1 pF load
      - at least 55
-     - 85.1
-     - 90.4
-     - 91.8
+     - 85.0
+     - 90.3
+     - 91.7
      - deg
      - tia, E
-   * - 
-     - 
-     - 
-     - 85.2
-     - 90.5
-     - 91.8
-     - deg
-     - tia, S, 81c77df
    * - 
      - pore range, worst crossing
      - at least 55
-     - 68.4
-     - 68.9
-     - 74.0
+     - 70.3
+     - 70.6
+     - 75.8
      - deg
      - tia, E
-   * - 
-     - 
-     - 
-     - 67.2
-     - 67.9
-     - 73.0
-     - deg
-     - tia, S, 81c77df
    * - Step overshoot
      - 1 nA, 10 ns edge, at the worst margin
      - 
-     - 0.003
-     - 0.042
-     - 0.042
+     - 0.006
+     - 0.040
+     - 0.040
      - %
      - tia, E
    * - Input-referred noise
      - 100 Hz to 50 kHz, 60 nA cancelled, static .noise
      - at most 50 (stretch 40)
-     - 36.9
-     - 37.8
+     - 36.1
+     - 37.1
      - 39.8
      - pA rms
      - noise, E
-   * - 
-     - 
-     - 
-     - 36.8
-     - 37.7
-     - 39.7
-     - pA rms
-     - noise, S, 81c77df
    * - Rf noise over 4kT/R
      - a lone copy of Rf
      - 0.9 to 1.1
@@ -434,9 +397,9 @@ comparator held in its reset phase.
    * - Start-up
      - 10 us and 1 ms ramps, dead-state start
      - at most 200
-     - 5.6
-     - 7.0
-     - 7.7
+     - 68.8
+     - 79.2
+     - 139.7
      - us
      - startup, E
    * - OTA output floor
@@ -450,16 +413,16 @@ comparator held in its reset phase.
    * - Reset margin
      - VOUT at reset with 60 nA less the floor
      - at least 0.02
-     - 0.033
-     - 0.043
-     - 0.062
+     - 0.030
+     - 0.056
+     - 0.066
      - V
      - ota, E
    * - OTA offset sigma
      - in the TIA, 40 samples at tt
      - at most 1
      - 
-     - 0.58
+     - 0.73
      - 
      - mV
      - ota_offset, C
@@ -482,16 +445,16 @@ comparator held in its reset phase.
    * - Comparator kickback
      - in place against static, referred to IIN
      - at most 0.2
-     - 0.009
-     - 0.009
-     - 0.012
+     - 0.004
+     - 0.004
+     - 0.028
      - nA
      - comparator, E
    * - Comparator threshold sigma
      - in place, 40 samples at tt
      - at most 2
      - 
-     - 1.06
+     - 0.98
      - 
      - mV
      - mismatch (cmp_offset.sp), C
@@ -514,9 +477,9 @@ comparator held in its reset phase.
    * - Model agreement
      - worst of 1, 30, 60 nA
      - at most 0.75
-     - 0.003
-     - 0.003
-     - 0.007
+     - 0.0054
+     - 0.0054
+     - 0.0105
      - nA
      - model, M against E
    * - Model decisions
@@ -531,32 +494,32 @@ comparator held in its reset phase.
      - VOUT - VCMF before the last four decisions, worst difference
      - at most 0.5
      - 0.08
-     - 0.31
-     - 0.31
+     - 0.30
+     - 0.30
      - mV
      - model, M against E
-   * - Clock spur after DONE
-     - on VOUT, peak to peak
+   * - Clock spur on VOUT after DONE
+     - peak to peak
      - 
-     - 4.13
-     - 6.06
-     - 11.14
+     - 4.15
+     - 6.09
+     - 10.60
      - mV
      - channel, E
    * - 
      - referred to IIN, rms
      - 
      - 63
-     - 83
-     - 168
+     - 82
+     - 157
      - pA
      - channel, E
    * - VCM noise allowance
      - white, on VCM against the electrode, left under 50 pA
      - 
-     - 66
-     - 72
-     - 75
+     - 65.8
+     - 73.6
+     - 76.3
      - nV/rtHz
      - noise, E
    * - Logic testbench failures
@@ -607,23 +570,23 @@ These stand in ``signoff/pending`` with their reasons:
 
 - The OTA's output floor is 0.20 to 0.29 V against the 0.15 V it was sized for. The headroom that
   it protects is held by the reset margin row above.
-- At two corner crossings outside the locked corners (tt with res and cap at wcs, and ss at
-  1.32 V and 0 C) the reset margin is -1 and 16 mV, and the channel still calibrates there.
-- The corner crossings in doc/crossings.rst are from before the TIA's input capacitor, and are
-  rerun once the DAC reference is built. The pore cases and the mismatch channel there were rerun
-  on commit 9f1dc76.
+- At the corner crossing of tt with res and cap at wcs, outside the locked corners, the reset margin
+  is 6.9 mV against 20 mV (ota testbench, schematic with the extracted DAC); at ss, 1.32 V, 0 C it
+  is 32 mV. A first code a little above 64 would mend it at its cause and is not built.
+- The corner crossings, the pore cases and the channel over mismatch in doc/crossings.rst are from
+  before the DAC reference of unit rows, and are to be rerun on it.
 
 Typical curves
 --------------
 
 The curves are drawn by ``doc/plots.py`` (``make plots``) from the testbenches' own outputs of the
-CI run of commit 5a3e2d6, and the sweep from ``doc/model_sweep.csv``. Each plot names its source
+CI run of commit 35dcc7e, and the sweep from ``doc/model_sweep.csv``. Each plot names its source
 in its title.
 
 .. figure:: residual_sweep.png
 
    Residual after calibration against baseline, every 0.25 nA from 0 to 60 nA at the three
-   corners (model, ``make sweep`` at commit 9f85015). The model's comparator carries 0.75 mV rms
+   corners (model, ``make sweep`` at commit 4baff48). The model's comparator carries 0.75 mV rms
    of noise, so a baseline whose last comparison lies within the noise can end one code off.
 
 .. figure:: transimpedance.png
@@ -647,7 +610,7 @@ in its title.
 
 .. figure:: layout_dac_array.png
 
-   The DAC unit array, 185.5 by 213.4 um (drawn layout).
+   The DAC unit array with its 256 reference rows, 189.3 by 621.5 um (drawn layout).
 
 .. figure:: layout_segnull_sar.png
 

@@ -342,7 +342,9 @@ Start-up drift read the loop's settling
    is still settling, not creeping. Each run now lasts 500 us past the ramp, where the drift over
    the last 100 us is 0.002%, and the ramp and the dead start are 133 and 140 us at fast_hot. The
    dead copy has its own supply, so the 10 us ramp's run also gives the dead start, and the bench
-   runs two transients instead of three, in about the same time as before.
+   runs two transients instead of three. The 1 ms ramp, within 1% before the ramp ends at every
+   corner, runs 300 us past it with steps of up to 2 us, and the bench takes about 1.5 minutes a
+   corner in place of 2.8, with the same figures.
 
 Reset held for 22 us
    The channel testbench released RST_N at 22 us, though the transient starts from the operating
@@ -358,6 +360,14 @@ A period of settling that nothing read
    the last rising edge ahead of DONE. The late part of a channel run is its costliest: at tt the
    95 to 173 us of the run took 9.6 Newton iterations a time point (7.1 without the blockade step)
    against 3.4 before 95 us, from profiles of the channel testbench with ngspice's acct option.
+
+Lane read again for each pore current
+   The lane testbench set the pore current by a parameter, which ngspice applies only by reading
+   the whole lane again (reset), twice a run, and each reading solved its operating point from
+   nothing. The pore resistor is now altered in place. With the operating-point guesses a lane
+   takes 9 s in place of 29 s at tt on a mismatch sample, with the same figures to 0.02%, and it
+   runs 83 times in CI (40 mismatch samples, again under the input-pair fault, and the model's
+   three).
 
 Eighteen runs on eight cores
    signoff runs eight benches side by side, and each mismatch sample and each model corner started
@@ -619,10 +629,10 @@ Falling-edge registers
 Run time
 --------
 
-The times below are each run's wall time inside the CI run of commit 5a3e2d6 on a clean clone (8
-cores, up to eight runs sharing them, with nothing else on the machine), read from the run
-folders. The first column is the CI run of 975d4d2. A run on a lightly loaded machine takes 20 to
-35% less (the channel at tt 8.1 minutes against 11.1).
+The times below are each run's wall time inside a CI run on a clean clone (8 cores, up to eight
+runs sharing them, with nothing else on the machine), read from the run folders: 975d4d2, 5a3e2d6,
+and 35dcc7e, the first with the DAC reference of 256 unit rows in every extracted array (779
+devices in place of 267). A run on a lightly loaded machine takes 20 to 35% less.
 
 .. list-table::
    :header-rows: 1
@@ -630,49 +640,68 @@ folders. The first column is the CI run of 975d4d2. A run on a lightly loaded ma
    * - Run
      - 975d4d2
      - 5a3e2d6
+     - 35dcc7e
      - Budget
    * - channel, one corner, three lanes
      - 14 min
      - 10.6 to 11.1 min
+     - 8.2 to 12.4 min
      - 10 min
    * - model, one corner (channel copy, lane, cmp_offset, swing; at tt also the case deck)
      - 9 min
      - 7.8 to 8.7 min
+     - 8.0 to 9.8 min
      - 6 min
    * - comparator, one corner
      - 7 min
      - 4.5 to 4.9 min
+     - 4.8 to 5.2 min
      - 4 min
    * - mismatch, 40 samples (and again in the residual_sigma fault)
      - about 27 min
      - 20.2 min
+     - 15.0 min
      - 20 min
    * - dac, 3 corners and 40 samples
      - 7 min
      - 6.9 min
+     - 1.8 min
      - 7 min
    * - ota, startup, noise, tia, comparator_reads, one corner
      - 2, 1.7, 0.5, 0.2, 0.3 min
      - 0.8 to 2.5, 1.9 to 2.1, 0.5 to 0.7, 1.6, 0.4 min
+     - 0.3 to 3.0, 1.1 to 1.4, 0.5 to 0.7, 1.4 to 1.5, 0.1 min
      - tia with the pore sweep about 4 min
+   * - dac_ref, one corner
+     - 
+     - 
+     - 0.3 min
+     - 
    * - DRC, LVS and extraction of the DAC array, with its row
      - about 3 min
      - 3.1 min
+     - 2.5 min
      - 3 min
-   * - flow
-     - 3 min
-     - 3.1 min
-     - 5 min
    * - faults of segnull.toml
      - 7 min
      - 5.5 min
+     - 7.8 min
      - 
    * - whole CI on 8 cores
      - 30 min 43 s, 163 CPU-min
      - 22 min 20 s, 146.5 CPU-min
+     - 23 min 14 s, 124.9 CPU-min
      - 30 min, 150 CPU-min
 
-Three earlier CI runs of this change, between the cuts below, took 149.0, 150.2 and 151.2
+Before the cuts of this landing (operating-point guesses, the ota testbench on the sparse solver,
+the shorter start-up and channel runs, the lane's pore altered in place, and one deck at a time in
+the model and mismatch testbenches), CI runs of the reference of unit rows took 33 min 30 s and 211
+CPU-minutes on the machine that submits, and 35 min 47 s and 217 CPU-minutes here; one rehearsal
+between the cuts took 29 min 22 s and 158.1 CPU-minutes. The channel and model are above their
+budgets at tt, where the last part of the run is the costliest (see "A period of settling that
+nothing read").
+
+At 5a3e2d6, three earlier CI runs of that change, between the cuts below, took 149.0, 150.2 and 151.2
 CPU-minutes, and the same testbenches took up to 10% more or less wall time from one run to the
 next, as they overlapped differently. The channel, model and comparator still sit above their
 budgets; the channel and model are most of the time of a corner, and the next cuts there would

@@ -361,9 +361,13 @@ beside it, found the cases below.
        place of 220 us, the channel, comparator and OTA testbenches solve with KLU, the
        comparator's ramps run 28 cycles in place of 40, the model's channel copy stops at 153 us,
        each start-up case runs 300 us after its ramp in place of 400 us, cmp_offset's trials stop
-       just after their read, and the loop gain starts at 1 kHz. doc/design_notes.rst keeps the
-       time of each testbench.
-     - The CI time of each landing (README).
+       just after their read, and the loop gain starts at 1 kHz. With the reference of 256 unit
+       rows (779 devices an array) CI took 211 to 217 CPU-minutes; operating-point guesses for the
+       bias cell in the tia, ota, dac and lane testbenches, the ota testbench on the sparse solver,
+       start-up runs that share the dead start, a channel run from 12 to 163 us, the lane's pore
+       altered in place and one deck at a time in the model and mismatch testbenches bring it to
+       23 min 14 s and 124.9 CPU-minutes. doc/design_notes.rst keeps the time of each testbench.
+     - The CI time of each landing (README); the CI run of 35dcc7e.
 
 DAC reference and its gate-line driver, plan
 --------------------------------------------

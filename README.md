@@ -47,43 +47,43 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 5a3e2d6 (2026-12-21), with an empty HOME. Every
-testbench that holds the DAC simulates the C-only extraction of its drawn unit array (marked
-extracted DAC); the bias, OTA, comparator, steering switches and the TIA's passives are schematics
-with estimated wire loads. Noise is a static estimate from .noise with the comparator held in its
-reset phase, since ngspice has no periodic noise analysis. Model rows come from the real-number
-model fed by transistor testbenches at the same corner or sample.
+Figures from `.ci/run` on a clean clone of commit 35dcc7e (2026-12-22), with an empty HOME. Every
+testbench that holds the DAC simulates the C-only extraction of its drawn unit array with its 256
+reference rows (marked extracted DAC); the bias, OTA, comparator, steering switches and the TIA's
+passives are schematics with estimated wire loads. Noise is a static estimate from .noise with the
+comparator held in its reset phase, since ngspice has no periodic noise analysis. Model rows come
+from the real-number model fed by transistor testbenches at the same corner or sample.
 
 | Row | Limit | tt | slow_cold | fast_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
-| residual_1 (nA) | -4 to 4 | 0.31 | 0.36 | 0.14 | schematic, extracted DAC | met |
-| residual_30 (nA) | -4 to 4 | 0.01 | 0.26 | 0.07 | schematic, extracted DAC | met |
-| residual_60 (nA) | -4 to 4 | -0.001 | -0.136 | 0.066 | schematic, extracted DAC | met |
+| residual_1 (nA) | -4 to 4 | 0.27 | 0.29 | 0.29 | schematic, extracted DAC | met |
+| residual_30 (nA) | -4 to 4 | -0.13 | 0.28 | 0.28 | schematic, extracted DAC | met |
+| residual_60 (nA) | -4 to 4 | -0.28 | -0.18 | 0.46 | schematic, extracted DAC | met |
 | cal_clocks | at most 12 | 11 | 11 | 11 | schematic, extracted DAC | met |
-| residual stretch rows (nA) | -2 to 2 | 0.31 worst | 0.36 worst | 0.14 worst | schematic, extracted DAC | met |
-| residual_sigma (nA), 40 samples at tt | at most 1.2 | 0.36 | | | model fed by the schematic, extracted DAC | met |
+| residual stretch rows (nA) | -2 to 2 | 0.28 worst | 0.29 worst | 0.46 worst | schematic, extracted DAC | met |
+| residual_sigma (nA), 40 samples at tt | at most 1.2 | 0.34 |  |  | model fed by the schematic, extracted DAC | met |
 | event_gain_typ (Mohm) | 4.5 to 5.5, tt only | 4.94 |  |  | schematic, extracted DAC | met |
 | event_gain (Mohm) | 3.0 to 7.5 | 4.94 | 6.53 | 3.36 | schematic, extracted DAC | met |
-| supply_current (uA) | at most 80, tt only | 45.6 |  |  | schematic, extracted DAC | met |
-| dac_dnl (LSB) | at most 0.5 | 0.004 | 0.000 | 0.032 | schematic, extracted DAC | met |
-| dac_dnl_mismatch (LSB), 40 samples at tt | at most 0.5 | 0.35 worst | | | schematic, extracted DAC | met |
-| dac_full_scale (nA) | at least 60 | 90.3 | 81.8 | 118.4 | schematic, extracted DAC | met |
+| supply_current (uA) | at most 80, tt only | 48.8 |  |  | schematic, extracted DAC | met |
+| dac_dnl (LSB) | at most 0.5 | 0.0034 | 0.0003 | 0.0388 | schematic, extracted DAC | met |
+| dac_dnl_mismatch (LSB), 40 samples at tt | at most 0.5 | 0.31 worst |  |  | schematic, extracted DAC | met |
+| dac_full_scale (nA) | at least 60 | 95.3 | 91.8 | 99.0 | schematic, extracted DAC | met |
 | bandwidth (kHz) | at least 50 | 126.2 | 85.0 | 207.9 | schematic, extracted DAC | met |
-| phase_margin (deg) | at least 55 | 90.4 | 91.8 | 85.1 | schematic, extracted DAC | met |
-| noise (pA rms), static .noise estimate | at most 50 | 37.8 | 36.9 | 39.8 | schematic, extracted DAC | met |
-| noise_stretch (pA rms) | at most 40 | 37.8 | 36.9 | 39.8 | schematic, extracted DAC | met (stretch) |
-| startup (us) | at most 200 | 7.0 | 7.7 | 5.6 | schematic, extracted DAC | met |
-| model_agreement (nA) | at most 0.75 | 0.0027 | 0.0035 | 0.0067 | model against schematic, extracted DAC | met |
-| logic_failures | 0 | 0 | | | Icarus | met |
-| logic_unknowns | 0 | 0 | | | Icarus | met |
-| flow_setup_slow, flow_setup_fast (ns) | at least 0 | 99.134, 99.524 | | | routed | met |
-| flow_hold_slow, flow_hold_fast (ns) | at least 0 | 0.391, 0.134 | | | routed | met |
-| flow_route | 0 | 0 | | | routed | met |
+| phase_margin (deg) | at least 55 | 90.3 | 91.7 | 85.0 | schematic, extracted DAC | met |
+| noise (pA rms), static .noise estimate | at most 50 | 37.1 | 36.1 | 39.8 | schematic, extracted DAC | met |
+| noise_stretch (pA rms) | at most 40 | 37.11 | 36.09 | 39.78 | schematic, extracted DAC | met (stretch) |
+| startup (us) | at most 200 | 79.2 | 68.8 | 139.7 | schematic, extracted DAC | met |
+| model_agreement (nA) | at most 0.75 | 0.0054 | 0.0055 | 0.0105 | model against schematic, extracted DAC | met |
+| logic_failures | 0 | 0 |  |  | Icarus | met |
+| logic_unknowns | 0 | 0 |  |  | Icarus | met |
+| flow_setup_slow, flow_setup_fast (ns) | at least 0 | 99.134, 99.524 |  |  | routed | met |
+| flow_hold_slow, flow_hold_fast (ns) | at least 0 | 0.391, 0.134 |  |  | routed | met |
+| flow_route | 0 | 0 |  |  | routed | met |
 
 The DAC array's own configuration, `signoff/dac.toml`, ended in SIGNOFF PASS in the same run:
-DRC clean in the kit's KLayout deck, LVS matched (267 devices, 11 ports), and array_dnl at most
-0.0001 LSB at every corner (extracted, no mismatch). The array is 185.5 by 213.4 um. The search
-logic routes on a 102 by 102 um die with 222 cells ahead of the fillers.
+DRC clean in the kit's KLayout deck, LVS matched (779 devices) with the MSB fault caught, and
+array_dnl within its row at every corner (extracted, no mismatch). The array with its reference
+rows is 189.3 by 621.5 um. The search logic routes on a 102 by 102 um die.
 
 The project's own rows, from the same run:
 
@@ -91,56 +91,65 @@ The project's own rows, from the same run:
 |---|---|---|---|---|---|---|
 | comparator_read_errors | 0 | 0 | 0 | 0 | schematic | met |
 | comparator_decision (ns) | at most 200 | 14 | 17 | 13 | schematic | met |
-| comparator_kickback (nA) | at most 0.2 | 0.009 | 0.011 | 0.012 | schematic, extracted DAC | met |
-| reset_margin_60 (mV) | at least 20 | 43 | 33 | 62 | schematic, extracted DAC | met |
+| comparator_kickback (nA) | at most 0.2 | 0.004 | 0.004 | 0.028 | schematic, extracted DAC | met |
+| reset_margin_60 (mV) | at least 20 | 56 | 66 | 30 | schematic, extracted DAC | met |
 | ota_output_floor (V) | at most 0.15 | 0.24 | 0.20 | 0.29 | schematic | missed, three attempts recorded (pending) |
-| half_lsb (LSB) | 0.4 to 0.6 | 0.496 | 0.498 | 0.488 | schematic, extracted DAC | met |
+| half_lsb (LSB) | 0.4 to 0.6 | 0.496 | 0.499 | 0.486 | schematic, extracted DAC | met |
+| dac_lsb (nA) | 0.735 to 0.765, tt | 0.7503 |  |  | schematic, extracted DAC | met |
+| dac_ref_pm (deg), worst of the line as drawn, 35 pF more and scaled to 60 pF | at least 55 | 67.9 | 61.2 | 74.9 | schematic, extracted DAC | met |
 | rf_noise_ratio | 0.9 to 1.1 | 0.979 | 0.979 | 0.978 | schematic | met |
 | first_code_30 | 32 | 32 | 32 | 32 | schematic, extracted DAC | met |
 | first_code_60 | 96, tt and slow_cold | 96 | 96 |  | schematic, extracted DAC | met |
-| phase_margin_pore (deg) | at least 55 | 68.9 | 74.0 | 68.4 | schematic, extracted DAC | met |
-| bandwidth_pore (kHz) | at least 50 | 94.6 | 65.9 | 148.5 | schematic, extracted DAC | met |
+| phase_margin_pore (deg) | at least 55 | 70.6 | 75.8 | 70.3 | schematic, extracted DAC | met |
+| bandwidth_pore (kHz) | at least 50 | 94.6 | 65.9 | 148.6 | schematic, extracted DAC | met |
 | decision_codes | 0 | 0 | 0 | 0 | model against schematic, extracted DAC | met |
-| decision_vout (mV) | at most 0.5 | 0.31 | 0.31 | 0.08 | model against schematic, extracted DAC | met |
-| ota_offset_sigma (mV), 40 samples at tt | at most 1 | 0.58 | | | schematic | met |
-| cmp_offset_sigma (mV), 40 samples at tt | at most 2 | 1.06 | | | schematic | met |
+| decision_vout (mV) | at most 0.5 | 0.30 | 0.30 | 0.08 | model against schematic, extracted DAC | met |
+| ota_offset_sigma (mV), 40 samples at tt | at most 1 | 0.73 |  |  | schematic | met |
+| cmp_offset_sigma (mV), 40 samples at tt | at most 2 | 0.98 |  |  | schematic | met |
 
 Figures that the same run prints and no row holds:
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| clock spur on VOUT after DONE, peak to peak (mV) | 6.06 | 4.13 | 11.14 |
-| clock spur, rms (mV) | 0.410 | 0.410 | 0.564 |
-| clock spur at 100 kHz (mV) | 0.244 | 0.377 | 0.136 |
-| clock spur referred to IIN, rms (pA) | 83 | 63 | 168 |
-| IIN noise per nV/rtHz on VCM against the electrode (pA rms) | 0.454 | 0.452 | 0.459 |
-| VCM noise that the 50 pA row leaves (nV/rtHz) | 72.1 | 74.6 | 66.1 |
-| VCM noise that the 40 pA stretch leaves (nV/rtHz) | 28.7 | 34.2 | 9.4 |
-| 1 nA step overshoot at the worst pore (%) | 0.042 | 0.026 | 0.003 |
-| DAC reference share of the noise (pA rms) | 7.7 | 8.5 | 6.5 |
+| clock spur on VOUT after DONE, peak to peak (mV) | 6.09 | 4.15 | 10.60 |
+| clock spur, rms (mV) | 0.407 | 0.412 | 0.529 |
+| clock spur at 100 kHz (mV) | 0.242 | 0.379 | 0.146 |
+| clock spur referred to IIN, rms (pA) | 82 | 63 | 157 |
+| IIN noise per nV/rtHz on VCM against the electrode (pA rms) | 0.455 | 0.454 | 0.460 |
+| VCM noise that the 50 pA row leaves (nV/rtHz) | 73.6 | 76.3 | 65.8 |
+| VCM noise that the 40 pA stretch leaves (nV/rtHz) | 32.8 | 38.0 | 9.0 |
+| 1 nA step overshoot at the worst pore (%) | 0.040 | 0.026 | 0.006 |
+| DAC reference share of the noise (pA rms) | 2.1 | 4.6 | 2.4 |
+| DAC LSB (nA) | 0.7503 | 0.7226 | 0.7799 |
+| gate line, as drawn (pF) | 121 | 109 | 136 |
+| gate-line loop crossover, line as drawn (kHz) | 4.2 | 5.7 | 2.8 |
 
 The pore range of phase_margin_pore and bandwidth_pore is every combination of Rs of 0, 5, 20, 50
 and 100 kohm, 5, 10 and 15 pF and 0 and 1 pF on VOUT; IIN carries 0.5 pF of cmim inside the IP for
-it. decision_codes and decision_vout set the model against its own channel run decision by decision,
-with the model's comparator noise off. At tt the model testbench also runs two baselines 0.03 LSB
-from a decision threshold and a reset held on the output's floor: all three end on the same code in
-the model and on transistors (64, 31 and 107), none missed. `make sweep` (commit 9f85015,
-doc/model_sweep.csv) runs the model with its comparator's decision noise every 0.25 nA from 0 to 60
-nA: the worst residual is 0.67, 0.55 and 1.13 nA at tt, slow_cold and fast_hot, none over 2 nA and
-no case failed.
+it. The LSB is the feed's current over 256 reference rows of the unit's own device, a ratio of
+counts; it follows VGS over rppd with the corners, and REFD sits -2.3, -10.5 and +17.7 mV from VCM
+at tt, slow_cold and fast_hot (dac_ref testbench), a gain error of up to about 1.7% that the search
+takes out. decision_codes and decision_vout set the model against its own channel run decision by
+decision, with the model's comparator noise off. At tt the model testbench also runs two baselines
+0.03 LSB from a decision threshold and a reset held on the output's floor: all three end on the same
+code in the model and on transistors (64, 31 and 105), none missed. `make sweep` (commit 4baff48,
+the same circuits, doc/model_sweep.csv) runs the model with its comparator's decision noise every
+0.25 nA from 0 to 60 nA: the worst residual is 0.75, 0.67 and 0.87 nA at tt, slow_cold and fast_hot, none over
+2 nA and no case failed.
 
 All four planted faults were caught: the swapped OTA inputs by phase_margin, the swapped DONE on the
 half unit by half_lsb, the OTA input pair at minimum size by residual_sigma, and the step table that
 repeats 16 by logic_failures. The MSB unit wired to bit 5 was caught by the DAC configuration's LVS.
-`make test` took 22 min 20 s of wall time and 146.5 CPU-minutes of user time on 8 cores, with
-nothing else running, and the two configurations ran side by side. doc/design_notes.rst keeps the
-time of each testbench.
+`make test` took 23 min 14 s of wall time and 124.9 CPU-minutes of user time on 8 cores, with nothing
+else running, and the two configurations ran side by side. doc/design_notes.rst keeps the time of
+each testbench.
 
 Only `SIGNOFF PASS` is signed off. The channel is at `SIGNOFF OPEN`: every binding row that is not
-met stands in `signoff/pending` with its reason, and CI prints that list. It holds the OTA's
-output floor (recorded out of reach), the reset margin at a corner crossing, and the record of the corner crossings, which is still to be rerun on this
-design. That record, and the pore cases and the channel over 8 mismatch samples rerun at 9f1dc76,
-are in [doc/crossings.rst](doc/crossings.rst).
+met stands in `signoff/pending` with its reason, and CI prints that list. It holds the OTA's output
+floor (recorded out of reach), the reset margin at the crossing of tt with res and cap at wcs
+(6.9 mV against 20 mV), and the records still to be rerun on the reference of unit rows: the
+corner crossings and pore cases, and the channel over 8 mismatch samples, whose last runs
+(before the reference of unit rows) are in [doc/crossings.rst](doc/crossings.rst).
 
 ## Commands
 
