@@ -190,7 +190,7 @@ Electrical characteristics
 
 Minimum and maximum are taken over the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C,
 res and cap at wcs) and fast_hot (ff, 1.32 V, 70 C, res and cap at bcs), and typical is tt. Unless
-a row says otherwise the figures come from the CI run of commit 35dcc7e on a clean clone, and the
+a row says otherwise the figures come from the CI run of commit a931bd9 on a clean clone, and the
 source column names the testbench and the netlist:
 
 - E: schematic with the extracted (C-only) DAC unit array and its 256 reference rows.
@@ -572,9 +572,12 @@ These stand in ``signoff/pending`` with their reasons:
   it protects is held by the reset margin row above.
 - At the corner crossing of tt with res and cap at wcs, outside the locked corners, the reset margin
   is 6.9 mV against 20 mV (ota testbench, schematic with the extracted DAC); at ss, 1.32 V, 0 C it
-  is 32 mV. A first code a little above 64 would mend it at its cause and is not built.
+  is 32 mV. A first code a little above 64 would mend it at its cause, but it changes the locked
+  first-code rows (32 at 30 nA, 96 at 60 nA) and the condition of the reset margin row (code 64
+  and the half unit), so it is not built.
 - The corner crossings, the pore cases and the channel over mismatch in doc/crossings.rst are from
-  before the DAC reference of unit rows, and are to be rerun on it.
+  before the DAC reference of unit rows, and are to be rerun on it. Pore case c's baselines are
+  already chosen again on the thresholds of the present design.
 
 Typical curves
 --------------

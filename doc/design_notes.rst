@@ -693,6 +693,9 @@ devices in place of 267). A run on a lightly loaded machine takes 20 to 35% less
      - 23 min 14 s, 124.9 CPU-min
      - 30 min, 150 CPU-min
 
+The CI run of a931bd9, with the same circuits and testbenches as 35dcc7e, took 25 min 38 s and
+142.5 CPU-minutes on the same machine.
+
 Before the cuts of this landing (operating-point guesses, the ota testbench on the sparse solver,
 the shorter start-up and channel runs, the lane's pore altered in place, and one deck at a time in
 the model and mismatch testbenches), CI runs of the reference of unit rows took 33 min 30 s and 211

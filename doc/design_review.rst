@@ -368,6 +368,21 @@ beside it, found the cases below.
        altered in place and one deck at a time in the model and mismatch testbenches bring it to
        23 min 14 s and 124.9 CPU-minutes. doc/design_notes.rst keeps the time of each testbench.
      - The CI time of each landing (README); the CI run of 35dcc7e.
+   * - Reset margin at tt with res and cap at wcs
+     - rhigh's sheet resistance at wcs is 1.25 times typical and rppd's 1.10, so Rf rises 25% and
+       the LSB, VGS over rppd, falls about 12% (0.66 nA). Code 64 with the half unit then leaves
+       about 17 nA through about 6.25 Mohm, and VOUT at reset with 60 nA sits 6.9 mV above the
+       OTA's floor against 20 mV (ota testbench, ``signoff sim runs/crossings.toml ota`` at
+       typical_rc_wcs, schematic with the extracted DAC).
+     - a crossing row missed
+     - Not mended. The mend at the cause, a first code a little above 64, changes the locked rows
+       first_code_30 (32) and first_code_60 (96) and the condition of reset_margin_60 (code 64
+       and the half unit), which this project does not edit. The levers inside the locked rows,
+       worked by hand at this crossing and not simulated: the LSB at the top of dac_lsb (0.765
+       nA) gives about 5 mV, the half unit at 0.6 LSB about 0.4 mV, and Rf at the bottom of
+       event_gain_typ (4.5 Mohm) about 11 mV but raises noise_stretch at fast_hot from 39.78 to
+       about 40.2 pA against its 40 pA. The OTA's floor is recorded out of reach.
+     - crossing_reset_margin in signoff/pending; ``reset_margin_60`` in ``make crossings``.
 
 DAC reference and its gate-line driver, plan
 --------------------------------------------

@@ -47,7 +47,7 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 35dcc7e (2026-12-22), with an empty HOME. Every
+Figures from `.ci/run` on a clean clone of commit a931bd9 (2026-12-22), with an empty HOME. Every
 testbench that holds the DAC simulates the C-only extraction of its drawn unit array with its 256
 reference rows (marked extracted DAC); the bias, OTA, comparator, steering switches and the TIA's
 passives are schematics with estimated wire loads. Noise is a static estimate from .noise with the
@@ -140,16 +140,18 @@ the same circuits, doc/model_sweep.csv) runs the model with its comparator's dec
 All four planted faults were caught: the swapped OTA inputs by phase_margin, the swapped DONE on the
 half unit by half_lsb, the OTA input pair at minimum size by residual_sigma, and the step table that
 repeats 16 by logic_failures. The MSB unit wired to bit 5 was caught by the DAC configuration's LVS.
-`make test` took 23 min 14 s of wall time and 124.9 CPU-minutes of user time on 8 cores, with nothing
+`make test` took 25 min 38 s of wall time and 142.5 CPU-minutes of user time on 8 cores, with nothing
 else running, and the two configurations ran side by side. doc/design_notes.rst keeps the time of
 each testbench.
 
 Only `SIGNOFF PASS` is signed off. The channel is at `SIGNOFF OPEN`: every binding row that is not
 met stands in `signoff/pending` with its reason, and CI prints that list. It holds the OTA's output
 floor (recorded out of reach), the reset margin at the crossing of tt with res and cap at wcs
-(6.9 mV against 20 mV), and the records still to be rerun on the reference of unit rows: the
-corner crossings and pore cases, and the channel over 8 mismatch samples, whose last runs
-(before the reference of unit rows) are in [doc/crossings.rst](doc/crossings.rst).
+(6.9 mV against 20 mV; its mend at the cause, a first code above 64, would change the locked
+first-code rows), and the records still to be rerun on the reference of unit rows: the corner
+crossings and pore cases (case c's baselines already chosen again on the new thresholds), and the
+channel over 8 mismatch samples, whose last runs (before the reference of unit rows) are in
+[doc/crossings.rst](doc/crossings.rst).
 
 ## Commands
 
