@@ -204,6 +204,7 @@ set references 0                    ;# reference rows so far
 set dummies 0                       ;# dummy rows so far
 set first_y {}
 set last_y {}
+set placement {}                    ;# content and y of every active row, from the top
 for {set index 0} {$index < $slot_count} {incr index} {
     set slot [lindex $slots $index]
     set y [slot_y $index]
@@ -238,6 +239,7 @@ for {set index 0} {$index < $slot_count} {incr index} {
     if {$first_y eq ""} { set first_y $y }
     set last_y $y
     set content [row_content $slot]
+    lappend placement "$content [snap $y]"
     switch $content {
         hb {
             # Lower half device: source to VSS, drain (XHM) down the second pad column to MHT.
@@ -333,4 +335,10 @@ select top cell
 puts "dac_array: [box values] um"
 file mkdir build/gds
 gds write build/gds/dac_array.gds
+
+# The gradient testbench takes each row's place from this table, because the C-only extraction
+# keeps no device positions.
+set table [open build/gds/dac_array.rows w]
+puts $table [join $placement "\n"]
+close $table
 quit -noprompt
