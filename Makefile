@@ -4,7 +4,7 @@ PYTHON ?= python3
 export PDK_ROOT PDK
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-CELLS := ota comparator dac_array dac_steer bias
+CELLS := ota comparator dac_array dac_steer bias tia_passives vcmf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -35,13 +35,21 @@ build/netlist/%.spice: xschem/%.sch
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-layout: build/gds/dac_array.gds
+layout: build/gds/dac_array.gds build/gds/tia_passives.gds build/gds/vcmf.gds
 
 build/gds/dac_array.gds: layout/dac.tcl
 	@mkdir -p build/gds
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dac.tcl < /dev/null > build/gds/dac_array.log 2>&1 || { tail -20 build/gds/dac_array.log; exit 1; }
 	@test -s $@ || { tail -20 build/gds/dac_array.log; exit 1; }
+
+# Magic writes no EXTBlock or nSD over rhigh, so layout/rhigh_layers.py adds them to the GDS.
+build/gds/tia_passives.gds build/gds/vcmf.gds: build/gds/%.gds: layout/%.tcl layout/rhigh_layers.py
+	@mkdir -p build/gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/gds/$*.log 2>&1 || { tail -20 build/gds/$*.log; exit 1; }
+	@test -s $@ || { tail -20 build/gds/$*.log; exit 1; }
+	$(PYTHON_EXE) layout/rhigh_layers.py $@
 
 # SEARCH LOGIC
 logic: build/sar/segnull_sar_triple.vvp
@@ -135,9 +143,10 @@ PLOT_OUT ?= build/plots
 PLOT_SWEEP ?= doc/model_sweep.csv
 PLOT_LOGIC_GDS ?= $(firstword $(wildcard $(PLOT_RUN)/flow/*/results/ihp-sg13g2/segnull_sar/base/6_final.gds) $(FLOW_GDS))
 
-plots: build/gds/dac_array.gds
+plots: build/gds/dac_array.gds build/gds/tia_passives.gds build/gds/vcmf.gds
 	$(PYTHON_EXE) doc/plots.py $(PLOT_RUN) $(PLOT_OUT) --sweep $(PLOT_SWEEP) \
-		--gds dac_array=build/gds/dac_array.gds --gds segnull_sar=$(PLOT_LOGIC_GDS)
+		--gds dac_array=build/gds/dac_array.gds --gds tia_passives=build/gds/tia_passives.gds \
+		--gds vcmf=build/gds/vcmf.gds --gds segnull_sar=$(PLOT_LOGIC_GDS)
 
 # OWN MEASUREMENTS
 test-python:

@@ -1,7 +1,7 @@
 Segnull channel: calibration at 1, 30 and 60 nA and a 6 nA blockade step
 
 .include $ROOT/spice/tia.spice
-.include $ROOT/spice/vcmf.spice
+.include $ROOT/build/netlist/vcmf.spice
 .include $ROOT/spice/segnull.spice
 .include $ROOT/spice/dac.spice
 .include sg13g2_stdcell.spice

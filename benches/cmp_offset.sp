@@ -1,7 +1,7 @@
 Segnull comparator threshold in place, one mismatch sample
 
 .include $ROOT/spice/tia.spice
-.include $ROOT/spice/vcmf.spice
+.include $ROOT/build/netlist/vcmf.spice
 .include sg13g2_stdcell.spice
 
 .param vcm=0.35 shift=0

@@ -2,7 +2,7 @@ Segnull comparator: static threshold and threshold in place, with the kickback b
 
 .include sg13g2_stdcell.spice
 .include $ROOT/spice/tia.spice
-.include $ROOT/spice/vcmf.spice
+.include $ROOT/build/netlist/vcmf.spice
 .include $ROOT/spice/dac.spice
 
 .param vcm=0.35

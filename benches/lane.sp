@@ -1,7 +1,7 @@
 Segnull lane for the channel model: offset, Rf, DAC bits, bandwidth and noise
 
 .include $ROOT/spice/tia.spice
-.include $ROOT/spice/vcmf.spice
+.include $ROOT/build/netlist/vcmf.spice
 .include $ROOT/spice/segnull.spice
 .include $ROOT/spice/dac.spice
 .include sg13g2_stdcell.spice

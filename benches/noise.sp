@@ -1,7 +1,7 @@
 Segnull input-referred noise with a 60 nA baseline cancelled
 
 .include $ROOT/spice/tia.spice
-.include $ROOT/spice/vcmf.spice
+.include $ROOT/build/netlist/vcmf.spice
 .include $ROOT/spice/segnull.spice
 .include $ROOT/spice/dac.spice
 
@@ -41,9 +41,11 @@ Cext vout 0 1p
 
 xdut iin vout vcm clk cmp b0 b1 b2 b3 b4 b5 b6 done vdd 0 segnull
 
-* LONE FEEDBACK RESISTOR AND A THERMOMETER
+* LONE FEEDBACK NETWORK AND A THERMOMETER
+* Cf and Cin lie across Rf here as well. They shape its noise and its gain alike, so its
+* input-referred noise stays 4kT/Rf.
 Irf 0 rf_top dc 1n ac 1
-xrf rf_top 0 0 tia_rf
+xrf rf_top 0 0 tia_passives
 Rthermo thermo 0 1k
 
 * DAC REFERENCE FILTER

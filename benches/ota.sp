@@ -1,7 +1,7 @@
 OTA open loop in the TIA's output load, and the TIA at reset with 60 nA
 
 .include $ROOT/spice/tia.spice
-.include $ROOT/spice/vcmf.spice
+.include $ROOT/build/netlist/vcmf.spice
 .include $ROOT/spice/dac.spice
 
 * SUPPLY AND BIAS
@@ -21,10 +21,9 @@ vshift fb inn 0
 cfb inn 0 1
 
 * LOAD
-* Rf and Cf to a summing node held by the pore's 10 pF and the input's 1.5 pF, the comparator
-* in its reset phase with its VCMF reference, and 1 pF outside
-xrf out sum vss tia_rf
-xcf sum out cap_cmim w=14.1e-6 l=14.1e-6 m=1
+* Rf, Cf and Cin to a summing node held by the pore's 10 pF and the input's 1.5 pF, the
+* comparator in its reset phase with its VCMF reference, and 1 pF outside
+xpassives sum out vss tia_passives
 csum sum 0 11.5p
 vref ref_src 0 0.35
 rref ref_src ref 100

@@ -1,7 +1,7 @@
 Segnull OTA linear output range in the TIA, one mismatch sample
 
 .include $ROOT/spice/tia.spice
-.include $ROOT/spice/vcmf.spice
+.include $ROOT/build/netlist/vcmf.spice
 
 .param vcm=0.35
 

@@ -1,7 +1,7 @@
 TIA bandwidth, loop gain and step response over the pore range
 
 .include $ROOT/spice/tia.spice
-.include $ROOT/spice/vcmf.spice
+.include $ROOT/build/netlist/vcmf.spice
 .include $ROOT/spice/dac.spice
 
 * SUPPLY AND REFERENCES

@@ -24,7 +24,8 @@ LINEARITY_COLUMNS = ("code", "current_a", "dnl_lsb", "inl_lsb")
 LINEARITY_TOLERANCE = 0.01  # LSB
 
 # FIGURE SIZE
-# 800 by 500 pixels, and a plot larger than MAX_BYTES is an error.
+# 800 by 500 pixels, or 800 by 200 for a layout far wider than tall. A plot larger than MAX_BYTES
+# is an error.
 FIGURE_INCHES = (8.0, 5.0)
 DPI = 100
 MAX_BYTES = 150_000
@@ -35,15 +36,18 @@ LAYERS = (
     ("NWell", 31, 0, "#c8c8c8"),
     ("Activ", 1, 0, "#2ca02c"),
     ("GatPoly", 5, 0, "#d62728"),
+    ("PolyRes", 128, 0, "#17becf"),
     ("Metal1", 8, 0, "#1f77b4"),
     ("Metal2", 10, 0, "#ff7f0e"),
     ("Metal3", 30, 0, "#9467bd"),
     ("Metal4", 50, 0, "#8c564b"),
     ("Metal5", 67, 0, "#e377c2"),
+    ("MIM", 36, 0, "#000000"),
     ("TopMetal1", 126, 0, "#7f7f7f"),
     ("TopMetal2", 134, 0, "#bcbd22"),
 )
-LAYOUT_TITLES = {"dac_array": "DAC unit array", "segnull_sar": "Search logic after routing"}
+LAYOUT_TITLES = {"dac_array": "DAC unit array", "tia_passives": "TIA feedback and input passives",
+                 "vcmf": "Comparator reference filter", "segnull_sar": "Search logic after routing"}
 
 Plot = namedtuple("Plot", "name title inputs draw")
 
@@ -485,7 +489,9 @@ def layout_plot(name, path):
         from matplotlib.collections import PolyCollection
         from matplotlib.patches import Patch
 
-        figure, axes = plt.subplots(figsize=FIGURE_INCHES)
+        # A layout far wider than tall gets a shorter figure, with its legend in two columns.
+        wide = box.width() > 3 * box.height()
+        figure, axes = plt.subplots(figsize=(FIGURE_INCHES[0], 2.0) if wide else FIGURE_INCHES)
         for layer_name, colour, polygons in shapes:
             axes.add_collection(PolyCollection(polygons, facecolors=colour, edgecolors="none", alpha=0.45,
                                                rasterized=True))
@@ -495,7 +501,10 @@ def layout_plot(name, path):
         axes.set_xlabel("x (um)")
         axes.set_ylabel("y (um)")
         handles = [Patch(facecolor=colour, alpha=0.45, label=layer_name) for layer_name, colour, _ in shapes]
-        axes.legend(handles=handles, fontsize=8, loc="upper left", bbox_to_anchor=(1.02, 1))
+        if wide:
+            axes.legend(handles=handles, fontsize=8, loc="center left", bbox_to_anchor=(1.02, 0.5), ncol=2)
+        else:
+            axes.legend(handles=handles, fontsize=8, loc="upper left", bbox_to_anchor=(1.02, 1))
         return figure
 
     return Plot(f"layout_{name}", title, [path], draw)
