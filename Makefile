@@ -35,13 +35,26 @@ build/netlist/%.spice: xschem/%.sch
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-layout: build/gds/dac_array.gds
+layout: build/gds/dac_array.gds build/gds/comparator.gds build/gds/dac_steer.gds
 
 build/gds/dac_array.gds: layout/dac.tcl
 	@mkdir -p build/gds
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dac.tcl < /dev/null > build/gds/dac_array.log 2>&1 || { tail -20 build/gds/dac_array.log; exit 1; }
 	@test -s $@ || { tail -20 build/gds/dac_array.log; exit 1; }
+
+build/gds/comparator.gds: layout/comparator.tcl layout/resistor_layers.py
+	@mkdir -p build/gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl < /dev/null > build/gds/comparator.log 2>&1 || { tail -20 build/gds/comparator.log; exit 1; }
+	@test -s $@ || { tail -20 build/gds/comparator.log; exit 1; }
+	$(PYTHON_EXE) layout/resistor_layers.py $@
+
+build/gds/dac_steer.gds: layout/dac_steer.tcl
+	@mkdir -p build/gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dac_steer.tcl < /dev/null > build/gds/dac_steer.log 2>&1 || { tail -20 build/gds/dac_steer.log; exit 1; }
+	@test -s $@ || { tail -20 build/gds/dac_steer.log; exit 1; }
 
 # SEARCH LOGIC
 logic: build/sar/segnull_sar_triple.vvp
@@ -135,9 +148,10 @@ PLOT_OUT ?= build/plots
 PLOT_SWEEP ?= doc/model_sweep.csv
 PLOT_LOGIC_GDS ?= $(firstword $(wildcard $(PLOT_RUN)/flow/*/results/ihp-sg13g2/segnull_sar/base/6_final.gds) $(FLOW_GDS))
 
-plots: build/gds/dac_array.gds
+plots: build/gds/dac_array.gds build/gds/comparator.gds build/gds/dac_steer.gds
 	$(PYTHON_EXE) doc/plots.py $(PLOT_RUN) $(PLOT_OUT) --sweep $(PLOT_SWEEP) \
-		--gds dac_array=build/gds/dac_array.gds --gds segnull_sar=$(PLOT_LOGIC_GDS)
+		--gds dac_array=build/gds/dac_array.gds --gds comparator=build/gds/comparator.gds \
+		--gds dac_steer=build/gds/dac_steer.gds --gds segnull_sar=$(PLOT_LOGIC_GDS)
 
 # OWN MEASUREMENTS
 test-python:

@@ -43,7 +43,8 @@ LAYERS = (
     ("TopMetal1", 126, 0, "#7f7f7f"),
     ("TopMetal2", 134, 0, "#bcbd22"),
 )
-LAYOUT_TITLES = {"dac_array": "DAC unit array", "segnull_sar": "Search logic after routing"}
+LAYOUT_TITLES = {"dac_array": "DAC unit array", "comparator": "Comparator", "dac_steer": "DAC steering",
+                 "segnull_sar": "Search logic after routing"}
 
 Plot = namedtuple("Plot", "name title inputs draw")
 

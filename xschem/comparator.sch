@@ -110,32 +110,6 @@ C {lab_pin.sym} 640 30 0 0 {name=l72 lab=CLKB}
 C {lab_pin.sym} 600 60 0 0 {name=l73 lab=GATEN}
 C {lab_pin.sym} 640 60 0 0 {name=l74 lab=VDD}
 T {Same W and L as the pair, so their charge tracks it over the corners. Their channel vanishes as the pair's forms, so little net charge reaches the inputs.} 480 120 0 0 0.2 0.2 {}
-T {WIRE ESTIMATES} 0 200 0 0 0.2 0.2 {}
-T {routing guesses of a few fF} 0 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 280 0 0 {name=CW1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 0 250 0 0 {name=l75 lab=OUTN}
-C {lab_pin.sym} 0 310 0 0 {name=l76 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 100 280 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 100 250 0 0 {name=l77 lab=OUTP}
-C {lab_pin.sym} 100 310 0 0 {name=l78 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 200 280 0 0 {name=CW3 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 200 250 0 0 {name=l79 lab=XN}
-C {lab_pin.sym} 200 310 0 0 {name=l80 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 280 0 0 {name=CW4 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 300 250 0 0 {name=l81 lab=XP}
-C {lab_pin.sym} 300 310 0 0 {name=l82 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 280 0 0 {name=CW5 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 400 250 0 0 {name=l83 lab=TAIL}
-C {lab_pin.sym} 400 310 0 0 {name=l84 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 500 280 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 500 250 0 0 {name=l85 lab=CLKB}
-C {lab_pin.sym} 500 310 0 0 {name=l86 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 600 280 0 0 {name=CW7 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 600 250 0 0 {name=l87 lab=INP}
-C {lab_pin.sym} 600 310 0 0 {name=l88 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 700 280 0 0 {name=CW8 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 700 250 0 0 {name=l89 lab=INN}
-C {lab_pin.sym} 700 310 0 0 {name=l90 lab=VSS}
 T {ISOLATION BUFFERS} 900 -700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -560 0 0 {name=MIP1 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -530 0 0 {name=l91 lab=RB}

@@ -196,7 +196,3 @@ C {lab_pin.sym} 2780 -650 0 0 {name=l209 lab=DONE}
 C {lab_pin.sym} 2820 -650 0 0 {name=l210 lab=VSS}
 T {DONE inverter
 as the bit inverters} 2840 -695 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3700 -150 0 0 {name=CW4 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 3700 -180 0 0 {name=l225 lab=IIN}
-C {lab_pin.sym} 3700 -120 0 0 {name=l226 lab=VSS}
-T {estimated IIN bus across the array} 3720 -195 0 0 0.2 0.2 {}
