@@ -35,7 +35,11 @@ build/netlist/%.spice: xschem/%.sch
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-layout: build/gds/dac_array.gds build/gds/tia_passives.gds build/gds/vcmf.gds
+DRAWN := dac_array comparator dac_steer tia_passives vcmf
+RHIGH_CELLS := comparator tia_passives vcmf
+PLAIN_CELLS := dac_steer
+
+layout: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/dac_array.gds: layout/dac.tcl
 	@mkdir -p build/gds
@@ -44,12 +48,18 @@ build/gds/dac_array.gds: layout/dac.tcl
 	@test -s $@ || { tail -20 build/gds/dac_array.log; exit 1; }
 
 # Magic writes no EXTBlock or nSD over rhigh, so layout/rhigh_layers.py adds them to the GDS.
-build/gds/tia_passives.gds build/gds/vcmf.gds: build/gds/%.gds: layout/%.tcl layout/rhigh_layers.py
+$(RHIGH_CELLS:%=build/gds/%.gds): build/gds/%.gds: layout/%.tcl layout/rhigh_layers.py
 	@mkdir -p build/gds
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/gds/$*.log 2>&1 || { tail -20 build/gds/$*.log; exit 1; }
 	@test -s $@ || { tail -20 build/gds/$*.log; exit 1; }
 	$(PYTHON_EXE) layout/rhigh_layers.py $@
+
+$(PLAIN_CELLS:%=build/gds/%.gds): build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/gds/$*.log 2>&1 || { tail -20 build/gds/$*.log; exit 1; }
+	@test -s $@ || { tail -20 build/gds/$*.log; exit 1; }
 
 # SEARCH LOGIC
 logic: build/sar/segnull_sar_triple.vvp
@@ -143,10 +153,9 @@ PLOT_OUT ?= build/plots
 PLOT_SWEEP ?= doc/model_sweep.csv
 PLOT_LOGIC_GDS ?= $(firstword $(wildcard $(PLOT_RUN)/flow/*/results/ihp-sg13g2/segnull_sar/base/6_final.gds) $(FLOW_GDS))
 
-plots: build/gds/dac_array.gds build/gds/tia_passives.gds build/gds/vcmf.gds
+plots: $(DRAWN:%=build/gds/%.gds)
 	$(PYTHON_EXE) doc/plots.py $(PLOT_RUN) $(PLOT_OUT) --sweep $(PLOT_SWEEP) \
-		--gds dac_array=build/gds/dac_array.gds --gds tia_passives=build/gds/tia_passives.gds \
-		--gds vcmf=build/gds/vcmf.gds --gds segnull_sar=$(PLOT_LOGIC_GDS)
+		$(foreach cell,$(DRAWN),--gds $(cell)=build/gds/$(cell).gds) --gds segnull_sar=$(PLOT_LOGIC_GDS)
 
 # OWN MEASUREMENTS
 test-python:

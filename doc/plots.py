@@ -46,8 +46,9 @@ LAYERS = (
     ("TopMetal1", 126, 0, "#7f7f7f"),
     ("TopMetal2", 134, 0, "#bcbd22"),
 )
-LAYOUT_TITLES = {"dac_array": "DAC unit array", "tia_passives": "TIA feedback and input passives",
-                 "vcmf": "Comparator reference filter", "segnull_sar": "Search logic after routing"}
+LAYOUT_TITLES = {"dac_array": "DAC unit array", "comparator": "Comparator", "dac_steer": "DAC steering",
+                 "tia_passives": "TIA feedback and input passives", "vcmf": "Comparator reference filter",
+                 "segnull_sar": "Search logic after routing"}
 
 Plot = namedtuple("Plot", "name title inputs draw")
 
