@@ -35,13 +35,19 @@ build/netlist/%.spice: xschem/%.sch
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-layout: build/gds/dac_array.gds
+layout: build/gds/dac_array.gds build/gds/ota.gds
 
 build/gds/dac_array.gds: layout/dac.tcl
 	@mkdir -p build/gds
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dac.tcl < /dev/null > build/gds/dac_array.log 2>&1 || { tail -20 build/gds/dac_array.log; exit 1; }
 	@test -s $@ || { tail -20 build/gds/dac_array.log; exit 1; }
+
+build/gds/ota.gds: layout/ota.tcl
+	@mkdir -p build/gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl < /dev/null > build/gds/ota.log 2>&1 || { tail -20 build/gds/ota.log; exit 1; }
+	@test -s $@ || { tail -20 build/gds/ota.log; exit 1; }
 
 # SEARCH LOGIC
 logic: build/sar/segnull_sar_triple.vvp
@@ -135,9 +141,9 @@ PLOT_OUT ?= build/plots
 PLOT_SWEEP ?= doc/model_sweep.csv
 PLOT_LOGIC_GDS ?= $(firstword $(wildcard $(PLOT_RUN)/flow/*/results/ihp-sg13g2/segnull_sar/base/6_final.gds) $(FLOW_GDS))
 
-plots: build/gds/dac_array.gds
+plots: build/gds/dac_array.gds build/gds/ota.gds
 	$(PYTHON_EXE) doc/plots.py $(PLOT_RUN) $(PLOT_OUT) --sweep $(PLOT_SWEEP) \
-		--gds dac_array=build/gds/dac_array.gds --gds segnull_sar=$(PLOT_LOGIC_GDS)
+		--gds dac_array=build/gds/dac_array.gds --gds ota=build/gds/ota.gds --gds segnull_sar=$(PLOT_LOGIC_GDS)
 
 # OWN MEASUREMENTS
 test-python:

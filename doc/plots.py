@@ -35,6 +35,7 @@ LAYERS = (
     ("NWell", 31, 0, "#c8c8c8"),
     ("Activ", 1, 0, "#2ca02c"),
     ("GatPoly", 5, 0, "#d62728"),
+    ("PolyRes", 128, 0, "#17becf"),
     ("Metal1", 8, 0, "#1f77b4"),
     ("Metal2", 10, 0, "#ff7f0e"),
     ("Metal3", 30, 0, "#9467bd"),
@@ -43,7 +44,7 @@ LAYERS = (
     ("TopMetal1", 126, 0, "#7f7f7f"),
     ("TopMetal2", 134, 0, "#bcbd22"),
 )
-LAYOUT_TITLES = {"dac_array": "DAC unit array", "segnull_sar": "Search logic after routing"}
+LAYOUT_TITLES = {"dac_array": "DAC unit array", "ota": "Folded-cascode OTA", "segnull_sar": "Search logic after routing"}
 
 Plot = namedtuple("Plot", "name title inputs draw")
 

@@ -117,19 +117,3 @@ C {lab_pin.sym} 1120 280 0 0 {name=l66 lab=VSS}
 C {lab_pin.sym} 1080 250 0 0 {name=l67 lab=VBN}
 C {lab_pin.sym} 1120 250 0 0 {name=l68 lab=VSS}
 T {matched to M11} 1160 230 0 0 0.2 0.2 {}
-T {ESTIMATED WIRE LOADS} 1500 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 -200 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1500 -230 0 0 {name=l69 lab=FOLDL}
-C {lab_pin.sym} 1500 -170 0 0 {name=l70 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1600 -200 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1600 -230 0 0 {name=l71 lab=FOLDR}
-C {lab_pin.sym} 1600 -170 0 0 {name=l72 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1700 -200 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1700 -230 0 0 {name=l73 lab=MIRA}
-C {lab_pin.sym} 1700 -170 0 0 {name=l74 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1800 -200 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1800 -230 0 0 {name=l75 lab=TAIL}
-C {lab_pin.sym} 1800 -170 0 0 {name=l76 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1900 -200 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1900 -230 0 0 {name=l77 lab=OUT}
-C {lab_pin.sym} 1900 -170 0 0 {name=l78 lab=VSS}
