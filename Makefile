@@ -35,9 +35,9 @@ build/netlist/%.spice: xschem/%.sch
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-DRAWN := dac_array comparator dac_steer tia_passives vcmf
+DRAWN := dac_array ota comparator dac_steer tia_passives vcmf
 RHIGH_CELLS := comparator tia_passives vcmf
-PLAIN_CELLS := dac_steer
+PLAIN_CELLS := ota dac_steer
 
 layout: $(DRAWN:%=build/gds/%.gds)
 
