@@ -105,6 +105,39 @@ def figures(text):
     return found
 
 
+# STEERING SWITCH PROBES
+# lane.sp reads the current of each steering switch by its schematic name. An extracted dac_steer
+# numbers its devices afresh and may swap drain and source, so each switch is found by the nets
+# it joins. The kit's model gives a switch with swapped terminals the same positive channel
+# current, so its magnitude is taken either way.
+STEERING_SWITCHES = {f"msd{bit}": ("DUMP", f"Y{bit}") for bit in range(7)}
+STEERING_SWITCHES.update(msdh=("DUMP", "YH"), msi0=("IIN", "Y0"), msi6=("IIN", "Y6"))
+LANE_PROBE = "@n.xch1.xdac.xsteer.x{name}.nsg13_lv_nmos[ids]"
+
+
+def steering_probes(netlist):
+    """Lane probe replacements for each steering switch, found by its nets in the netlist."""
+    with open(netlist) as handle:
+        lines = handle.read().splitlines()
+    start = next((i for i, line in enumerate(lines) if line.lower().startswith(".subckt dac_steer ")), None)
+    if start is None:
+        raise SimulationError(f"{netlist}: no dac_steer subcircuit")
+    devices = []
+    for line in lines[start + 1:]:
+        if line.lower().startswith(".ends"):
+            break
+        fields = line.split()
+        if len(fields) > 5 and fields[0][0] in "xX" and fields[5] == "sg13_lv_nmos":
+            devices.append((fields[0].lower()[1:], fields[1], fields[3]))
+    replacements = {}
+    for switch, (outer, inner) in STEERING_SWITCHES.items():
+        found = [name for name, drain, source in devices if {drain, source} == {outer, inner}]
+        if len(found) != 1:
+            raise SimulationError(f"{netlist}: {len(found)} steering switches between {outer} and {inner}")
+        replacements[LANE_PROBE.format(name=switch)] = f"abs({LANE_PROBE.format(name=found[0])})"
+    return replacements
+
+
 # CHANNEL MODEL PARAMETERS
 # The lane testbench gives the offset, Rf, the DAC bits, the bandwidth and the noise; the
 # cmp_offset testbench gives the comparator threshold in place, as VOUT - VCMF, and the swing
@@ -118,7 +151,9 @@ def block_parameters(folder):
     keeps to one ngspice at a time here: three at once put up to 18 runs on 8 cores in CI and
     slowed every run on the machine, the channel's among them, by about half.
     """
-    lane, comparator, _ = (run(os.path.join(ROOT, "benches", f"{name}.sp"), folder, name)
+    probes = steering_probes(environment("SIGNOFF_NETLIST"))
+    lane, comparator, _ = (run(os.path.join(ROOT, "benches", f"{name}.sp"), folder, name,
+                               probes if name == "lane" else None)
                            for name in ("lane", "cmp_offset", "swing"))
     comparator = figures(comparator)
     lane_figures = figures(lane)

@@ -77,45 +77,22 @@ set sink_127 = "$&sink"
 
 * BIT CURRENTS, DONE HIGH
 * Both outputs are held at 0.35 V, so a unit carries the same current on either side of its
-* steering pair and every code is the sum of its bits. The drain of the IIN-side switch of bit k
-* carries that bit's current, less the gate leakage its high gate adds, at code 127, and only its
-* leakage at code 0, so two operating points give every bit. The drain terminal current [ide] is
-* taken, not the channel current [ids], because the gate leakage also reaches IIN. The steering
-* switches are a schematic, so their names hold. Code 63 is simulated as it is, and dnl.py checks
-* the sum against it and against code 127.
+* steering pair and every code is the sum of its bits. Each bit is the sink at its own code less
+* the sink at code 0, read at IIN, so the gate leakage of a high switch is in its bit as it is in
+* the channel. Code 63 is simulated as it is, and dnl.py checks the sum against it and against
+* code 127.
 if $ok = 1
-  let on = @n.xdac.xsteer.xmsi0.nsg13_lv_nmos[ide]
-  set on_0 = "$&on"
-  let on = @n.xdac.xsteer.xmsi1.nsg13_lv_nmos[ide]
-  set on_1 = "$&on"
-  let on = @n.xdac.xsteer.xmsi2.nsg13_lv_nmos[ide]
-  set on_2 = "$&on"
-  let on = @n.xdac.xsteer.xmsi3.nsg13_lv_nmos[ide]
-  set on_3 = "$&on"
-  let on = @n.xdac.xsteer.xmsi4.nsg13_lv_nmos[ide]
-  set on_4 = "$&on"
-  let on = @n.xdac.xsteer.xmsi5.nsg13_lv_nmos[ide]
-  set on_5 = "$&on"
-  let on = @n.xdac.xsteer.xmsi6.nsg13_lv_nmos[ide]
-  set on_6 = "$&on"
   alter vcode dc = 0
   op
   let sink = -i(viin)
   set sink_0 = "$&sink"
-  let weight = $on_0 - @n.xdac.xsteer.xmsi0.nsg13_lv_nmos[ide]
-  set weight_0 = "$&weight"
-  let weight = $on_1 - @n.xdac.xsteer.xmsi1.nsg13_lv_nmos[ide]
-  set weight_1 = "$&weight"
-  let weight = $on_2 - @n.xdac.xsteer.xmsi2.nsg13_lv_nmos[ide]
-  set weight_2 = "$&weight"
-  let weight = $on_3 - @n.xdac.xsteer.xmsi3.nsg13_lv_nmos[ide]
-  set weight_3 = "$&weight"
-  let weight = $on_4 - @n.xdac.xsteer.xmsi4.nsg13_lv_nmos[ide]
-  set weight_4 = "$&weight"
-  let weight = $on_5 - @n.xdac.xsteer.xmsi5.nsg13_lv_nmos[ide]
-  set weight_5 = "$&weight"
-  let weight = $on_6 - @n.xdac.xsteer.xmsi6.nsg13_lv_nmos[ide]
-  set weight_6 = "$&weight"
+  foreach bit 0 1 2 3 4 5 6
+    let code = 2 ^ $bit
+    alter vcode dc = $&code
+    op
+    let weight = -i(viin) - $sink_0
+    set weight_$bit = "$&weight"
+  end
   alter vcode dc = 63
   op
   let sink = -i(viin)

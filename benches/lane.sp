@@ -98,8 +98,9 @@ end
 
 * OFFSET, BITS AND HALF UNIT
 * At code 0 with DONE high every unit is dumped, and each bit's current is that of its dump-side
-* switch. The steering switches are a schematic, so their names hold. The VCM source can't serve
-* as the meter, because about 0.4 nA also reaches VCM from VCMF.
+* switch. The switches are named as in the schematic, and benches/command.py puts in the names
+* of an extracted cell. The VCM source can't serve as the meter, because about 0.4 nA also
+* reaches VCM from VCMF.
 let vcm_lane = v(vcm1)
 let vcmf_lane = v(xch1.vcmf)
 let vos = v(iin1) - v(vcm1)

@@ -56,3 +56,41 @@ def test_spiceinit_needs_pdk_root(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(command.SimulationError):
         command.spiceinit(str(tmp_path))
+
+
+# STEERING SWITCH PROBES
+def steering_netlist(path, extracted):
+    """A dac_steer with one switch per probe, named as in the schematic or numbered afresh."""
+    lines = [".subckt dac_steer IIN DUMP Y0 Y1 Y2 Y3 Y4 Y5 Y6 YH B0 B1 B2 B3 B4 B5 B6 DONE VDD VSS"]
+    switches = [(f"XMSD{bit}", "DUMP", f"Y{bit}") for bit in range(7)]
+    switches += [("XMSDH", "DUMP", "YH"), ("XMSI0", "IIN", "Y0"), ("XMSI6", "IIN", "Y6")]
+    for index, (name, outer, inner) in enumerate(switches):
+        if extracted:
+            name = f"X{index}"
+            if index % 2:
+                outer, inner = inner, outer
+        lines.append(f"{name} {outer} G{index} {inner} VSS sg13_lv_nmos w=0.3u l=0.13u")
+    lines.append(".ends dac_steer")
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+def test_schematic_probes_keep_their_names(tmp_path):
+    probes = command.steering_probes(steering_netlist(tmp_path / "cells.spice", extracted=False))
+    assert len(probes) == 10
+    assert all(new == f"abs({old})" for old, new in probes.items())
+
+
+def test_extracted_probes_follow_the_nets(tmp_path):
+    probes = command.steering_probes(steering_netlist(tmp_path / "cells.spice", extracted=True))
+    assert probes["@n.xch1.xdac.xsteer.xmsd0.nsg13_lv_nmos[ids]"] == "abs(@n.xch1.xdac.xsteer.x0.nsg13_lv_nmos[ids])"
+    assert probes["@n.xch1.xdac.xsteer.xmsd1.nsg13_lv_nmos[ids]"] == "abs(@n.xch1.xdac.xsteer.x1.nsg13_lv_nmos[ids])"
+    assert probes["@n.xch1.xdac.xsteer.xmsi6.nsg13_lv_nmos[ids]"] == "abs(@n.xch1.xdac.xsteer.x9.nsg13_lv_nmos[ids])"
+
+
+def test_missing_switch_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    steering_netlist(path, extracted=True)
+    path.write_text("\n".join(line for line in path.read_text().splitlines() if not line.startswith("X8 ")) + "\n")
+    with pytest.raises(command.SimulationError):
+        command.steering_probes(str(path))
