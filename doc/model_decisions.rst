@@ -13,10 +13,10 @@ Every transistor figure comes from the schematic with the extracted DAC unit arr
 1, 30 and 60 nA
 ---------------
 
-These are the rows decision_codes and decision_vout. tt is ``signoff sim signoff/segnull.toml
-model --corner tt --samples 0`` on commit 354385d. slow_cold and fast_hot are the same command
-on the tree that became commit ed2e9fa, which differs from it in printed lines, comments and no
-simulated figure.
+These are the rows decision_codes and decision_vout. The figures come from ``signoff sim
+signoff/segnull.toml model --corner tt,slow_cold,fast_hot --samples 0 -j 3`` on commit 9b71712,
+the DAC reference of unit rows with the extracted DAC unit array and the schematics of every other
+leaf.
 
 .. list-table::
    :header-rows: 1
@@ -27,25 +27,21 @@ simulated figure.
      - In the last four decisions (mV)
    * - tt
      - 0
-     - 2.50
-     - 0.27
+     - 2.87
+     - 0.30
    * - slow_cold
      - 0
-     - 2.47
+     - 2.79
      - 0.30
    * - fast_hot
      - 0
-     - 36.3
+     - 0.81
      - 0.08
 
-The largest differences come before the first two decisions, where the redundancy is 5 LSB. At
-tt the model settles a little more slowly than the transistors after the 32 LSB first step (2.5 mV
-at 1 nA). At slow_cold with 60 nA, VOUT at reset stands at 0.23 V, near the floor, where the OTA's
-gain is lower, and the transistors' IIN sits 0.5 mV above VCM plus the offset while the model
-holds it there (2.5 mV at VOUT). At fast_hot the first decision at 60 nA takes the code to 32, and
-the model holds VOUT on the OTA's floor 62 mV below VCMF where the transistors go on to 98 mV
-(36 mV). In the last four decisions the two agree within 0.3 mV. The largest of these is at the
-sixth decision at tt and slow_cold, half a period after a 4 LSB step, and at the ninth at fast_hot.
+The largest differences come before the first two decisions, where the redundancy is 5 LSB, and
+the model settles a little more slowly than the transistors after the 32 LSB first step. In the
+last four decisions the two agree within 0.3 mV. The residuals of the model and the transistors
+agree within 0.0055 nA at tt and slow_cold and 0.0105 nA at fast_hot.
 
 Near-threshold and clipped-reset cases
 --------------------------------------
@@ -60,9 +56,9 @@ three-lane copy of the channel deck, stopped at 152 us:
   on the OTA's linear floor.
 
 CI runs them at tt in the model testbench, where they are printed and gate nothing. ``make
-model-cases`` runs them at the three corners. The tt figures below come from the model testbench
-run above, and those at slow_cold and fast_hot from ``make model-cases MODEL_CASE_CORNERS="slow_cold
-fast_hot" MODEL_CASES_JOBS=1`` on commit 354385d.
+model-cases`` runs them at the three corners. The tt figures below come from the model run above,
+and those at slow_cold and fast_hot from ``make model-cases MODEL_CASE_CORNERS="slow_cold
+fast_hot" MODEL_CASES_JOBS=2`` on the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -75,78 +71,77 @@ fast_hot" MODEL_CASES_JOBS=1`` on commit 354385d.
      - Largest difference (mV)
      - In the last four (mV)
    * - tt, threshold_64
-     - 45.448
+     - 47.943
      - 64, 64
      - 64
      - 0
-     - 1.32
-     - 0.23
+     - 1.5
+     - 0.26
    * - tt, threshold_31
-     - 22.539
+     - 23.775
      - 31, 31
      - 31
      - 0
-     - 1.72
-     - 0.25
+     - 2.0
+     - 0.28
    * - tt, clipped_reset
-     - 76.350
-     - 107, 107
-     -
+     - 79.275
+     - 105, 105
+     - 
      - 0
-     - 32.3
-     - 0.10
+     - 34.1
+     - 0.22
    * - slow_cold, threshold_64
-     - 41.127
+     - 46.115
      - 64, 64
      - 64
      - 0
-     - 3.29
+     - 4.3
      - 0.23
    * - slow_cold, threshold_31
-     - 20.394
+     - 22.865
      - 32, 32
      - 31
      - 0
-     - 1.29
+     - 1.5
      - 0.18
    * - slow_cold, clipped_reset
-     - 71.811
-     - 111, 111
-     -
+     - 77.659
+     - 107, 107
+     - 
      - 0
-     - 37.1
-     - 0.23
+     - 41.6
+     - 0.45
    * - fast_hot, threshold_64
-     - 59.605
+     - 49.874
      - 64, 64
      - 64
      - 0
-     - 35.0
+     - 19.5
      - 0.09
    * - fast_hot, threshold_31
-     - 29.547
+     - 24.727
      - 31, 31
      - 31
      - 0
-     - 0.78
-     - 0.05
+     - 0.6
+     - 0.06
    * - fast_hot, clipped_reset
-     - 88.214
-     - 94, 94
-     -
+     - 76.804
+     - 98, 98
+     - 
      - 0
-     - 29.8
-     - 0.10
+     - 24.9
+     - 0.05
 
-No case is a miss. Before the eighth decision of threshold_64 VOUT sat 0.09 to 0.12 mV (tt),
-0.42 to 0.57 mV (slow_cold) and 0.14 to 0.18 mV (fast_hot) below VCMF, and the two agreed in
-sign.
+No case is a miss: in every case the model and the transistors take the same code at every
+decision.
 
 At slow_cold threshold_31 ends on code 32 in both, one above its static threshold's code. The
-seventh decision moved the code from 30 to 31 half a period earlier, and with 85 kHz of bandwidth
-VOUT was still 0.3 mV short of its settled level at the eighth, which then read low. The model
-carries the TIA's pole and made the same decision.
+decision that sets the LSB comes half a period after a step, and with the TIA's bandwidth at
+slow_cold VOUT has not quite settled there. The model carries the TIA's pole and makes the same
+decision.
 
-The clipped reset starts with VOUT 30 to 37 mV further below VCMF on transistors than in the
-model, which holds it on the floor. The first decision is the same, and from the second one on
-the two agree within 4.2 mV.
+The clipped reset starts with VOUT 25 to 42 mV apart, because the model holds VOUT on the floor
+where the transistors go on below it. The first decision is the same, and in the last four the two
+agree within 0.45 mV.
