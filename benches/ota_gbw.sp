@@ -1,7 +1,8 @@
 OTA gain-bandwidth product open loop in the channel's load on OUT
 
 .include $ROOT/spice/tia.spice
-.include $ROOT/spice/vcmf.spice
+.include $ROOT/build/netlist/vcmf.spice
+.include $ROOT/build/netlist/tia_passives.spice
 .include $ROOT/build/netlist/bias.spice
 .include $ROOT/build/netlist/comparator.spice
 
@@ -24,9 +25,7 @@ cfb inn 0 1
 * LOAD
 * OUT as the channel loads it: Rf and Cf into the summing node (Cin, and the pore's 10 pF behind
 * its 5 kohm), the TIA's wire load, the comparator in reset with VCMF, and 1 pF outside.
-xrf out sum vss tia_rf
-xcf sum out cap_cmim w=14.1e-6 l=14.1e-6 m=1
-xcin sum vss cap_cmim w=18.3e-6 l=18.3e-6 m=1
+xpassives sum out vss tia_passives
 rs sum pore 5k
 cpore pore 0 10p
 xwire out vss cparasitic C=10f
