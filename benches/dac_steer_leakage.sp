@@ -4,6 +4,7 @@ Segnull DAC steering: leakage into IIN at code 0, array and TIA in place
 .include $ROOT/build/netlist/ota.spice
 .include $ROOT/build/netlist/dac_array.spice
 .include $ROOT/spice/tia.spice
+.include $ROOT/build/netlist/tia_passives.spice
 
 * SUPPLY AND VCM
 VDD vdd 0 {vdd}

@@ -618,6 +618,67 @@ adds at each decision (0.74 mV rms at tt), so within it the model predicts the r
 about as well as its own noise lets it. decision_codes holds the codes after every decision at 1,
 30 and 60 nA equal.
 
+Drawn leaves
+------------
+
+The OTA, the comparator, the steering, the TIA passives (Rf, Cf and Cin) and the VCMF filter are
+drawn by Magic scripts in ``layout/``, each signed off by its own configuration with one row, and
+the channel configurations simulate their C-only extractions. The bias cell is still a schematic.
+The layout hazards that the checks found are in the design review; the notes below are the
+failures met on the way.
+
+rhigh bars marked one by one
+   Marking nSD and EXTBlock over each rhigh bar left gaps of 0.12 um between the bars of Rf and of
+   VCMF's resistor, under the 0.31 um EXTBlock space (EXTB.b). Marking the pSD region over all the
+   bars instead broke the contact space of the comparator's resistors (Rhi.d). One script now grows
+   every rhigh's poly by 0.18 um in the top cell and closes gaps under 0.32 um, and all three cells
+   pass.
+
+OTA's bandwidth lost on MIRB
+   The first extraction gave 13.15 MHz of GBW at slow_cold against 13.99 MHz on the schematic. The
+   cascodes' drains sat on the ends of their islands, so MIRB, the node where capacitance costs the
+   most GBW, carried the wiring between them. The drains are now the shared middle strips, and GBW
+   is 13.41 MHz.
+
+Folding nodes 1.2 fF apart
+   An ABBA pattern of the cascodes left two FOLDL strips facing open field, and the VBN riser ran
+   over a FOLDL strip, so FOLDL carried 38.5 fF and FOLDR 37.3 fF. The cascodes now alternate and
+   the riser moved, which leaves 39.39 and 39.49 fF. Two islands of different rows had shared a
+   name on the way, and the script's own track-spacing check caught the riser that it moved.
+
+Clock coupling into the latch
+   In the first comparator drawing CLKB ran beside one latch output only, and the reset gates
+   crossed one output track. The two outputs then differed by 1.3 fF to CLKB, and after a first
+   mend by 0.046 fF, which still moved the extracted threshold by 0.3 to 0.4 mV: every decision at
+   0.2 and 0.3 mV went wrong while the rows at 0.5 mV passed. CLKB now runs between the two output
+   tracks and the reset gates cross both.
+
+Steering switches read by name
+   The dac and lane testbenches read each bit from a steering switch named as in the schematic,
+   and the extraction numbers its devices afresh, so the dac testbench stopped on 'no such device'.
+   The dac testbench now reads each bit as the sink at its own code less the sink at code 0, eight
+   operating points in place of two, with the same figures on the schematic. The lane is run by
+   ``benches/command.py``, which finds each switch by the nets it joins. The kit's model gave the
+   half unit's switch, whose drain the extraction puts on YH, the same positive channel current as
+   the others, so the first cut's sign turn made the half unit negative; the lane now takes each
+   switch's magnitude.
+
+Input-pair fault on the schematic
+   The planted fault shrank the input pair in the OTA's schematic only. Once the channel simulated
+   the extraction, the fault changed nothing that was simulated. The patch now also draws the
+   one-finger pair in ``layout/ota.tcl``, with the generator's wider contact diffusion under
+   0.3 um in the island helpers, and the fault builds the GDS with the netlist.
+
+Steering leakage below the solver's resolution
+   The steering's leakage into IIN at code 0 reads 0.036 pA at tt and 0.28 pA at fast_hot on the
+   extraction, in steps of 7.1 fA that do not move with gmin or abstol, so the slow_cold figure
+   (0.007 pA) sits on that step. The row's 10 pA limit is far above it.
+
+Rf's pole above 1/(2 pi Rf Cf)
+   The pole from FB to IIN is 115.8 kHz at tt on the schematic where 5.0 Mohm and 300 fF give
+   106 kHz, because rhigh's own distributed capacitance acts as about 25 fF less of Cf. The
+   extraction moves the pole by under 1%.
+
 Logic flow
 ----------
 

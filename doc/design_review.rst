@@ -526,3 +526,104 @@ by simulation and mended in the design.
      - The datasheet states the gain error and VCM's sink current.
      - ``dac_ref`` prints REFD - VCM; ``dac_lsb`` at tt
 
+
+Drawn leaves
+------------
+
+Drawing the OTA, the comparator, the steering, the TIA passives and the VCMF filter, and putting
+their extractions into the channel, found the cases below. Each was found by the check named in
+the first column's row, or by reading the extraction, and each is covered as the last column says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 10 22 16
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - rhigh without its marker layers
+     - Magic writes rhigh without nSD and EXTBlock, so LVS found no resistor in the comparator,
+       the TIA passives and VCMF, and DRC reported Rhi.b and Rhi.e. Marking each bar on its own
+       left notches under 0.31 um between the bars of one resistor (EXTB.b).
+     - blocks LVS
+     - ``layout/rhigh_layers.py`` adds both layers over the grown poly of every rhigh in the top
+       cell and closes the gaps between bars of one resistor.
+     - ``lvs`` and ``drc`` of comparator.toml, tia_passives.toml and vcmf.toml
+   * - rppd without EXTBlock
+     - Magic writes rppd without EXTBlock, so the OTA's resistors were no devices. The generator's
+       serpentine rppd extracted as two wrong devices.
+     - blocks LVS
+     - The OTA script sets the EXTBlock mask hint over straight segments, which LVS merges in
+       series.
+     - ``lvs`` of ota.toml
+   * - Small pads of short devices
+     - The generator's gate bars and the source and drain pads of devices under 0.42 um long are
+       under the second-metal and first-metal minimum area, and on narrow devices the gate via
+       sits too close to the others (M1.b, M1.d, M2.b, M2.d, V1.b).
+     - blocks DRC
+     - The scripts lengthen the bars and pads outwards and place their own gate via on a tongue
+       beyond the gate contact.
+     - ``drc`` of ota.toml, comparator.toml and dac_steer.toml
+   * - Ring contacts at the corners
+     - The contact strips of two sides of the TIA passives' substrate ring met at each corner
+       (Cnt.b, eight markers).
+     - blocks DRC
+     - The side strips stop 0.7 um short of the corners.
+     - ``drc`` of tia_passives.toml
+   * - Clock coupling into the latch
+     - In the first comparator drawing CLKB coupled 1.3 fF more into one latch output than the
+       other, and 0.046 fF after a first mend. With 0.046 fF the extracted threshold moved by 0.3 to
+       0.4 mV, and every decision at 0.2 and 0.3 mV went wrong, while the 0.5 mV rows passed.
+     - erodes margin
+     - CLKB runs between the OUTN and OUTP tracks, and the reset devices' gate strips cross both.
+       The two outputs now differ by 0.02 fF to CLKB.
+     - ``comparator_reads`` (cmp_thr_static_mv) and ``comparator`` (cmp_kick_na) on the extracted
+       comparator. No row limits the comparator's own systematic threshold; 0.3 mV at VOUT moves
+       a residual by 0.06 nA.
+   * - OTA's mirror node
+     - The first OTA extraction lost 6% of GBW at slow_cold, because the cascodes' drains sat on
+       the island ends and MIRB carried their wiring. 20 fF on MIRB costs 3.6% of GBW, on FOLDL
+       0.5%.
+     - erodes margin
+     - The cascode drains are the shared middle strips. GBW on the extraction is 13.4 MHz at
+       slow_cold against 14.0 MHz on the schematic.
+     - ``ota_gbw`` of ota.toml (at least 12 MHz), ``phase_margin_pore`` on the extracted OTA
+   * - Folding nodes unequal
+     - With an ABBA pattern of the cascodes FOLDL carried 1.2 fF more than FOLDR, because two of
+       its strips faced open field and a bias riser crossed one.
+     - cosmetic
+     - The cascodes alternate (ABABABAB) and the riser moved. FOLDL and FOLDR carry 39.39 and
+       39.49 fF.
+     - read from the extraction of ota.toml; the OTA's offset in place (``ota_offset``)
+   * - Resistor bodies in the extraction
+     - Magic puts each rhigh body's capacitance to the substrate (5 to 22 fF) on a floating net that
+       signoff ties off, so no simulation sees it.
+     - cosmetic
+     - None. It is about 0.5% of the comparator's input capacitor, and the kit's r3_cmc model
+       carries its own body capacitance.
+     - not covered
+   * - Steering switches renamed
+     - The dac and lane testbenches read the steering switches by their schematic names, which an
+       extracted dac_steer does not keep, and the kit's model gives a switch with swapped drain
+       and source the same positive channel current.
+     - blocks every DAC row
+     - The dac testbench reads each bit as a code's sink less code 0's at IIN. The lane's probes
+       are found by the nets each switch joins, and their magnitude is taken.
+     - ``dac`` and ``model`` at every corner; ``tests/test_command.py``
+   * - Input-pair fault on the schematic only
+     - The planted fault shrank the OTA's input pair in the schematic, which the channel no longer
+       simulates once the OTA is extracted, so residual_sigma could not fail.
+     - blocks a fault
+     - The patch draws the one-finger pair in ``layout/ota.tcl`` too, and the fault builds both.
+       Two samples at tt gave a residual sigma of 3.08 nA against 1.2.
+     - the fault of segnull.toml (``input_pair_minimum``)
+   * - Array placement without the centroid
+     - The C-only extraction has no positions, so array_dnl cannot see a placement in bit order.
+     - blocks a row
+     - ``layout/dac.tcl`` writes its placement table, and the gradient testbench gives every row
+       of the extracted array its temperature. The common-centroid array reads 0.0001 LSB under
+       1 K top to bottom and 0.014 LSB under a 1 K bow. Units drawn in bit order read 0.22 and
+       0.58 LSB.
+     - ``array_gradient_dnl`` and the fault ``units_in_bit_order`` of dac.toml
