@@ -563,6 +563,76 @@ comparator held in its reset phase.
      - 
      - flow, routed
 
+Drawn leaves
+------------
+
+Every analog leaf but the bias cell is drawn by a Magic script and signed off by a configuration of
+its own, with DRC in the kit's KLayout deck, LVS, C-only extraction and one row on the leaf alone,
+from its extraction. The figures below come from the CI run of commit 0e8bdb1 (extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Row
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - Area (um2)
+   * - ota
+     - GBW into the TIA's load (MHz)
+     - at least 12
+     - 18.4
+     - 13.4
+     - 23.5
+     - 3441
+   * - comparator
+     - decision time at 0.5 mV (ns)
+     - at most 200
+     - 14.3
+     - 18.4
+     - 13.3
+     - 3378
+   * - dac_steer
+     - leakage into IIN at code 0 (pA)
+     - at most 10
+     - 0.036
+     - 0.007
+     - 0.284
+     - 274
+   * - tia_passives
+     - pole of Rf and Cf (kHz)
+     - 70 to 210
+     - 115.3
+     - 78.3
+     - 190.6
+     - 4617
+   * - vcmf
+     - VCM to VCMF corner (MHz)
+     - 0.40 to 1.13
+     - 0.639
+     - 0.446
+     - 1.025
+     - 1140
+   * - dac_array
+     - array DNL (LSB)
+     - at most 0.5
+     - 0.0001
+     - 0.0001
+     - 0.0001
+     - 117624
+   * - dac_array
+     - array DNL under 1 K gradients, tt (LSB)
+     - at most 0.5
+     - 0.0137
+     - 
+     - 
+     - 117624
+
+The channel's rows on these extractions, with the bias cell as a schematic, are in the README's
+results from the same run. Every row that is met on the schematics stays met there.
+
 Open items
 ----------
 
@@ -575,9 +645,12 @@ These stand in ``signoff/pending`` with their reasons:
   is 32 mV. A first code a little above 64 would mend it at its cause, but it changes the locked
   first-code rows (32 at 30 nA, 96 at 60 nA) and the condition of the reset margin row (code 64
   and the half unit), so it is not built.
-- The corner crossings, the pore cases and the channel over mismatch in doc/crossings.rst are from
-  before the DAC reference of unit rows, and are to be rerun on it. Pore case c's baselines are
-  already chosen again on the thresholds of the present design.
+- The bias cell is not drawn yet. Every other analog leaf is drawn and extracted (see Drawn
+  leaves), and the electrical table above is from the run before they were.
+- The corner crossings, the pore cases, the channel over mismatch and the model's decision cases
+  were rerun on commit 9b71712, with the DAC reference of unit rows and the other leaves as
+  schematics (doc/crossings.rst, doc/model_decisions.rst). They are to be rerun on the extracted
+  leaves.
 
 Typical curves
 --------------
@@ -614,6 +687,26 @@ in its title.
 .. figure:: layout_dac_array.png
 
    The DAC unit array with its 256 reference rows, 189.3 by 621.5 um (drawn layout).
+
+.. figure:: layout_ota.png
+
+   The OTA (drawn layout).
+
+.. figure:: layout_comparator.png
+
+   The comparator (drawn layout).
+
+.. figure:: layout_dac_steer.png
+
+   The DAC's steering switches, one slice a bit under the array's buses (drawn layout).
+
+.. figure:: layout_tia_passives.png
+
+   The TIA's feedback resistor, feedback capacitor and input capacitor (drawn layout).
+
+.. figure:: layout_vcmf.png
+
+   The comparator's reference filter (drawn layout).
 
 .. figure:: layout_segnull_sar.png
 

@@ -674,6 +674,20 @@ Steering leakage below the solver's resolution
    extraction, in steps of 7.1 fA that do not move with gmin or abstol, so the slow_cold figure
    (0.007 pA) sits on that step. The row's 10 pA limit is far above it.
 
+Faults on the schematics only
+   Two planted faults, the half unit's swapped DONE and the minimum input pair, patched only the
+   schematics of cells that the channel now simulates extracted, so they changed nothing that was
+   simulated. Both patches now draw the same fault in the layout script, and their build makes the
+   GDS with the netlist. The swapped OTA inputs latched VOUT to a rail in the tia testbench's
+   operating point at slow_cold, where the testbench stopped with an error and gave no figure; a
+   latched loop now prints margins of -180 degrees.
+
+Latch left balanced in the tia testbench
+   The first CI run with the extracted leaves took 10.6 minutes for the tia testbench at slow_cold.
+   The comparators' SR latches started balanced, the matrix was singular at xcmp.q, and each of the
+   60 AC analyses' operating points fell back to gmin stepping. A nodeset starts each latch in one
+   state, and the run takes 2.2 minutes with the same figures.
+
 Rf's pole above 1/(2 pi Rf Cf)
    The pole from FB to IIN is 115.8 kHz at tt on the schematic where 5.0 Mohm and 300 fF give
    106 kHz, because rhigh's own distributed capacitance acts as about 25 fF less of Cf. The
@@ -692,8 +706,10 @@ Run time
 
 The times below are each run's wall time inside a CI run on a clean clone (8 cores, up to eight
 runs sharing them, with nothing else on the machine), read from the run folders: 975d4d2, 5a3e2d6,
-and 35dcc7e, the first with the DAC reference of 256 unit rows in every extracted array (779
-devices in place of 267). A run on a lightly loaded machine takes 20 to 35% less.
+35dcc7e, the first with the DAC reference of 256 unit rows in every extracted array (779
+devices in place of 267), and 0e8bdb1, the first with every leaf but the bias cell extracted. The
+0e8bdb1 times are read from the files' times in the run folders. A run on a lightly loaded machine
+takes 20 to 35% less.
 
 .. list-table::
    :header-rows: 1
@@ -702,60 +718,81 @@ devices in place of 267). A run on a lightly loaded machine takes 20 to 35% less
      - 975d4d2
      - 5a3e2d6
      - 35dcc7e
+     - 0e8bdb1
      - Budget
    * - channel, one corner, three lanes
      - 14 min
      - 10.6 to 11.1 min
      - 8.2 to 12.4 min
+     - 12.8 to 14.0 min
      - 10 min
    * - model, one corner (channel copy, lane, cmp_offset, swing; at tt also the case deck)
      - 9 min
      - 7.8 to 8.7 min
      - 8.0 to 9.8 min
+     - 11.3 to 11.7 min
      - 6 min
    * - comparator, one corner
      - 7 min
      - 4.5 to 4.9 min
      - 4.8 to 5.2 min
+     - 6.9 to 7.6 min
      - 4 min
    * - mismatch, 40 samples (and again in the residual_sigma fault)
      - about 27 min
      - 20.2 min
      - 15.0 min
+     - 24.7 min (27.0 in the fault)
      - 20 min
    * - dac, 3 corners and 40 samples
      - 7 min
      - 6.9 min
      - 1.8 min
+     - 4.4 min
      - 7 min
    * - ota, startup, noise, tia, comparator_reads, one corner
      - 2, 1.7, 0.5, 0.2, 0.3 min
      - 0.8 to 2.5, 1.9 to 2.1, 0.5 to 0.7, 1.6, 0.4 min
      - 0.3 to 3.0, 1.1 to 1.4, 0.5 to 0.7, 1.4 to 1.5, 0.1 min
+     - 0.5 to 5.0, 2.2 to 2.6, 1.2 to 1.6, 2.3 to 2.5, 0.2 min
      - tia with the pore sweep about 4 min
    * - dac_ref, one corner
      - 
      - 
      - 0.3 min
+     - 0.6 to 0.9 min
      - 
    * - DRC, LVS and extraction of the DAC array, with its row
      - about 3 min
      - 3.1 min
      - 2.5 min
+     - about 3 min, with the gradient row and its fault
      - 3 min
    * - faults of segnull.toml
      - 7 min
      - 5.5 min
      - 7.8 min
+     - 14.1 min
      - 
    * - whole CI on 8 cores
      - 30 min 43 s, 163 CPU-min
      - 22 min 20 s, 146.5 CPU-min
      - 23 min 14 s, 124.9 CPU-min
+     - 36 min 46 s, 189.4 CPU-min
      - 30 min, 150 CPU-min
 
 The CI run of a931bd9, with the same circuits and testbenches as 35dcc7e, took 25 min 38 s and
 142.5 CPU-minutes on the same machine.
+
+The run of 0e8bdb1 is over the budget by 39 CPU-minutes and almost 7 minutes of wall time. An
+earlier run of the same netlists, whose tia testbench still fell back to gmin stepping at
+slow_cold, took 31 min 36 s and 166.6 CPU-minutes, with the channel, model and comparator about
+20% quicker than in the run of 0e8bdb1 and nothing else on the machine in either run. The drawn
+leaves cost little in the channel itself: at tt, with the OTA still a schematic, the channel ran
+in 8.3 CPU-minutes with the other four leaves extracted and 12.6 with their schematics, side by
+side on a loaded machine. The five leaf configurations take about 20 CPU-seconds each, and the
+gradient testbench and its fault about 1.5 CPU-minutes. The cut that brings CI back into its budget
+is not made yet.
 
 Before the cuts of this landing (operating-point guesses, the ota testbench on the sparse solver,
 the shorter start-up and channel runs, the lane's pore altered in place, and one deck at a time in

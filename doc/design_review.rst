@@ -617,7 +617,7 @@ the first column's row, or by reading the extraction, and each is covered as the
        simulates once the OTA is extracted, so residual_sigma could not fail.
      - blocks a fault
      - The patch draws the one-finger pair in ``layout/ota.tcl`` too, and the fault builds both.
-       Two samples at tt gave a residual sigma of 3.08 nA against 1.2.
+       In the CI run of 0e8bdb1 residual_sigma read 6.64 nA over 40 samples against 1.2.
      - the fault of segnull.toml (``input_pair_minimum``)
    * - Array placement without the centroid
      - The C-only extraction has no positions, so array_dnl cannot see a placement in bit order.
@@ -627,3 +627,34 @@ the first column's row, or by reading the extraction, and each is covered as the
        1 K top to bottom and 0.014 LSB under a 1 K bow. Units drawn in bit order read 0.22 and
        0.58 LSB.
      - ``array_gradient_dnl`` and the fault ``units_in_bit_order`` of dac.toml
+   * - Half-unit fault on the schematic only
+     - The planted fault swapped DONE and its inverse on the half unit in the steering's schematic,
+       which the channel no longer simulates once the steering is extracted, so half_lsb stayed
+       met.
+     - blocks a fault
+     - The patch swaps the half slice's pair in ``layout/dac_steer.tcl`` too, and the fault builds
+       the GDS with the netlist. half_lsb then reads -0.50 LSB at tt.
+     - the fault of segnull.toml (``half_unit_done_swapped``)
+   * - Swapped OTA inputs latch in the operating point
+     - With the extracted OTA and its inputs swapped, the tia testbench's operating point at
+       slow_cold latched VOUT to 10 mV. The testbench stopped with an error there, so
+       phase_margin gave no value and the fault did not count as caught.
+     - blocks a fault
+     - A loop latched to a rail prints margins of -180 degrees, the convention the testbench
+       already had for a loop with positive feedback, and leaves out the sweep.
+     - the fault of segnull.toml (``ota_inputs_swapped``)
+   * - Comparator latch balanced in the tia testbench
+     - The tia testbench left the comparators' SR latches balanced, which made the matrix singular
+       at slow_cold (xcmp.q). Every AC analysis's operating point fell back to gmin stepping, and
+       the testbench took 10.6 minutes at slow_cold in place of about 2.
+     - erodes CI time
+     - Each latch starts in one state by a nodeset, as in the lane and cmp_offset testbenches. The
+       figures at slow_cold are unchanged to the printed digit.
+     - ``tia`` at slow_cold (run time in doc/design_notes.rst)
+   * - Unnamed net in the OTA's extraction
+     - The ota testbench at tt reports a singular matrix at an OTA net that the extraction names by
+       its place (net_n33_95_n45_97), a piece of metal or diffusion with no device terminal on it.
+     - cosmetic
+     - Not mended yet. It costs gmin steps in the ota testbench's operating points at tt and
+       nothing in the figures.
+     - not covered; to be removed from ``layout/ota.tcl`` with the next layout change
