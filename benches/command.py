@@ -28,11 +28,11 @@ def environment(name):
     return value
 
 
-def compose(deck, folder, name, replace=None):
+def compose(deck, folder, name, replace=None, netlist=None):
     """Write the deck with the corner's header and netlist in place of its own models and cells."""
     with open(environment("SIGNOFF_HEADER")) as handle:
         header = handle.read()
-    netlist = environment("SIGNOFF_NETLIST")
+    netlist = netlist or environment("SIGNOFF_NETLIST")
     with open(deck) as handle:
         title, body = handle.read().split("\n", 1)
     body = body.replace("$ROOT", ROOT)
@@ -64,9 +64,9 @@ def spiceinit(folder):
     os.replace(partial, target)
 
 
-def start(deck, folder, name, replace=None):
+def start(deck, folder, name, replace=None, netlist=None):
     """Start one deck in ngspice, one thread, and return what finish() needs."""
-    path = compose(deck, folder, name, replace)
+    path = compose(deck, folder, name, replace, netlist)
     spiceinit(folder)
     log = os.path.join(folder, f"{name}.log")
     with open(log, "w") as handle:
@@ -88,8 +88,8 @@ def finish(started):
     return text
 
 
-def run(deck, folder, name, replace=None):
-    return finish(start(deck, folder, name, replace))
+def run(deck, folder, name, replace=None, netlist=None):
+    return finish(start(deck, folder, name, replace, netlist))
 
 
 def figures(text):
@@ -103,6 +103,15 @@ def figures(text):
             except ValueError:
                 continue
     return found
+
+
+def subcircuit(lines, cell, source):
+    """First and last line numbers of a cell's body in a netlist's lines."""
+    start = next((i for i, line in enumerate(lines) if line.lower().startswith(f".subckt {cell} ")), None)
+    if start is None:
+        raise SimulationError(f"{source}: no {cell} subcircuit")
+    end = next((i for i in range(start + 1, len(lines)) if lines[i].lower().startswith(".ends")), len(lines))
+    return start + 1, end
 
 
 # STEERING SWITCH PROBES
@@ -119,13 +128,9 @@ def steering_probes(netlist):
     """Lane probe replacements for each steering switch, found by its nets in the netlist."""
     with open(netlist) as handle:
         lines = handle.read().splitlines()
-    start = next((i for i, line in enumerate(lines) if line.lower().startswith(".subckt dac_steer ")), None)
-    if start is None:
-        raise SimulationError(f"{netlist}: no dac_steer subcircuit")
+    first, end = subcircuit(lines, "dac_steer", netlist)
     devices = []
-    for line in lines[start + 1:]:
-        if line.lower().startswith(".ends"):
-            break
+    for line in lines[first:end]:
         fields = line.split()
         if len(fields) > 5 and fields[0][0] in "xX" and fields[5] == "sg13_lv_nmos":
             devices.append((fields[0].lower()[1:], fields[1], fields[3]))

@@ -53,13 +53,9 @@ def array_rows(lines):
 
     Drain and source of an extracted device may come in either order, so each is taken as a pair.
     """
-    start = next((i for i, line in enumerate(lines) if line.lower().startswith(".subckt dac_array ")), None)
-    if start is None:
-        raise GradientError("no dac_array subcircuit in the netlist")
+    first, end = command.subcircuit(lines, "dac_array", "the netlist")
     units, cascodes = [], []
-    for index in range(start + 1, len(lines)):
-        if lines[index].lower().startswith(".ends"):
-            break
+    for index in range(first, end):
         match = DEVICE.match(lines[index])
         if not match:
             continue
@@ -116,7 +112,7 @@ def warmed(lines, groups, rows, gradient):
 def main():
     folder = command.environment("SIGNOFF_DIR")
     table = os.path.join(command.ROOT, "build", "gds", "dac_array.rows")
-    deck = os.path.join(command.ROOT, "benches", "dac_gradient.sp")
+    deck = os.path.join(command.ROOT, "benches", "dac_array.sp")
     try:
         rows = read_rows(table)
         with open(command.environment("SIGNOFF_NETLIST")) as handle:
@@ -127,12 +123,11 @@ def main():
             netlist = os.path.join(folder, f"array_{name}.spice")
             with open(netlist, "w") as handle:
                 handle.write("\n".join(warmed(lines, groups, rows, gradient)) + "\n")
-            os.environ["SIGNOFF_NETLIST"] = netlist
-            found = command.figures(command.run(deck, folder, f"gradient_{name}"))
-            bits = [found[f"bit{bit}_a"] for bit in range(7)]
-            codes = [sum(bits[bit] for bit in range(7) if code >> bit & 1) for code in range(dnl.CODES)]
+            # The array testbench writes every code's sink into the folder, read before the next run.
+            command.run(deck, folder, f"gradient_{name}", netlist=netlist)
+            codes, _, _ = dnl.load(folder, checked=False)
             results[name] = dnl.linearity(codes)
-    except (OSError, KeyError, ValueError, GradientError, command.SimulationError) as error:
+    except (OSError, ValueError, GradientError, command.SimulationError) as error:
         print(f"gradient: {error}", file=sys.stderr)
         return 1
 
