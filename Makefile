@@ -37,7 +37,7 @@ PYTHON_EXE ?= python3
 
 DRAWN := dac_array ota comparator dac_steer tia_passives vcmf
 RHIGH_CELLS := comparator tia_passives vcmf
-PLAIN_CELLS := ota dac_steer
+SCRIPTED := $(filter-out dac_array,$(DRAWN))
 
 layout: $(DRAWN:%=build/gds/%.gds)
 
@@ -47,19 +47,14 @@ build/gds/dac_array.gds: layout/dac.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dac.tcl < /dev/null > build/gds/dac_array.log 2>&1 || { tail -20 build/gds/dac_array.log; exit 1; }
 	@test -s $@ || { tail -20 build/gds/dac_array.log; exit 1; }
 
-# Magic writes no EXTBlock or nSD over rhigh, so layout/rhigh_layers.py adds them to the GDS.
-$(RHIGH_CELLS:%=build/gds/%.gds): build/gds/%.gds: layout/%.tcl layout/rhigh_layers.py
+# Magic writes no EXTBlock or nSD over rhigh, so layout/rhigh_layers.py adds them to the GDS of
+# the cells that hold rhigh.
+$(SCRIPTED:%=build/gds/%.gds): build/gds/%.gds: layout/%.tcl layout/rhigh_layers.py
 	@mkdir -p build/gds
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/gds/$*.log 2>&1 || { tail -20 build/gds/$*.log; exit 1; }
 	@test -s $@ || { tail -20 build/gds/$*.log; exit 1; }
-	$(PYTHON_EXE) layout/rhigh_layers.py $@
-
-$(PLAIN_CELLS:%=build/gds/%.gds): build/gds/%.gds: layout/%.tcl
-	@mkdir -p build/gds
-	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/gds/$*.log 2>&1 || { tail -20 build/gds/$*.log; exit 1; }
-	@test -s $@ || { tail -20 build/gds/$*.log; exit 1; }
+	$(if $(filter $*,$(RHIGH_CELLS)),$(PYTHON_EXE) layout/rhigh_layers.py $@)
 
 # SEARCH LOGIC
 logic: build/sar/segnull_sar_triple.vvp

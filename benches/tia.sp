@@ -56,12 +56,12 @@ xcmp_l x vcmf_l vss cmp_l vdd vss comparator
 * The bias lines and the DAC's cascode drains are set too, because without them the solver falls
 * back to gmin stepping and lands a loop with the wrong sign on a rail.
 .nodeset v(iota)={vdd-0.49} v(iota_l)={vdd-0.49}
+.nodeset v(xdac.y0)=0.35 v(xdac.y1)=0.35 v(xdac.y2)=0.35 v(xdac.y3)=0.35 v(xdac.y4)=0.35 v(xdac.y5)=0.35 v(xdac.y6)=0.35 v(xdac.yh)=0.35
+.nodeset v(xdac_l.y0)=0.35 v(xdac_l.y1)=0.35 v(xdac_l.y2)=0.35 v(xdac_l.y3)=0.35 v(xdac_l.y4)=0.35 v(xdac_l.y5)=0.35 v(xdac_l.y6)=0.35 v(xdac_l.yh)=0.35
 
 * Each comparator's SR latch starts in one state. Left balanced, it makes the matrix singular at
 * slow_cold, and every AC analysis's operating point then falls back to gmin stepping.
 .nodeset v(xcmp.q)=0 v(xcmp.qb)={vdd} v(xcmp_l.q)=0 v(xcmp_l.qb)={vdd}
-.nodeset v(xdac.y0)=0.35 v(xdac.y1)=0.35 v(xdac.y2)=0.35 v(xdac.y3)=0.35 v(xdac.y4)=0.35 v(xdac.y5)=0.35 v(xdac.y6)=0.35 v(xdac.yh)=0.35
-.nodeset v(xdac_l.y0)=0.35 v(xdac_l.y1)=0.35 v(xdac_l.y2)=0.35 v(xdac_l.y3)=0.35 v(xdac_l.y4)=0.35 v(xdac_l.y5)=0.35 v(xdac_l.y6)=0.35 v(xdac_l.yh)=0.35
 
 * OPERATING-POINT GUESSES
 * The bias cell's nodes as the tt, slow_cold and fast_hot operating points put them, linear in
