@@ -54,6 +54,11 @@ Cnbias xdut.nbias 0 1u
 .control
 set num_threads=1
 
+* BAND
+* Every total is taken on a 100 Hz grid from 100 Hz to 50 kHz, whose last point is the band's edge;
+* a decade sweep ends at its last point below the stop, 47.9 kHz at 50 points a decade.
+set band = ( lin 500 100 50k )
+
 * CALIBRATION
 * A binary search over operating points finds the largest code that sinks no more than the pore
 * supplies, as the search logic would. Loop state lives in variables because each op starts a new plot.
@@ -79,12 +84,13 @@ foreach bit 0 1 2 3 4 5 6
   alter vb$bit dc = $&level
 end
 op
+set cal_plot = $curplot
 let cal_vout_mv = (v(vout) - v(vcm)) * 1000
 echo "cal_code = $code"
 echo "cal_vout_mv = $&cal_vout_mv"
 
 * INPUT-REFERRED NOISE
-noise v(vout) Iin dec 50 100 50k
+noise v(vout) Iin $band
 let in_rms_pa = inoise_total * 1e12
 echo "in_rms_pa = $&in_rms_pa"
 set in_rms_pa = "$&in_rms_pa"
@@ -104,7 +110,7 @@ setplot next
 * DAC REFERENCE SHARE
 * The gate line is held at AC ground, and the noise that leaves with it is the reference's.
 alter Cnbias capacitance=1e-6
-noise v(vout) Iin dec 50 100 50k
+noise v(vout) Iin $band
 let without_reference_pa = inoise_total * 1e12
 let reference_share_pa = sqrt(abs($in_rms_pa^2 - without_reference_pa^2))
 echo "noise_without_reference_pa = $&without_reference_pa"
@@ -116,7 +122,7 @@ alter Cnbias capacitance=1e-18
 * current that 1 V/rtHz on the difference of VCM and the electrode drives into IIN. The allowance
 * is the white density that fills what the total leaves under 50 pA, and under the 40 pA stretch.
 alter Vcm ac = 1
-noise v(vout) Vcm dec 50 100 50k
+noise v(vout) Vcm $band
 setplot previous
 let f = frequency
 let gain2 = ({$current_plot}.inoise_spectrum / inoise_spectrum)^2
@@ -137,16 +143,16 @@ alter Vcm ac = 0
 setplot next
 
 * FEEDBACK RESISTOR CHECK
-* A lone copy of Rf must show its own 4kT/R before the figure above is trusted.
-op
-let rf_ohm = v(rf_top) / 1e-9
+* A lone copy of Rf must show its own 4kT/R before the figure above is trusted. Irf biases it in
+* the calibration's last operating point, which gives its value.
+let rf_ohm = {$cal_plot}.rf_top / 1e-9
 let kelvin = @rthermo[temp] + 273.15
 let rf_4ktr_pa = sqrt(4 * 1.380649e-23 * kelvin / rf_ohm * (50e3 - 100)) * 1e12
 let rf_mohm = rf_ohm / 1e6
 echo "rf_mohm = $&rf_mohm"
 echo "rf_4ktr_pa = $&rf_4ktr_pa"
 set rf_4ktr_pa = "$&rf_4ktr_pa"
-noise v(rf_top) Irf dec 50 100 50k
+noise v(rf_top) Irf $band
 let rf_noise_pa = inoise_total * 1e12
 let rf_noise_ratio = rf_noise_pa / $rf_4ktr_pa
 echo "rf_noise_pa = $&rf_noise_pa"
