@@ -167,8 +167,12 @@ Every block works at every crossing. The misses are these:
 - dac_lsb is printed outside 0.735 to 0.765 nA at the two typical_rc crossings (0.662 and
   0.863 nA), because the LSB is set by VGS over rppd. The row is held at tt only, with that reason.
 
-noise_stretch at fast_hot_low is 39.97 pA, inside its 40 pA, and the reference loop keeps 57 degrees
-at slow_cold_high.
+noise_stretch at fast_hot_low is missed. Its record, 39.97 pA, integrates only from 100 Hz to 47.9
+kHz, the last point of the decade sweep that the noise testbench used then. At fast_hot the whole
+band gives 2.7% more than that sweep (40.85 against 39.76 pA, CI runs of a867177 and 0e8bdb1,
+extracted leaves, bias schematic), which, scaled by hand, puts fast_hot_low near 41.1 pA. The Rf
+noise ratios of 0.978 and 0.979 above are the same band cut, sqrt(47763/49900) = 0.978, and lie
+outside the row's present 0.99 to 1.01. The reference loop keeps 57 degrees at slow_cold_high.
 
 Whole channel
 ~~~~~~~~~~~~~

@@ -175,10 +175,10 @@ Integration notes
   the CI run, E). The spur lies above the 50 kHz event band, and a reader that samples VOUT filters
   it or samples in step with CLK.
 - VCM and the electrode's source sit on both sides of the pore's capacitance, so noise on their
-  difference reaches IIN. Over 100 Hz to 50 kHz, 1 nV/rtHz of white noise there gives 0.45 to 0.46
-  pA rms at IIN. What the 50 pA row leaves is 74, 76 and 66 nV/rtHz at tt, slow_cold and fast_hot,
-  and under the 40 pA stretch only 9.0 nV/rtHz is left at fast_hot (noise testbench of the CI run,
-  E, with VCM as the noise input).
+  difference reaches IIN. Over 100 Hz to 50 kHz, 1 nV/rtHz of white noise there gives 0.48 to 0.49
+  pA rms at IIN. What the 50 pA row leaves is 67, 70 and 59 nV/rtHz at tt, slow_cold and fast_hot.
+  Under the 40 pA stretch none is left at fast_hot, where the channel's own noise is 40.8 pA (noise
+  testbench, L, with VCM as the noise input).
 - A blockade event that falls on the last decisions of a search is taken for part of the baseline,
   which the redundancy of the early steps cannot absorb. Pore case d of ``make crossings`` puts a 3
   nA event on the eighth and ninth decisions: at tt every lane ends about two codes low, and over
@@ -198,13 +198,15 @@ source column names the testbench and the netlist:
 - M: the real-number model, fed by the lane testbench (E) and the cmp_offset and swing testbenches
   (C) at the same corner or sample. The sweep is ``make sweep`` at commit 4baff48, which has the
   same circuits.
+- L: the CI run of commit a867177 on a clean clone, with the extracted (C-only) DAC unit array, OTA,
+  comparator, steering switches, TIA passives and VCMF filter, and the bias cell as a schematic.
 
 The pore range is every combination of Rs of 0, 5, 20, 50 and 100 kohm, 5, 10 and 15 pF and 0 and
 1 pF on VOUT. Its phase margin is the worst at any crossing of 0 dB, and its worst case is 100
 kohm, 15 pF and no load at every corner. The step overshoot is printed and not held by a row.
 
 ngspice has no periodic noise analysis, so every noise figure is a static .noise estimate with the
-comparator held in its reset phase.
+comparator held in its reset phase. Each is a total over 100 Hz to 50 kHz on a 100 Hz grid.
 
 .. list-table::
    :header-rows: 1
@@ -380,20 +382,20 @@ comparator held in its reset phase.
      - tia, E
    * - Input-referred noise
      - 100 Hz to 50 kHz, 60 nA cancelled, static .noise
-     - at most 50 (stretch 40)
-     - 36.1
-     - 37.1
-     - 39.8
+     - at most 50 (stretch 40, missed at fast_hot)
+     - 37.0
+     - 38.1
+     - 40.8
      - pA rms
-     - noise, E
+     - noise, L
    * - Rf noise over 4kT/R
-     - a lone copy of Rf
-     - 0.9 to 1.1
-     - 0.978
-     - 0.979
-     - 0.979
+     - a lone copy of Rf, against sqrt(4kT/R x 49.9 kHz)
+     - 0.99 to 1.01
+     - 1.0004
+     - 1.0007
+     - 1.0011
      - 
-     - noise, E
+     - noise, L
    * - Start-up
      - 10 us and 1 ms ramps, dead-state start
      - at most 200
@@ -517,11 +519,11 @@ comparator held in its reset phase.
    * - VCM noise allowance
      - white, on VCM against the electrode, left under 50 pA
      - 
-     - 65.8
-     - 73.6
-     - 76.3
+     - 59.3
+     - 67.3
+     - 70.0
      - nV/rtHz
-     - noise, E
+     - noise, L
    * - Logic testbench failures
      - 1601 cases
      - 0
@@ -646,7 +648,8 @@ These stand in ``signoff/pending`` with their reasons:
   first-code rows (32 at 30 nA, 96 at 60 nA) and the condition of the reset margin row (code 64
   and the half unit), so it is not built.
 - The bias cell is not drawn yet. Every other analog leaf is drawn and extracted (see Drawn
-  leaves), and the electrical table above is from the run before they were.
+  leaves), and the electrical table above is from the run before they were, but for its rows
+  marked L.
 - The corner crossings, the pore cases, the channel over mismatch and the model's decision cases
   were rerun on commit 9b71712, with the DAC reference of unit rows and the other leaves as
   schematics (doc/crossings.rst, doc/model_decisions.rst). They are to be rerun on the extracted

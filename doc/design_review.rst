@@ -110,7 +110,7 @@ fixed at its cause.
        every residual moves by about -1 LSB (-0.74 nA at tt, -1.4 nA at fast_hot), yet every
        residual row passes.
      - erodes every residual row
-     - half_lsb (0.4 to 0.6 LSB), rf_noise_ratio (0.9 to 1.1) and the first codes (32 at 30 nA at
+     - half_lsb (0.4 to 0.6 LSB), rf_noise_ratio (0.99 to 1.01) and the first codes (32 at 30 nA at
        every corner, 96 at 60 nA at tt and slow_cold) are project rows.
      - fault ``tests/faults/half_unit_done_swapped.patch`` on half_lsb.
    * - Reset headroom held against a fixed level
@@ -658,3 +658,9 @@ the first column's row, or by reading the extraction, and each is covered as the
      - Not mended yet. It costs gmin steps in the ota testbench's operating points at tt and
        nothing in the figures.
      - not covered; to be removed from ``layout/ota.tcl`` with the next layout change
+   * - Noise band cut short
+     - A decade sweep ended at 47.9 kHz, so noise totals missed the band's top and the stretch
+       passed at fast_hot.
+     - hides a stretch miss
+     - One 100 Hz grid ending at 50 kHz.
+     - ``noise`` (rf_noise_ratio, 0.99 to 1.01)

@@ -48,7 +48,7 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 0e8bdb1 (2026-12-22), with an empty HOME. Every
+Figures from `.ci/run` on a clean clone of commit a867177 (2026-12-23), with an empty HOME. Every
 testbench simulates the C-only extractions of the drawn leaves: the DAC unit array with its 256
 reference rows, the OTA, the comparator, the steering switches, the TIA's passives and the VCMF
 filter. The bias cell is a schematic with estimated wire loads (marked "extracted leaves, bias
@@ -72,8 +72,8 @@ transistor testbenches at the same corner or sample.
 | dac_full_scale (nA) | at least 60 | 95.3 | 91.8 | 99.0 | extracted leaves, bias schematic | met |
 | bandwidth (kHz) | at least 50 | 125.9 | 84.8 | 207.6 | extracted leaves, bias schematic | met |
 | phase_margin (deg) | at least 55 | 90.3 | 91.7 | 85.0 | extracted leaves, bias schematic | met |
-| noise (pA rms), static .noise estimate | at most 50 | 37.1 | 36.1 | 39.8 | extracted leaves, bias schematic | met |
-| noise_stretch (pA rms) | at most 40 | 37.09 | 36.07 | 39.76 | extracted leaves, bias schematic | met (stretch) |
+| noise (pA rms), static .noise estimate | at most 50 | 38.1 | 37.0 | 40.8 | extracted leaves, bias schematic | met |
+| noise_stretch (pA rms) | at most 40 | 38.09 | 37.00 | 40.85 | extracted leaves, bias schematic | missed at fast_hot (stretch, gates nothing) |
 | startup (us) | at most 200 | 79.0 | 68.8 | 139.7 | extracted leaves, bias schematic | met |
 | model_agreement (nA) | at most 0.75 | 0.0055 | 0.0053 | 0.0101 | model against extracted leaves, bias schematic | met |
 | logic_failures | 0 | 0 |  |  | Icarus | met |
@@ -94,7 +94,7 @@ The project's own rows, from the same run:
 | half_lsb (LSB) | 0.4 to 0.6 | 0.496 | 0.499 | 0.487 | extracted leaves, bias schematic | met |
 | dac_lsb (nA) | 0.735 to 0.765, tt | 0.7503 |  |  | extracted leaves, bias schematic | met |
 | dac_ref_pm (deg), worst of the line as drawn, 35 pF more and scaled to 60 pF | at least 55 | 67.9 | 61.2 | 74.9 | extracted leaves, bias schematic | met |
-| rf_noise_ratio | 0.9 to 1.1 | 0.985 | 0.988 | 0.982 | extracted leaves, bias schematic | met |
+| rf_noise_ratio | 0.99 to 1.01 | 1.0007 | 1.0011 | 1.0004 | extracted leaves, bias schematic | met |
 | first_code_30 | 32 | 32 | 32 | 32 | extracted leaves, bias schematic | met |
 | first_code_60 | 96, tt and slow_cold | 96 | 96 |  | extracted leaves, bias schematic | met |
 | phase_margin_pore (deg) | at least 55 | 68.8 | 73.5 | 69.1 | extracted leaves, bias schematic | met |
@@ -128,14 +128,18 @@ Figures that the same run prints and no row holds:
 | clock spur, rms (mV) | 0.364 | 0.353 | 0.487 |
 | clock spur at 100 kHz (mV) | 0.204 | 0.313 | 0.116 |
 | clock spur referred to IIN, rms (pA) | 74 | 54 | 145 |
-| IIN noise per nV/rtHz on VCM against the electrode (pA rms) | 0.454 | 0.452 | 0.459 |
-| VCM noise that the 50 pA row leaves (nV/rtHz) | 73.9 | 76.5 | 66.0 |
-| VCM noise that the 40 pA stretch leaves (nV/rtHz) | 33.0 | 38.2 | 9.5 |
+| IIN noise per nV/rtHz on VCM against the electrode (pA rms) | 0.481 | 0.480 | 0.486 |
+| VCM noise that the 50 pA row leaves (nV/rtHz) | 67.3 | 70.0 | 59.3 |
+| VCM noise that the 40 pA stretch leaves (nV/rtHz) | 25.4 | 31.7 | none |
 | 1 nA step overshoot at the worst pore (%) | 0.044 | 0.026 | 0.006 |
-| DAC reference share of the noise (pA rms) | 2.1 | 4.6 | 2.4 |
+| DAC reference share of the noise (pA rms) | 0.9 | 4.0 | 3.3 |
 | DAC LSB (nA) | 0.7503 | 0.7226 | 0.7799 |
 | gate line, as drawn (pF) | 121 | 109 | 136 |
 | gate-line loop crossover, line as drawn (kHz) | 4.2 | 5.7 | 2.8 |
+
+Every noise figure is a total over 100 Hz to 50 kHz on a 100 Hz grid. The reference share is the
+size of the difference between the noise and the noise with the gate line held at AC ground; at tt
+and fast_hot the second is the larger, by 0.01 and 0.13 pA.
 
 The pore range of phase_margin_pore and bandwidth_pore is every combination of Rs of 0, 5, 20, 50
 and 100 kohm, 5, 10 and 15 pF and 0 and 1 pF on VOUT; IIN carries 0.5 pF of cmim inside the IP for
@@ -149,12 +153,17 @@ with its comparator's decision noise every 0.25 nA from 0 to 60 nA: the worst re
 All four planted faults of the channel were caught: the swapped OTA inputs by phase_margin, the
 swapped DONE on the half unit by half_lsb, the OTA input pair at minimum size by residual_sigma, and
 the step table that repeats 16 by logic_failures. The two circuit faults on drawn leaves patch the
-layout script and the schematic alike. `make test` took 36 min 46 s of wall time and 189.4 CPU-minutes of
+layout script and the schematic alike. `make test` took 57 min 55 s of wall time and 316.1 CPU-minutes of
 user time on 8 cores, with nothing else running, and the configurations ran side by side. That is
-over the 30 minutes and 150 CPU-minutes that CI must keep to, and the saving that pays for the
-drawn leaves is still to be found. The five new configurations and the gradient testbench add about
-4 CPU-minutes, and the channel, model and comparator testbenches ran about 20% longer than in an
-earlier run of the same netlists on the same machine. doc/design_notes.rst keeps the time of each testbench.
+over the 30 minutes and 150 CPU-minutes that CI must keep to, and at the same CPU time a machine of
+2 cores would need about 158 minutes, over the two hours at which CI stops. The saving that pays
+for the drawn leaves is still to be found. The run of 0e8bdb1, with the same circuits, took 36 min
+46 s and 189.4 CPU-minutes on this machine. In this run the channel and comparator testbenches,
+whose decks did not change, and the model ran 47 to 71% longer a corner, read from the files'
+times in the run folders: the channel 19.4 to 20.6 minutes against 12.8 to 14.0, the model 17.3
+to 18.2 against 11.3 to 11.7 and the comparator 11.8 to 12.1 against 6.9 to 7.6. The noise
+testbench's new grid took 141 CPU-seconds alone at tt against 139 before it.
+doc/design_notes.rst keeps the time of each testbench.
 
 Only `SIGNOFF PASS` is signed off. The channel is at `SIGNOFF OPEN`: every binding row that is not
 met stands in `signoff/pending` with its reason, and CI prints that list. It holds the OTA's output
